@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------
+# Makefile   Build, test and sign-off targets of ophlay
+# ----------------------------------------------------------------------
+
+BLOCK   ?= pixel_slice
+CORNERS ?= tt,ss,ff
+N       ?= 200
+PYTHON  ?= python3
+BUILD   := build
+LOG     := $(BUILD)/log
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder holding ihp-sg13g2)
+endif
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+export OPHLAY_BUILD := $(BUILD)
+
+.PHONY: slice layout-check test test-tcl test-py signoff pending netlists cace mc clean flow-timing
+
+# ---- layouts and netlists ----------------------------------------------
+
+slice:
+	@mkdir -p $(LOG)
+	@$(MAGIC) scripts/build.tcl < /dev/null > $(LOG)/slice.log 2>&1; \
+	status=$$?; grep '^ophlay build:' $(LOG)/slice.log; \
+	grep -q '^ophlay build: .* scripts, 0 failed' $(LOG)/slice.log || status=1; \
+	if [ $$status -ne 0 ]; then echo "make slice: failed, see $(LOG)/slice.log"; fi; \
+	exit $$status
+
+layout-check:
+	@$(PYTHON) scripts/layout_check.py $(wildcard $(BUILD)/manifest/*.json) $(if $(wildcard $(BUILD)/manifest/*.json),,$(BUILD)/manifest/none.json)
+
+# ---- tests -------------------------------------------------------------
+
+test-tcl:
+	@mkdir -p $(LOG)
+	@$(MAGIC) tests/all.tcl < /dev/null > $(LOG)/test-tcl.log 2>&1; \
+	status=$$?; sed -n '/^==== /p;/^---- /p;/^tcl tests:/p' $(LOG)/test-tcl.log; \
+	grep -q '^tcl tests: .* 0 failed' $(LOG)/test-tcl.log || status=1; \
+	exit $$status
+
+test-py:
+	@mkdir -p $(LOG)
+	@$(PYTHON) -m pytest -q -p no:cacheprovider tests > $(LOG)/test-py.log 2>&1; \
+	status=$$?; tail -n 30 $(LOG)/test-py.log; exit $$status
+
+signoff:
+	signoff run signoff/$(BLOCK).toml
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory slice || status=1; \
+	$(MAKE) --no-print-directory test-tcl || status=1; \
+	$(MAKE) --no-print-directory test-py || status=1; \
+	$(MAKE) --no-print-directory layout-check || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \
+	exit $$status
+
+# ---- not built yet -----------------------------------------------------
+
+netlists:
+	@echo "make netlists: not built yet (no xschem schematics exist yet)"; exit 1
+
+cace:
+	@echo "make cace BLOCK=$(BLOCK) CORNERS=$(CORNERS): not built yet (no benches exist yet)"; exit 1
+
+mc:
+	@echo "make mc BLOCK=$(BLOCK) N=$(N): not built yet (the offset bench does not exist yet)"; exit 1
+
+clean:
+	rm -rf $(BUILD)
+
+# ---- flow figures ------------------------------------------------------
+
+flow-timing:
+	@mkdir -p $(LOG)
+	@$(MAGIC) scripts/flow_timing.tcl < /dev/null > $(LOG)/flow-timing.log 2>&1; \
+	status=$$?; grep '^flow timing:' $(LOG)/flow-timing.log; \
+	grep -q '^flow timing: ratio' $(LOG)/flow-timing.log || status=1; exit $$status

@@ -1,0 +1,223 @@
+=============
+Design review
+=============
+
+The plan of ophlay and the pixel slice was reviewed before any design work.
+The reviewers had no part in the plan and were given only the requirements and
+the plan. They worked concrete cases through it step by step (headroom, range,
+stability and start-up at the worst corner, with real loads and parasitics),
+recomputed its budgets and reported only faults that they could show, each with
+its failing case. The plan was then fixed. No limit of the specification was
+eased.
+
+At the time of writing, only the layout primitives ``ophlay::mirror`` and
+``ophlay::ring`` and the layout check are being built. A finding whose part is
+not built yet names the test or run that will cover it.
+
+1. Findings of the first review
+===============================
+
+The eight findings are listed below with the fix now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - An 8/1 common-gate PMOS needs a source-gate voltage of 1.36 V for
+       50 uA at ss and 85 C, so its gate must reach 0.44 V, and its V_SD,sat
+       of about 0.45 V exceeds the 0.3 V between V_det and V_high. The BDI
+       op-amp is slow enough to be frozen during the 100 ns and 200 ns
+       integrations, so only this device holds the input node there. At ss
+       with C = 6.6 pF, 33 uA at k = 1 moves the input node by 20.5 to 33 mV,
+       over the specification's 20 mV, and the charge left on C_det bends
+       k = 1 by 0.4 to 1.4 LSB.
+     - High
+     - The common-gate device is built from four to ten 8/1 units (32/1 to
+       80/1) in an n-well tied to its source, which puts its gate near 0.8 V
+       at 50 uA at ss. The shutter switch drops less than 50 mV. Row 3 and the
+       injection loss in row 1 are budgeted on the frozen-gate case at ss
+       (the project plan, sections 4.6 to 4.8).
+     - The transfer bench at ss with k = 0 and k = 1 swept in full, and a BDI
+       loop run at 25 nA with C_det of 0.5 pF and 2 pF. Neither is built yet.
+   * - 2
+     - With the discharge cascode at L = 2 um, the source's output resistance
+       is 15 to 43 GOhm and the INL 0.003 to 0.007 LSB. With the cascode cut
+       to 0.45 um it is still 3.4 to 5.8 GOhm and the INL rises only to 0.02
+       to 0.036 LSB against the specification's 1 LSB. The planted cascode
+       fault can therefore never fail mantissa_inl.
+     - High
+     - The sub-block row discharge_rout (at least 10 GOhm from V_low to
+       V_high, every corner) was added to the locked table and the fault
+       points at it. A clean design sits 1.5 times above the limit and the
+       fault 1.7 times below it. The cascode is not shortened.
+     - The dis_dc bench on the extracted dis_source and the cascode fault
+       entry, not built yet.
+   * - 3
+     - Into 10 kOhm to VDD/2, an output 0.2 V from a rail carries 117.5 uA at
+       2.75 V and still 92.5 uA at 2.25 V. At ss and 85 C the drive at a V_DS
+       of 0.2 V falls to 0.40 (NMOS) and 0.45 (PMOS) of its ff value, so
+       devices sized for 120 uA at ff give about 50 uA. The output stops near
+       0.39 V and 1.93 V, a tracking error of about 190 mV against the
+       specification's 5 mV.
+     - High
+     - The drive is sized at ss, 2.25 V and 85 C for 92.5 uA plus the
+       class-AB minimum current with 30% margin, using the gate swing that
+       the driver reaches there. The quiescent current is then held at ff and
+       the phase margin at ss (the project plan, section 4.8). The
+       quarter-width fault still fails the tracking row clearly.
+     - follower_dc and follower_ac on the extracted follower at tt, ss and
+       ff, not built yet.
+   * - 4
+     - The exponent boundaries lie at 30 uA / 2^k for 6 pF and 1.0 V and move
+       10% with the MIM corner. Nine currents from 25 to 50 uA put two points
+       in k = 1 and seven in k = 0, and a line through two points always
+       fits, so k = 1 reads 0 LSB. The seven points of k = 0 reach only codes
+       266 to 426, so a bow reads at 0.4 of its size (a 20%/V discharge error
+       reads 0.54 LSB instead of 1.43 LSB). The largest input-node movement
+       of finding 1, at the top of k = 1, is never sampled.
+     - High
+     - The short-form currents are computed from the sized capacitor and
+       swing at each corner's capacitance and cover the whole of k = 1 and
+       k = 10 from V_mid + 2% to V_high - 2% of the swing. 25 nA and 50 uA
+       are kept for row 3. The INL computation fails an exponent with fewer
+       than five points or with less than 90% of the 256 to 511 count span
+       (the project plan, section 6). Case 1 of the second review extends
+       this to k = 0.
+     - Unit tests of the INL computation for both failure cases and for a
+       hand-calculated bow, not built yet.
+   * - 5
+     - With one VDD, the frame bench counts the follower's 60 uA against the
+       8 uA of the slice_quiescent stretch row. With the unity-gain wire
+       inside the follower cell, the extracted cell has no point at which to
+       break the loop, so follower_ac cannot print a phase margin and row 6
+       fails as a check that cannot run. A bias current returned to ground
+       escapes the supply current of row 6.
+     - Medium
+     - The follower has its own supply pins (VDD_FOL, VSS_FOL) and its
+       inverting input is a pin. The unity-gain wire is drawn in pixel_slice.
+       Every bench draws its bias currents from VDD or VSS (the project plan,
+       sections 4.2 and 4.3).
+     - follower_ac on the extracted follower, frame on the extracted slice
+       and LVS of pixel_slice with the feedback wire, not built yet.
+   * - 6
+     - trnoise gives a different sample at every run. With 0.24 to 0.6 mV of
+       noise on 6 pF (0.12 to 0.3 LSB), the INL of single-frame points
+       spreads from 0.20 to 0.69 LSB between identical runs, so a design near
+       its limit can pass one landing and fail the next.
+     - Medium
+     - No gating bench uses trnoise, and noise is held by row 2. trnoise
+       sources sized from the .noise run serve only the full-form runs. A
+       gating run that needs noise uses trrandom with the run's seed (the
+       project plan, section 6).
+     - Two identical signoff runs giving the same figures. Not run yet,
+       because no gating bench is built.
+   * - 7
+     - The 8/1 PMOS ABBA pair with two units a side gives 1.6 mV of offset
+       sigma, but 2/2 NMOS loads at 0.5 uA a side refer 3.4 mV to the input,
+       for 3.7 to 4.05 mV in total. A sigma taken from 40 samples spreads by
+       about 11%, so the fixed seed set reads above the specification's 4 mV
+       with a probability of 0.25 to 0.5.
+     - Medium
+     - Long NMOS loads such as 2/8 refer about 1.0 mV, for about 2 mV in
+       total (the project plan, section 4.8).
+     - The offset bench at 40 samples in CI and ``make mc`` with N = 200, not
+       built yet.
+   * - 8
+     - xschem in batch mode exits 0 when a symbol is missing and writes the
+       instance as a comment. In a batch run with an empty HOME and no rc
+       file every symbol was missing and the deck held no elements, yet the
+       exit code was 0. A bench that loses its 20 pF load still prints a
+       phase margin and passes.
+     - Medium
+     - Netlisting uses the project's rc file and fails on any ``IS MISSING``
+       line, on an empty netlist and on a bench netlist without its device
+       under test (the project plan, section 8).
+     - The netlisting step and its nokit unit test, not built yet.
+
+2. Cases of the second review
+=============================
+
+A second review of the amended plan worked four further cases. The arithmetic
+of each case was recomputed by hand for this table. Three cases hold and their
+rules have been placed in the pixel slice description. The fourth is already
+handled for the parts being built now. Every part that a rule needs is listed
+in the project's pending list under the key shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 34 16
+
+   * - Failing case and hand check
+     - Outcome
+     - Rule and where it is placed
+     - Pending row
+   * - 1. The top exponent is never measured for INL. At C = 6 pF and
+       V_sw = 1.0 V, k = 0 covers 30 to 50 uA of the input range. In 100 ns,
+       50 uA raises the capacitor by 50 uA x 100 ns / 6 pF = 0.833 V. The
+       0.5 V from V_low to V_mid gives 256 counts, so one count is
+       1.95 mV and 50 uA reads 0.833 V / 1.95 mV = 427 counts. k = 0 therefore
+       spans only 256 to 427 counts, 171 of the 256 (67%). The 90% rule
+       rejects it and the short form sweeps only k = 1 and k = 10, so row 1
+       never sees k = 0. There the ramp is steepest, and 1 ns of exponent latch delay
+       at 50 uA moves the sample by 50 uA x 1 ns / 6 pF = 8.3 mV, or 4.3 LSB.
+     - Holds for the plan. Not built yet.
+     - The short form also sweeps k = 0 with nine currents from the
+       V_mid + 2% boundary (31.2 uA at 6 pF) to 50 uA. The 90% rule is
+       applied to the part of each exponent that lies inside 25 nA to 50 uA.
+       The delay spread of the exponent latch is part of the row 1 budget.
+       Placed in the pixel slice description, section 6.1.
+     - unbuilt:transfer
+   * - 2. The dump node has no supply. After integration up to 50 uA is
+       steered to a dump node held near V_mid, but the pin table gives that
+       node no pin. Tied to VMID, the exponent comparator reference, the
+       dump current lifts the reference. With a 2 kOhm reference, 32 uA x
+       2 kOhm = 64 mV moves VMID from 1.0 V to 1.064 V (33 counts), so the
+       exponent threshold depends on the input current. A bench that feeds
+       VMID from an ideal source hides the fault.
+     - Holds for the plan. Not built yet.
+     - A separate VDUMP pin near V_mid sinks at least 50 uA. VMID is a
+       gate-only input. The transfer bench drives VMID through 2 kOhm.
+       Placed in the pixel slice description, sections 3 and 6.1.
+     - unbuilt:bdi, unbuilt:transfer
+   * - 3. Follower tracking is checked without mismatch. The tracking error
+       includes the follower's input offset, but follower_dc runs only
+       nominal sweeps. An NMOS input pair of 8/1 devices has an offset sigma
+       of 7.0 mV um / sqrt(8 um2) x sqrt(2) = 3.5 mV. Near the upper rail
+       only that pair conducts, and P(\|x\| > 5 mV) = 2 (1 - Phi(1.43)) =
+       0.153, so about 15% of slices exceed the specification's 5 mV.
+     - Holds for the plan. Not built yet.
+     - The follower's input offset is budgeted at 1.2 mV sigma for both
+       input pairs and their loads together (5 mV is then 4.2 sigma).
+       follower_dc also runs fixed-seed mismatch samples near both rails and
+       at mid-supply, held to the specification's 5 mV. Placed in the pixel
+       slice description, sections 2 and 6.2.
+     - unbuilt:follower_dc, unbuilt:follower
+   * - 4. The layout check cannot see capacitor dummies or a ring around a
+       capacitor bank. A check that asks a ring to enclose every gate of its
+       cell passes any ring around a capacitor bank, which has no gates,
+       even one drawn beside the bank. A check that counts dummy gates at
+       each row end cannot see the edge dummies of a capacitor bank.
+     - Already handled for the mirror and the ring. Not built yet for the
+       edge dummies of the capacitor bank.
+     - The manifest records the expected position of every dummy, and the
+       layout check tests each position. A ring must enclose every device
+       shape of its cell (MOS gates and MIM), and the check fails a cell
+       in which it finds none. The layout check's tests include a ring that
+       encloses nothing and a ring drawn beside the devices. The edge
+       dummies of the capacitor bank will be checked when the capbank
+       primitive is built.
+     - unbuilt:capbank
+
+3. Status
+=========
+
+Apart from the layout check's tests named in case 4 of the second review, none
+of the tests or runs in the two tables exists yet, and none has been run. Each
+stays in the project's pending list until its part is built and its figure is
+met.

@@ -1,0 +1,79 @@
+# ophlay
+
+ophlay is a Tcl library of layout primitives for thick-oxide analog design in
+IHP SG13G2, driven from Magic. Each primitive draws one cell from the kit's own
+device generators, writes a netlist for netgen and a manifest of the rings and
+dummies that were asked for, and returns the cell's name so that a later call
+can wrap or place it.
+
+```tcl
+package require ophlay
+ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
+set cell [ophlay::mirror -dev sg13_hv_pmos -w 8 -l 1 -ratio 1:1 -dummies 1]
+ophlay::ring -type ntap -around $cell
+```
+
+The library is being proved on the analog slice of a per-pixel floating-point
+dual-slope converter for an infrared readout. The primitives `mirror` and `ring`
+and the layout check are built. The `pair` and `capbank` primitives, the slice's
+sub-blocks and its benches are not built yet. Everything still open is listed in
+`signoff/pending`, which CI prints.
+
+## Use
+
+The main job builds every layout, netlist and manifest from the cell scripts in
+`cells/` into `build/`:
+
+```sh
+make slice
+```
+
+The tests build the cells, run the package and layout-check tests, check every
+ring and dummy, and run the sign-off:
+
+```sh
+make test
+```
+
+`make test` ends with a line `N passed, N failed` for the unit tests. The cell
+library and its options are described in `doc/ophlay.rst`, the flow and its run
+times in `doc/flow.rst`, and the slice as planned in `doc/slice.rst`.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which this project needs and does not contain.
+`make test` runs `signoff run signoff/pixel_slice.toml` whole. It runs the kit's
+KLayout DRC and LVS, extracts parasitics and holds every figure against the
+specification table in `signoff/pixel_slice.limits.toml`, a copy of the locked
+table. The last line of its output is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+## Tools
+
+The project uses these tools of the machine, and installs nothing of its own:
+
+| Tool | Use |
+|---|---|
+| Magic | drawing, through the kit's `ihp-sg13g2.magicrc` and device generators |
+| netgen | LVS, run by `signoff` |
+| KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
+| xschem | schematics and benches (not used yet) |
+| ngspice | benches (not used yet) |
+| IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
+| tcllib | JSON output of the manifests |
+| pytest | tests of the layout check |
+
+CACE is planned for the characterisation datasheets and is not installed yet,
+because no bench exists.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `ophlay/` | the Tcl package |
+| `cells/` | one script a cell |
+| `scripts/` | the build, the layout check and the test tally |
+| `signoff/` | the sign-off configuration, the locked table and `pending` |
+| `tests/` | package tests, layout-check tests, cases and fault patches |
+| `doc/` | datasheets, the flow report and the design review table |
