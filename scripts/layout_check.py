@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# layout_check.py   Rings and dummies against each cell's manifest
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+
+import klayout.db as db
+
+# ---- layers ------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+}
+
+LABELS = {
+    (8, 25): "Metal1",
+    (10, 25): "Metal2",
+    (30, 25): "Metal3",
+    (50, 25): "Metal4",
+}
+
+CONDUCTORS = ["GatPoly", "SourceDrain", "Metal1", "Metal2", "Metal3", "Metal4"]
+
+CUTS = [
+    ("Cont", "GatPoly", "Metal1"),
+    ("Cont", "SourceDrain", "Metal1"),
+    ("Via1", "Metal1", "Metal2"),
+    ("Via2", "Metal2", "Metal3"),
+    ("Via3", "Metal3", "Metal4"),
+]
+
+RING_LAYERS = {
+    "psub": ["Activ", "pSD", "Cont", "Metal1"],
+    "ntap": ["Activ", "NWell", "Cont", "Metal1"],
+}
+
+DUMMY_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1"]
+
+# Match gate boxes within 2 nm, since the manifest prints coordinates
+# as floats that may round away from the drawn grid.
+TOLERANCE = 2
+
+
+def missing_layer(layer, user):
+    number, datatype = LAYERS[layer]
+    return f"layer missing: {layer} {number}/{datatype}, needed for {user}"
+
+
+class Failure(Exception):
+    pass
+
+
+# ---- manifest ----------------------------------------------------------
+
+def read_manifest(path):
+    if not os.path.isfile(path):
+        raise Failure("manifest missing")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            manifest = json.load(handle)
+    except (ValueError, UnicodeDecodeError) as error:
+        raise Failure(f"manifest does not parse: {error}")
+    if not isinstance(manifest, dict):
+        raise Failure("manifest does not parse as a cell manifest: not an object")
+    for key in ("cell", "gds"):
+        if not isinstance(manifest.get(key), str) or not manifest[key]:
+            raise Failure(f"manifest does not parse as a cell manifest: no \"{key}\"")
+    return manifest
+
+
+def levels(manifest):
+    found = []
+    while isinstance(manifest, dict):
+        found.append(manifest)
+        manifest = manifest.get("inner")
+    return found
+
+
+def requested_rings(manifest):
+    rings = []
+    for level in levels(manifest):
+        for ring in level.get("rings") or []:
+            if not isinstance(ring, dict) or ring.get("type") not in RING_LAYERS:
+                raise Failure(f"manifest does not parse: ring entry {ring!r}")
+            rings.append(ring)
+    return rings
+
+
+def requested_dummies(manifest):
+    groups = []
+    for level in levels(manifest):
+        dummies = level.get("dummies")
+        if not dummies:
+            continue
+        if not isinstance(dummies, dict) or not isinstance(dummies.get("rows"), list):
+            raise Failure("manifest does not parse: dummies entry without rows")
+        groups.append(dummies)
+    return groups
+
+
+# ---- layout ------------------------------------------------------------
+
+class Flat:
+    def __init__(self, path, cell):
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise Failure(f"GDS does not parse: {error}")
+        self.top = self.pick_top(cell)
+        self.dbu = self.layout.dbu
+        self.regions = {}
+        self.nets = None
+        self.registered = {}
+
+    def pick_top(self, cell):
+        tops = self.layout.top_cells()
+        # Magic names cells it loaded by path after that path, so the
+        # folder part of a top cell name is ignored.
+        named = [top for top in tops if top.name.rsplit("/", 1)[-1] == cell]
+        if named:
+            return named[0]
+        if len(tops) == 1:
+            raise Failure(f"GDS top cell is {tops[0].name}, not {cell}")
+        raise Failure(f"GDS has no top cell {cell}")
+
+    def layer(self, name):
+        if name not in self.regions:
+            index = self.layout.find_layer(*LAYERS[name])
+            region = db.Region()
+            if index is not None:
+                region = db.Region(self.top.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+        return self.regions[name]
+
+    def missing(self, names):
+        return [name for name in names if self.layer(name).is_empty()]
+
+    def labels(self, text):
+        found = []
+        for (number, datatype), metal in LABELS.items():
+            index = self.layout.find_layer(number, datatype)
+            if index is None:
+                continue
+            for shape in self.top.shapes(index).each():
+                if shape.is_text() and shape.text_string == text:
+                    found.append((metal, shape.text_pos))
+        return found
+
+    def um(self, box):
+        return "(" + ", ".join(f"{value * self.dbu:g}" for value in
+                               (box.left, box.bottom, box.right, box.top)) + ")"
+
+    def box(self, values):
+        x0, y0, x1, y1 = (round(float(value) / self.dbu) for value in values)
+        return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    # ---- nets ----------------------------------------------------------
+
+    def connect(self):
+        if self.nets is not None:
+            return self.nets
+        regions = {name: self.layer(name) for name in LAYERS}
+        regions["SourceDrain"] = regions["Activ"] - regions["GatPoly"]
+        self.nets = db.LayoutToNetlist(self.top.name, self.dbu)
+        for name in CONDUCTORS + ["Cont", "Via1", "Via2", "Via3"]:
+            self.nets.register(regions[name], name)
+            self.registered[name] = regions[name]
+        for name in CONDUCTORS:
+            self.nets.connect(regions[name])
+        for cut, lower, upper in CUTS:
+            self.nets.connect(regions[cut])
+            self.nets.connect(regions[cut], regions[lower])
+            self.nets.connect(regions[cut], regions[upper])
+        self.nets.extract_netlist()
+        return self.nets
+
+    def net_at(self, layer, point):
+        nets = self.connect()
+        net = nets.probe_net(self.registered[layer], point)
+        return None if net is None else net.cluster_id
+
+    def label_nets(self, text):
+        found = set()
+        for metal, point in self.labels(text):
+            net = self.net_at(metal, point)
+            if net is not None:
+                found.add(net)
+        return found
+
+
+# ---- devices -----------------------------------------------------------
+
+def devices(flat):
+    gates = flat.layer("GatPoly") & flat.layer("Activ")
+    return (gates + flat.layer("MIM")).merged()
+
+
+# ---- rings -------------------------------------------------------------
+
+def loops(region):
+    return [polygon for polygon in region.merged().each() if polygon.holes() > 0]
+
+
+def holes(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index)))
+            for index in range(polygon.holes())]
+
+
+def enclosing_hole(polygon, inside):
+    for hole in holes(polygon):
+        if (inside - db.Region(hole)).is_empty():
+            return hole
+    return None
+
+
+def tap_diffusion(flat, kind):
+    diffusion = flat.layer("Activ") - flat.layer("GatPoly")
+    if kind == "psub":
+        return (diffusion & flat.layer("pSD")) - flat.layer("NWell")
+    return (diffusion & flat.layer("NWell")) - flat.layer("pSD")
+
+
+def diffusion_kind(flat, polygon):
+    region = db.Region(polygon)
+    implant = (region - flat.layer("pSD")).is_empty()
+    no_implant = (region & flat.layer("pSD")).is_empty()
+    in_well = (region - flat.layer("NWell")).is_empty()
+    no_well = (region & flat.layer("NWell")).is_empty()
+    if implant and no_well:
+        return "psub"
+    if no_implant and in_well:
+        return "ntap"
+    if no_implant and no_well:
+        return "n+ diffusion outside NWell"
+    if implant and in_well:
+        return "p+ diffusion inside NWell"
+    return "diffusion of mixed implant or well"
+
+
+def ring_sides(polygon, hole):
+    outer = polygon.bbox()
+    inner = hole.bbox()
+    return {
+        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
+        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+    }
+
+
+def check_ring(flat, ring, inside, other_kinds):
+    kind = ring["type"]
+    net = ring.get("net", "")
+    name = f"{kind} ring {net}".strip()
+    problems = [missing_layer(layer, name) for layer in flat.missing(RING_LAYERS[kind])]
+
+    # closed loop of the asked type
+    found = loops(tap_diffusion(flat, kind))
+    if not found:
+        raw = loops(flat.layer("Activ") - flat.layer("GatPoly"))
+        kinds = sorted({diffusion_kind(flat, polygon) for polygon in raw} - other_kinds)
+        if kinds:
+            problems.append(f"{name} is of the wrong type: asked for {kind}, "
+                            f"found {', '.join(kinds)}")
+        else:
+            problems.append(f"{name} is not one closed loop of {kind} tap diffusion")
+        return problems
+
+    # enclosure
+    chosen = None
+    for polygon in found:
+        hole = enclosing_hole(polygon, inside)
+        if hole is not None:
+            chosen = (polygon, hole)
+            break
+    if chosen is None:
+        polygon = max(found, key=lambda candidate: candidate.bbox().area())
+        chosen = (polygon, max(holes(polygon), key=lambda hole: hole.area()))
+        if not inside.is_empty():
+            problems.append(f"{name} does not enclose every device")
+    polygon, hole = chosen
+    tap = db.Region(polygon)
+
+    # contacts and Metal1 along each side
+    contacts = flat.layer("Cont").inside(tap)
+    metal = flat.layer("Metal1")
+    for side, box in ring_sides(polygon, hole).items():
+        strip = db.Region(box)
+        on_side = contacts.interacting(strip)
+        if on_side.is_empty():
+            problems.append(f"{name} has no contacts along its {side} side")
+        elif on_side.inside(metal).is_empty():
+            problems.append(f"{name} has no Metal1 over its contacts along its {side} side")
+    covered = [candidate for candidate in loops(metal & tap)
+               if enclosing_hole(candidate, db.Region(hole)) is not None]
+    if not covered:
+        problems.append(f"{name} has no Metal1 in one closed loop over its diffusion")
+        return problems
+
+    # net label
+    if net:
+        point = next(covered[0].each_point_hull())
+        ring_net = flat.net_at("Metal1", point)
+        if ring_net not in flat.label_nets(net):
+            problems.append(f"{name}: label {net} is not on the ring's Metal1")
+    return problems
+
+
+def check_rings(flat, rings, inside):
+    problems = []
+    asked = {ring["type"] for ring in rings}
+    for ring in rings:
+        problems += check_ring(flat, ring, inside, asked - {ring["type"]})
+    return problems
+
+
+# ---- dummies -----------------------------------------------------------
+
+def check_dummies(flat, group):
+    net = group.get("net", "")
+    problems = []
+    rows = [row for row in group["rows"]
+            if int(row.get("left", 0)) > 0 or int(row.get("right", 0)) > 0]
+    if not rows:
+        return problems
+    problems += [missing_layer(layer, "dummies") for layer in flat.missing(DUMMY_LAYERS)]
+    gates = flat.layer("GatPoly") & flat.layer("Activ")
+    tied = flat.label_nets(net) if net else set()
+
+    for row in rows:
+        for side in ("left", "right"):
+            asked = int(row.get(side, 0))
+            boxes = row.get(f"{side}_gates") or []
+            present = 0
+            for position, values in enumerate(boxes, start=1):
+                box = flat.box(values)
+                near = [gate for gate in gates.interacting(db.Region(box)).each()
+                        if all(abs(a - b) <= TOLERANCE for a, b in zip(
+                            (gate.bbox().left, gate.bbox().bottom,
+                             gate.bbox().right, gate.bbox().top),
+                            (box.left, box.bottom, box.right, box.top)))]
+                if not near:
+                    continue
+                present += 1
+                where = f"row {row.get('row')} {side} dummy {position} at {flat.um(box)}"
+                if not tied:
+                    problems.append(f"{where} is not tied to {net}: no label {net} "
+                                    f"on metal in the top cell")
+                elif flat.net_at("GatPoly", box.center()) not in tied:
+                    problems.append(f"{where} is not tied to {net}")
+            if present < asked:
+                problems.append(f"row {row.get('row')} {side} end lacks "
+                                f"dummies, asked for {asked}, found {present}")
+    return problems
+
+
+# ---- cells -------------------------------------------------------------
+
+def check_cell(manifest, root):
+    path = manifest["gds"]
+    if not os.path.isabs(path):
+        path = os.path.join(root, path)
+    if not os.path.isfile(path):
+        raise Failure(f"GDS missing: {manifest['gds']}")
+    rings = requested_rings(manifest)
+    groups = requested_dummies(manifest)
+    flat = Flat(path, manifest["cell"])
+
+    problems = []
+    inside = devices(flat)
+    if inside.is_empty():
+        problems.append("no device found (no gate of GatPoly over Activ, no MIM)")
+    problems += check_rings(flat, rings, inside)
+    for group in groups:
+        problems += check_dummies(flat, group)
+    return problems
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        description="Check the rings and dummies of built cells against their manifests.")
+    parser.add_argument("manifests", nargs="+", metavar="MANIFEST.json")
+    parser.add_argument("--root", default=".",
+                        help="folder that relative GDS paths in a manifest start from")
+    options = parser.parse_args(arguments)
+
+    passed = failed = 0
+    for path in options.manifests:
+        name = path
+        try:
+            manifest = read_manifest(path)
+            name = manifest["cell"]
+            problems = check_cell(manifest, options.root)
+        except Failure as error:
+            problems = [str(error)]
+        except (KeyError, TypeError, ValueError) as error:
+            problems = [f"manifest does not parse as a cell manifest: {error!r}"]
+        except RuntimeError as error:
+            problems = [f"check could not finish: {error}"]
+        if problems:
+            failed += 1
+            for problem in problems:
+                print(f"FAIL {name}: {problem}")
+        else:
+            passed += 1
+            print(f"PASS {name}")
+    print(f"layout check: {passed} passed, {failed} failed")
+    return 0 if failed == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

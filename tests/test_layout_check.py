@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------
+# test_layout_check.py   Layout check on built and broken cells
+# ----------------------------------------------------------------------
+
+import copy
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+SCRIPT = REPO / "scripts" / "layout_check.py"
+CASES = REPO / "tests" / "cases" / "layout_check"
+
+ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, MIM = (
+    (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (36, 0))
+
+
+# ---- helpers -----------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def build():
+    folder = Path(os.environ.get("OPHLAY_BUILD", "build"))
+    if not folder.is_absolute():
+        folder = REPO / folder
+    manifests = sorted((folder / "manifest").glob("*.json"))
+    if not manifests:
+        pytest.fail(f"no built cells in {folder}: build the cells first")
+    cells = [(path, json.loads(path.read_text())) for path in manifests]
+    return folder.parent, cells
+
+
+def pick(build, wanted, what):
+    for path, manifest in build[1]:
+        if wanted(manifest):
+            return manifest
+    pytest.fail(f"no built cell with {what}")
+
+
+def ring_cell(build, kind):
+    return pick(build, lambda manifest: [ring["type"] for ring in manifest["rings"]] == [kind],
+                f"a {kind} ring")
+
+
+def dummy_cell(build):
+    return pick(build, lambda manifest: manifest["primitive"] == "mirror"
+                and manifest["dummies"]["rows"][0]["left"] > 0, "dummies")
+
+
+def check(*paths, root=REPO):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "--root", str(root), *map(str, paths)],
+        capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def mutate(tmp_path, build, manifest, edit_layout=None, edit_manifest=None):
+    layout = db.Layout()
+    layout.read(str(build[0] / manifest["gds"]))
+    if edit_layout:
+        edit_layout(layout, layout.top_cell())
+    gds = tmp_path / f"{manifest['cell']}.gds"
+    layout.write(str(gds))
+    changed = copy.deepcopy(manifest)
+    changed["gds"] = str(gds)
+    if edit_manifest:
+        edit_manifest(changed)
+    path = tmp_path / f"{manifest['cell']}.json"
+    path.write_text(json.dumps(changed))
+    return path
+
+
+def carve(layout, cell, layers, box):
+    for layer in layers:
+        shapes = cell.shapes(layout.layer(*layer))
+        kept = db.Region(shapes) - db.Region(box)
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def ring_top(layout, cell):
+    ring = next(db.Region(cell.shapes(layout.layer(*ACTIV))).merged().each())
+    outer = ring.bbox()
+    inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+    return db.Box(outer.left, inner.top, outer.right, outer.top)
+
+
+def ring_slit(layout, cell):
+    side = ring_top(layout, cell)
+    middle = (side.left + side.right) // 10 * 5
+    return db.Box(middle, side.bottom, middle + 5, side.top)
+
+
+def dummy_box(layout, manifest, side):
+    values = manifest["dummies"]["rows"][0][f"{side}_gates"][0]
+    return db.DBox(*values).to_itype(layout.dbu)
+
+
+# ---- built cells -------------------------------------------------------
+
+def test_every_built_cell_passes(build):
+    status, output = check(*[path for path, _ in build[1]], root=build[0])
+    assert status == 0, output
+    assert f"layout check: {len(build[1])} passed, 0 failed" in output
+
+
+# ---- rings -------------------------------------------------------------
+
+@pytest.mark.parametrize("filled", [False, True])
+def test_ring_slit_of_one_grid_step(tmp_path, build, filled):
+    def edit(layout, cell):
+        slit = ring_slit(layout, cell)
+        carve(layout, cell, [ACTIV, CONT, METAL1], slit)
+        if filled:
+            for layer in (ACTIV, METAL1):
+                cell.shapes(layout.layer(*layer)).insert(slit)
+
+    path = mutate(tmp_path, build, ring_cell(build, "psub"), edit)
+    status, output = check(path)
+    if filled:
+        assert status == 0, output
+    else:
+        assert status == 1 and "is not one closed loop" in output, output
+
+
+@pytest.mark.parametrize("layer, expected", [
+    (CONT, "has no contacts along its top side"),
+    (METAL1, "has no Metal1"),
+])
+def test_ring_side_stripped(tmp_path, build, layer, expected):
+    def edit(layout, cell):
+        box = ring_top(layout, cell) if layer == CONT else ring_slit(layout, cell)
+        carve(layout, cell, [layer], box)
+
+    path = mutate(tmp_path, build, ring_cell(build, "psub"), edit)
+    status, output = check(path)
+    assert status == 1 and expected in output, output
+
+
+@pytest.mark.parametrize("kind, other", [("psub", "ntap"), ("ntap", "psub")])
+def test_ring_asked_of_other_type(tmp_path, build, kind, other):
+    def edit(manifest):
+        manifest["rings"][0]["type"] = other
+
+    path = mutate(tmp_path, build, ring_cell(build, kind), edit_manifest=edit)
+    status, output = check(path)
+    assert status == 1 and "is of the wrong type" in output, output
+
+
+def test_ring_without_psd(tmp_path, build):
+    def edit(layout, cell):
+        cell.shapes(layout.layer(*PSD)).clear()
+
+    path = mutate(tmp_path, build, ring_cell(build, "psub"), edit)
+    status, output = check(path)
+    assert status == 1 and "is of the wrong type" in output, output
+    assert "layer missing: pSD" in output, output
+
+
+# ---- synthetic rings ---------------------------------------------------
+
+def lone_ring(tmp_path, gates, capacitors):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lone_ring")
+
+    def draw(layer, shape):
+        cell.shapes(layout.layer(*layer)).insert(shape)
+
+    def loop(outer, width):
+        return (db.Region(db.DBox(-outer, -outer, outer, outer).to_itype(0.001))
+                - db.Region(db.DBox(width - outer, width - outer, outer - width,
+                                    outer - width).to_itype(0.001)))
+
+    draw(ACTIV, loop(5.0, 0.36))
+    draw(PSD, loop(5.1, 0.56))
+    draw(METAL1, loop(4.95, 0.26))
+    for step in range(-40, 41, 5):
+        for x, y in ((step / 10, -4.82), (step / 10, 4.82), (-4.82, step / 10), (4.82, step / 10)):
+            draw(CONT, db.DBox(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+    cell.shapes(layout.layer(8, 25)).insert(db.DText("B", -4.82, 0.0))
+    for x, y in gates:
+        draw(ACTIV, db.DBox(x - 1.0, y - 0.5, x + 1.0, y + 0.5))
+        draw(GATPOLY, db.DBox(x - 0.2, y - 0.7, x + 0.2, y + 0.7))
+    for x, y in capacitors:
+        draw(MIM, db.DBox(x - 1.0, y - 1.0, x + 1.0, y + 1.0))
+
+    gds = tmp_path / "lone_ring.gds"
+    layout.write(str(gds))
+    manifest = {"cell": "lone_ring", "primitive": "ring", "gds": str(gds),
+                "rings": [{"type": "psub", "net": "B"}],
+                "inner": {"cell": "lone_core", "primitive": "mirror", "gds": "unused.gds",
+                          "rings": [], "dummies": {"net": "S", "rows": []}}}
+    path = tmp_path / "lone_ring.json"
+    path.write_text(json.dumps(manifest))
+    return path
+
+
+@pytest.mark.parametrize("gates, capacitors, expected", [
+    ([], [], "no device found"),
+    ([(0, 0)], [], None),
+    ([], [(0, 0)], None),
+    ([(7, 0)], [], "does not enclose every device"),
+    ([(0, 0)], [(7, 0)], "does not enclose every device"),
+    ([(7, 0)], [(0, 0)], "does not enclose every device"),
+])
+def test_ring_around_devices(tmp_path, gates, capacitors, expected):
+    status, output = check(lone_ring(tmp_path, gates, capacitors))
+    if expected:
+        assert status == 1 and expected in output, output
+    else:
+        assert status == 0, output
+
+
+# ---- dummies -----------------------------------------------------------
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_removed(tmp_path, build, side):
+    manifest = dummy_cell(build)
+
+    def edit(layout, cell):
+        centre = dummy_box(layout, manifest, side).center()
+        unit = min(cell.each_inst(), key=lambda instance:
+                   instance.bbox().center().distance(centre))
+        unit.delete()
+
+    path = mutate(tmp_path, build, manifest, edit)
+    status, output = check(path)
+    assert status == 1, output
+    assert f"row 0 {side} end lacks dummies, asked for" in output, output
+
+
+@pytest.mark.parametrize("extra", [0, 1])
+def test_dummy_count_asked(tmp_path, build, extra):
+    def edit(manifest):
+        manifest["dummies"]["rows"][0]["left"] += extra
+
+    path = mutate(tmp_path, build, dummy_cell(build), edit_manifest=edit)
+    status, output = check(path)
+    if extra:
+        assert status == 1 and "left end lacks dummies, asked for" in output, output
+    else:
+        assert status == 0, output
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_gate_floating(tmp_path, build, side):
+    manifest = dummy_cell(build)
+
+    # The tie runs on Metal2 from the left source strap, which ends
+    # 90 nm left of the channel, to the gate pad just inside it.
+    def edit(layout, cell):
+        gate = dummy_box(layout, manifest, side)
+        carve(layout, cell, [METAL2], db.Box(gate.left - 45, gate.top, gate.left - 40,
+                                             gate.top + 500))
+
+    path = mutate(tmp_path, build, manifest, edit)
+    status, output = check(path)
+    assert status == 1 and f"row 0 {side} dummy 1" in output, output
+    assert "is not tied to S" in output, output
+
+
+# ---- files -------------------------------------------------------------
+
+def test_garbled_manifest():
+    status, output = check(CASES / "garbled.json")
+    assert status == 1 and "does not parse" in output, output
+    assert "FAIL " + str(CASES / "garbled.json") in output, output
+
+
+def test_missing_manifest(tmp_path):
+    status, output = check(tmp_path / "absent.json")
+    assert status == 1 and "manifest missing" in output, output
+
+
+def test_missing_gds(build):
+    status, output = check(CASES / "missing_gds.json", root=build[0])
+    assert status == 1 and "GDS missing" in output, output
+    assert "layout check: 0 passed, 1 failed" in output
+
+
+def test_no_arguments():
+    assert check()[0] == 2
