@@ -22,6 +22,7 @@ export OPHLAY_BUILD := $(BUILD)
 # ---- layouts and netlists ----------------------------------------------
 
 slice:
+	@rm -rf $(BUILD)/mag $(BUILD)/gds $(BUILD)/spice $(BUILD)/manifest
 	@mkdir -p $(LOG)
 	@$(MAGIC) scripts/build.tcl < /dev/null > $(LOG)/slice.log 2>&1; \
 	status=$$?; grep '^ophlay build:' $(LOG)/slice.log; \

@@ -243,7 +243,7 @@ proc ophlay::save_cell {cell subcells} {
     set folder [file dirname [ophlay::path mag $cell]]
     file mkdir $folder
     file mkdir [file dirname [ophlay::path gds $cell]]
-    set gds [file normalize [file rootname [ophlay::path gds $cell]]]
+    set gds [file normalize [ophlay::path gds $cell]]
 
     # Saved from inside the folder, so that the .mag files name their
     # subcells without a path and can be moved together.
@@ -258,6 +258,7 @@ proc ophlay::save_cell {cell subcells} {
         load $cell -silent
         cellname timestamp $cell 1
         save $cell
+        gds datestamp 1
         gds write $gds
     } finally {
         cd $here

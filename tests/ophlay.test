@@ -238,6 +238,17 @@ test mirror-limits-pmos {smallest PMOS length, most dummies} -setup {
     list $cell [llength [written $dir]]
 } -result {mirror_p_w0p3_l0p4_r1_1_d4 5}
 
+test files-named {a ringed call writes the three files and the GDS of both cells} -setup {
+    set dir [scratch]
+} -body {
+    ophlay::mirror -dev sg13_hv_nmos -w 1 -l 0.5 -ratio 1:2 -ring psub -name named
+    set names {}
+    foreach file [written $dir] {
+        lappend names [file tail [file dirname $file]]/[file tail $file]
+    }
+    lsearch -all -inline -not $names mag/sg13_hv_nmos_*
+} -result {gds/named.gds gds/named_core.gds mag/named.mag mag/named_core.mag manifest/named.json manifest/named_core.json spice/named.spice spice/named_core.spice}
+
 # ---- determinism and ports ---------------------------------------------
 
 test repeat-identical {the same call twice gives identical files} -setup {
