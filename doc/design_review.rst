@@ -203,8 +203,8 @@ in the project's pending list under the key shown.
        cell passes any ring around a capacitor bank, which has no gates,
        even one drawn beside the bank. A check that counts dummy gates at
        each row end cannot see the edge dummies of a capacitor bank.
-     - Already handled for the mirror and the ring. Not built yet for the
-       edge dummies of the capacitor bank.
+     - Fixed for the mirror and the ring, as the layout check was written.
+       Not built yet for the edge dummies of the capacitor bank.
      - The manifest records the expected position of every dummy, and the
        layout check tests each position. A ring must enclose every device
        shape of its cell (MOS gates and MIM), and the check fails a cell
