@@ -258,6 +258,8 @@ proc ophlay::save_cell {cell subcells} {
         load $cell -silent
         cellname timestamp $cell 1
         save $cell
+        # Magic still stamps the GDS with the time of writing, so only
+        # the .mag, .spice and manifest files repeat to the byte.
         gds datestamp 1
         gds write $gds
     } finally {

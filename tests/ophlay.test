@@ -251,15 +251,18 @@ test files-named {a ringed call writes the three files and the GDS of both cells
 
 # ---- determinism and ports ---------------------------------------------
 
+# Magic stamps each GDS with the time of writing, so only the layout,
+# netlist and manifest files are compared.
 test repeat-identical {the same call twice gives identical files} -setup {
     set dir [scratch]
 } -body {
     ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
-    set first [contents [written $dir]]
+    set first [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    after 1100
     ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
-    set second [contents [written $dir]]
+    set second [contents [lsearch -all -inline -not [written $dir] */gds/*]]
     list [expr {[llength $first] / 2}] [expr {$first eq $second}]
-} -result {9 1}
+} -result {7 1}
 
 test ports-order-ring {port numbers follow the .subckt line} -setup {
     set dir [scratch]
