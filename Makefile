@@ -17,7 +17,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 export OPHLAY_BUILD := $(BUILD)
 
-.PHONY: slice layout-check test test-tcl test-py signoff pending netlists cace mc clean flow-timing
+# The machine's PDK names another kit, and the kit's .spiceinit reads it.
+export PDK := ihp-sg13g2
+
+# capacitor bank whose extracted value is held against the hand value
+CAP_CELL := capbank_w5_l5_n8_centroid_edge
+
+.PHONY: slice layout-check capacitance test test-tcl test-py signoff pending netlists cace mc clean flow-timing
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -32,6 +38,13 @@ slice:
 
 layout-check:
 	@$(PYTHON) scripts/layout_check.py $(wildcard $(BUILD)/manifest/*.json) $(if $(wildcard $(BUILD)/manifest/*.json),,$(BUILD)/manifest/none.json)
+
+capacitance:
+	@mkdir -p $(LOG)
+	@signoff extract signoff/$(BLOCK).toml $(CAP_CELL) > $(LOG)/extract.log 2>&1 || \
+	{ echo "make capacitance: signoff extract failed, see $(LOG)/extract.log"; exit 1; }
+	@tclsh scripts/capacitance.tcl $(BUILD)/manifest/$(CAP_CELL).json \
+	$(BUILD)/extracted/$(CAP_CELL).spice $(BUILD)/capacitance
 
 # ---- tests -------------------------------------------------------------
 
@@ -60,6 +73,7 @@ test:
 	$(MAKE) --no-print-directory test-tcl || status=1; \
 	$(MAKE) --no-print-directory test-py || status=1; \
 	$(MAKE) --no-print-directory layout-check || status=1; \
+	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \

@@ -9,12 +9,15 @@ namespace eval ophlay {
     variable version 0.1
 
     # ---- kit devices ---------------------------------------------------
-    # Sizes in um. The lower width is the model's range, above the
-    # generator's 0.15 um.
+    # Sizes in um. The lower MOS width is the model's range, above the
+    # generator's 0.15 um. The MIM side and area limits are the kit's
+    # MIM.a, MIM.f and MIM.g rules, its longest side the PCell's 1 mm.
     variable devices {
-        sg13_hv_nmos {kind n lmin 0.45 lmax 10 wmin 0.30 wmax 10}
-        sg13_hv_pmos {kind p lmin 0.40 lmax 10 wmin 0.30 wmax 10}
+        sg13_hv_nmos {kind n lmin 0.45 lmax 10   wmin 0.30 wmax 10}
+        sg13_hv_pmos {kind p lmin 0.40 lmax 10   wmin 0.30 wmax 10}
+        cap_cmim     {kind c lmin 1.14 lmax 1000 wmin 1.14 wmax 1000 amin 1.3 amax 5625}
     }
+    variable kind_names {n {NMOS device} p {PMOS device} c {MIM capacitor}}
 
     variable grid 0.005
     variable seed 1
@@ -39,17 +42,26 @@ proc ophlay::path {kind cell} {
 
 # ---- options -----------------------------------------------------------
 
-proc ophlay::options {call argv defaults} {
-    if {[llength $argv] % 2} {
-        error "ophlay: $call: option [lindex $argv end] has no value"
-    }
+# A flag such as -centroid takes no value and reads 1 when given.
+proc ophlay::options {call argv defaults {flags {}}} {
     set opts $defaults
-    foreach {key value} $argv {
-        if {![dict exists $defaults $key]} {
-            error "ophlay: $call: unknown option $key\
-                (known: [join [dict keys $defaults] {, }])"
+    foreach flag $flags {
+        dict set opts $flag 0
+    }
+    set known [concat [dict keys $defaults] $flags]
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set key [lindex $argv $index]
+        if {$key in $flags} {
+            dict set opts $key 1
+            continue
         }
-        dict set opts $key $value
+        if {![dict exists $defaults $key]} {
+            error "ophlay: $call: unknown option $key (known: [join $known {, }])"
+        }
+        if {$index == [llength $argv] - 1} {
+            error "ophlay: $call: option $key has no value"
+        }
+        dict set opts $key [lindex $argv [incr index]]
     }
     return $opts
 }
@@ -64,13 +76,21 @@ proc ophlay::required {call opts keys} {
 
 proc ophlay::device {call option name {kinds {n p}}} {
     variable devices
+    variable kind_names
+    set drawn {}
+    dict for {device info} $devices {
+        if {[dict get $info kind] in $kinds} {
+            lappend drawn $device
+        }
+    }
     if {![dict exists $devices $name]} {
-        error "ophlay: $call: $option $name is not a device of this kit\
-            (known: [join [dict keys $devices] {, }])"
+        error "ophlay: $call: $option $name is not a device that ophlay draws\
+            ($call draws [join $drawn {, }])"
     }
     set info [dict get $devices $name]
     if {[dict get $info kind] ni $kinds} {
-        error "ophlay: $call: $option $name is not allowed here"
+        error "ophlay: $call: $option $name is a [dict get $kind_names [dict get $info kind]],\
+            which $call does not draw ($call draws [join $drawn {, }])"
     }
     return $info
 }

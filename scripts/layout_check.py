@@ -26,6 +26,13 @@ LAYERS = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
 }
 
 LABELS = {
@@ -33,9 +40,16 @@ LABELS = {
     (10, 25): "Metal2",
     (30, 25): "Metal3",
     (50, 25): "Metal4",
+    (67, 25): "Metal5",
+    (126, 25): "TopMetal1",
+    (134, 25): "TopMetal2",
 }
 
-CONDUCTORS = ["GatPoly", "SourceDrain", "Metal1", "Metal2", "Metal3", "Metal4"]
+# The MIM layer stands for the top plate, which reaches TopMetal1 only
+# through Vmim. It never connects to the Metal5 below it.
+CONDUCTORS = ["GatPoly", "SourceDrain", "Metal1", "Metal2", "Metal3", "Metal4",
+              "Metal5", "MIM", "TopMetal1", "TopMetal2"]
+CUT_LAYERS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim", "TopVia2"]
 
 CUTS = [
     ("Cont", "GatPoly", "Metal1"),
@@ -43,6 +57,10 @@ CUTS = [
     ("Via1", "Metal1", "Metal2"),
     ("Via2", "Metal2", "Metal3"),
     ("Via3", "Metal3", "Metal4"),
+    ("Via4", "Metal4", "Metal5"),
+    ("TopVia1", "Metal5", "TopMetal1"),
+    ("Vmim", "MIM", "TopMetal1"),
+    ("TopVia2", "TopMetal1", "TopMetal2"),
 ]
 
 RING_LAYERS = {
@@ -51,6 +69,8 @@ RING_LAYERS = {
 }
 
 DUMMY_LAYERS = ["Activ", "GatPoly", "Cont", "Metal1"]
+
+MIM_DUMMY_LAYERS = ["MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5"]
 
 # Match gate boxes within 2 nm, since the manifest prints coordinates
 # as floats that may round away from the drawn grid.
@@ -102,14 +122,23 @@ def requested_rings(manifest):
     return rings
 
 
+# Transistor dummies come as rows of gates, capacitor dummies as a list
+# of unit boxes with the array they surround.
 def requested_dummies(manifest):
     groups = []
     for level in levels(manifest):
         dummies = level.get("dummies")
         if not dummies:
             continue
-        if not isinstance(dummies, dict) or not isinstance(dummies.get("rows"), list):
-            raise Failure("manifest does not parse: dummies entry without rows")
+        if not isinstance(dummies, dict) or not (
+                isinstance(dummies.get("rows"), list) or isinstance(dummies.get("units"), list)):
+            raise Failure("manifest does not parse: dummies entry without rows or units")
+        if isinstance(dummies.get("units"), list):
+            array = level.get("array")
+            if not isinstance(array, dict) or not all(
+                    isinstance(array.get(key), int) and array[key] > 0 for key in ("columns", "rows")):
+                raise Failure("manifest does not parse: capacitor dummies without their array")
+            dummies = dict(dummies, array=array)
         groups.append(dummies)
     return groups
 
@@ -179,7 +208,7 @@ class Flat:
         regions = {name: self.layer(name) for name in LAYERS}
         regions["SourceDrain"] = regions["Activ"] - regions["GatPoly"]
         self.nets = db.LayoutToNetlist(self.top.name, self.dbu)
-        for name in CONDUCTORS + ["Cont", "Via1", "Via2", "Via3"]:
+        for name in CONDUCTORS + CUT_LAYERS:
             self.nets.register(regions[name], name)
             self.registered[name] = regions[name]
         for name in CONDUCTORS:
@@ -371,6 +400,58 @@ def check_dummies(flat, group):
     return problems
 
 
+# ---- capacitor dummies -------------------------------------------------
+
+def matching(region, box):
+    return [polygon for polygon in region.interacting(db.Region(box)).each()
+            if all(abs(a - b) <= TOLERANCE for a, b in zip(
+                (polygon.bbox().left, polygon.bbox().bottom, polygon.bbox().right, polygon.bbox().top),
+                (box.left, box.bottom, box.right, box.top)))]
+
+
+def check_mim_dummies(flat, group):
+    net = group.get("net", "")
+    boxes = [flat.box(values) for values in group["units"]]
+    if not group.get("edge") and not boxes:
+        return []
+    problems = [missing_layer(layer, "capacitor dummies") for layer in flat.missing(MIM_DUMMY_LAYERS)]
+
+    # a full ring of units around the array
+    columns, rows = group["array"]["columns"], group["array"]["rows"]
+    needed = 2 * (columns + rows) + 4
+    if len(boxes) != needed:
+        problems.append(f"edge dummies: {len(boxes)} recorded, a ring around "
+                        f"{columns} by {rows} units needs {needed}")
+    if not boxes:
+        return problems
+
+    # each recorded unit present and tied
+    capacitors = flat.layer("MIM")
+    tied = flat.label_nets(net) if net else set()
+    for position, box in enumerate(boxes, start=1):
+        where = f"edge dummy {position} at {flat.um(box)}"
+        if not matching(capacitors, box):
+            problems.append(f"{where} is missing")
+        elif not tied:
+            problems.append(f"{where} is not tied to {net}: no label {net} on metal in the top cell")
+        elif flat.net_at("MIM", box.center()) not in tied:
+            problems.append(f"{where} is not tied to {net}")
+
+    # every other unit inside the ring
+    hull = db.Box()
+    for box in boxes:
+        hull += box
+    unit = boxes[0]
+    inner = db.Box(hull.left + unit.width(), hull.bottom + unit.height(),
+                   hull.right - unit.width(), hull.top - unit.height())
+    outside = [polygon for polygon in capacitors.each()
+               if not any(matching(db.Region(polygon), box) for box in boxes)
+               and not polygon.bbox().inside(inner)]
+    for polygon in outside:
+        problems.append(f"capacitor at {flat.um(polygon.bbox())} is not inside the ring of edge dummies")
+    return problems
+
+
 # ---- cells -------------------------------------------------------------
 
 def check_cell(manifest, root):
@@ -389,7 +470,10 @@ def check_cell(manifest, root):
         problems.append("no device found (no gate of GatPoly over Activ, no MIM)")
     problems += check_rings(flat, rings, inside)
     for group in groups:
-        problems += check_dummies(flat, group)
+        if "units" in group:
+            problems += check_mim_dummies(flat, group)
+        else:
+            problems += check_dummies(flat, group)
     return problems
 
 

@@ -16,8 +16,8 @@ REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "scripts" / "layout_check.py"
 CASES = REPO / "tests" / "cases" / "layout_check"
 
-ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, MIM = (
-    (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (36, 0))
+ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, MIM, TOPVIA1 = (
+    (1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (36, 0), (125, 0))
 
 
 # ---- helpers -----------------------------------------------------------
@@ -262,6 +262,92 @@ def test_dummy_gate_floating(tmp_path, build, side):
     status, output = check(path)
     assert status == 1 and f"row 0 {side} dummy 1" in output, output
     assert "is not tied to S" in output, output
+
+
+# ---- capacitor banks ---------------------------------------------------
+
+def capbank_cell(build):
+    return pick(build, lambda manifest: manifest["primitive"] == "capbank"
+                and manifest["dummies"]["edge"], "edge dummies of a capacitor bank")
+
+
+def unit_box(layout, manifest, position):
+    return db.DBox(*manifest["dummies"]["units"][position]).to_itype(layout.dbu)
+
+
+@pytest.mark.parametrize("position", [0, -1])
+def test_capbank_edge_unit_removed(tmp_path, build, position):
+    manifest = capbank_cell(build)
+
+    def edit(layout, cell):
+        centre = unit_box(layout, manifest, position).center()
+        unit = min(cell.each_inst(), key=lambda instance:
+                   instance.bbox().center().distance(centre))
+        unit.delete()
+
+    path = mutate(tmp_path, build, manifest, edit)
+    status, output = check(path)
+    number = len(manifest["dummies"]["units"]) if position == -1 else 1
+    assert status == 1 and f"edge dummy {number} at" in output, output
+    assert "is missing" in output, output
+
+
+# The first edge unit sits in the bottom row, so its tie to the common
+# plate is the TopVia1 just below it.
+def test_capbank_edge_unit_untied(tmp_path, build):
+    manifest = capbank_cell(build)
+
+    def edit(layout, cell):
+        box = unit_box(layout, manifest, 0)
+        below = db.Box(box.left, box.bottom - 2500, box.right, box.bottom)
+        before = db.Region(cell.begin_shapes_rec(layout.layer(*TOPVIA1))).count()
+        cell.flatten(True)
+        carve(layout, cell, [TOPVIA1], below)
+        after = db.Region(cell.shapes(layout.layer(*TOPVIA1))).count()
+        assert after == before - 1
+
+    path = mutate(tmp_path, build, manifest, edit)
+    status, output = check(path)
+    assert status == 1 and "edge dummy 1 at" in output, output
+    assert "is not tied to C" in output, output
+    assert output.count("is not tied") == 1, output
+
+
+@pytest.mark.parametrize("drop", [0, 1])
+def test_capbank_edge_count(tmp_path, build, drop):
+    def edit(manifest):
+        del manifest["dummies"]["units"][:drop]
+
+    path = mutate(tmp_path, build, capbank_cell(build), edit_manifest=edit)
+    status, output = check(path)
+    if drop:
+        assert status == 1 and "edge dummies:" in output and "needs" in output, output
+    else:
+        assert status == 0, output
+
+
+def test_capbank_unit_outside_ring(tmp_path, build):
+    manifest = capbank_cell(build)
+
+    def edit(layout, cell):
+        hull = db.Box()
+        for values in manifest["dummies"]["units"]:
+            hull += db.DBox(*values).to_itype(layout.dbu)
+        cell.shapes(layout.layer(*MIM)).insert(
+            db.Box(hull.right + 2000, hull.bottom, hull.right + 7000, hull.bottom + 5000))
+
+    path = mutate(tmp_path, build, manifest, edit)
+    status, output = check(path)
+    assert status == 1 and "is not inside the ring of edge dummies" in output, output
+
+
+def test_capbank_without_array(tmp_path, build):
+    def edit(manifest):
+        del manifest["array"]
+
+    path = mutate(tmp_path, build, capbank_cell(build), edit_manifest=edit)
+    status, output = check(path)
+    assert status == 1 and "capacitor dummies without their array" in output, output
 
 
 # ---- files -------------------------------------------------------------

@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# sweep_capbank_n8_r1_1_2_4_edge.tcl   Binary groups in order, edge dummies
+# ----------------------------------------------------------------------
+
+ophlay::capbank -dev cap_cmim -units 8 -ratio 1:1:2:4 -dummies edge
