@@ -147,18 +147,8 @@ proc ophlay::mirror_draw {cell dev kind w l counts dummies diode} {
     ophlay::fresh_cell $cell
 
     # unit geometry, from the generator's drawing rules
-    set hl [expr {$l / 2.0}]
-    set hw [expr {$w / 2.0}]
-    set stub_in   [expr {$hl + 0.09}]
-    set stub_out  [expr {$hl + 0.29}]
-    set stub_low  [expr {-($hw + 0.065)}]
-    set stub_high [expr {$hw - 0.125}]
-    set pad_half  [expr {$hl - 0.11}]
-    set pad_low   [expr {$hw - 0.02}]
-    set pad_high  [expr {$hw + 0.27}]
-    set pad_mid   [expr {$hw + 0.125}]
-    set body      [expr {$hw + 0.275}]
-    set pitch     [expr {$l + 1.28}]
+    set geometry [ophlay::unit_geometry $w $l]
+    dict with geometry {}
 
     # rows and tracks
     # Each row has its own set of tracks, S nearest the devices, so that
@@ -205,38 +195,20 @@ proc ophlay::mirror_draw {cell dev kind w l counts dummies diode} {
             incr instance
             ophlay::place $unit unit$instance $x $y [expr {$flip > 0 ? 0 : "v"}]
 
-            set stub_end [expr {$y + $flip * $stub_low}]
             if {$slot eq "D"} {
                 set targets [list [lindex $tracks 0] [lindex $tracks 0]]
             } else {
                 set targets [list [lindex $tracks 0] [lindex $tracks [expr {$slot + 1}]]]
             }
             foreach side {-1 1} target $targets {
-                set x0 [expr {$x + $side * $stub_in}]
-                set x1 [expr {$x + $side * $stub_out}]
-                ophlay::rect m2 $x0 [expr {$target - $flip * 0.15}] \
-                    $x1 [expr {$stub_end + $flip * 0.1}]
-                ophlay::via via2 [expr {($x0 + $x1) / 2.0}] $target
+                ophlay::unit_stub $geometry $x $y $flip $side $target
             }
 
             set gate_y [expr {$y + $flip * $pad_mid}]
             if {$slot eq "D"} {
-                # dummy gate tied to its source stub
-                set top [expr {$y + $flip * $pad_high}]
-                set low [expr {$y + $flip * ($stub_high - 0.05)}]
-                ophlay::rect m2 [expr {$x - $stub_out}] $low [expr {$x - $stub_in}] $top
-                set band [expr {$y + $flip * $pad_low}]
-                ophlay::rect m2 [expr {$x - $stub_in - 0.01}] $band \
-                    [expr {$x - $pad_half + 0.01}] $top
-                lappend row_dummies [list [expr {$x - $hl}] [expr {$y - $hw - 0.095 * $flip}] \
-                    [expr {$x + $hl}] [expr {$y + $hw - 0.095 * $flip}]]
+                lappend row_dummies [ophlay::dummy_tie $geometry $x $y $flip]
             } else {
-                # The pad is grown away from the device to the kit's
-                # 0.144 um2 Metal2 area, which short units fall below.
-                set pad_width [expr {2 * max($pad_half, 0.1)}]
-                set pad_reach [expr {max($pad_high, $pad_low + 0.15 / $pad_width)}]
-                ophlay::rect m2 [expr {$x - $pad_width / 2}] [expr {$y + $flip * $pad_low}] \
-                    [expr {$x + $pad_width / 2}] [expr {$y + $flip * $pad_reach}]
+                ophlay::gate_pad $geometry $x $y $flip
                 ophlay::via via2 $x $gate_y
             }
         }
@@ -249,8 +221,7 @@ proc ophlay::mirror_draw {cell dev kind w l counts dummies diode} {
 
         # tracks on Metal3
         foreach track_y $tracks {
-            ophlay::rect m3 [expr {$spine - 0.15}] [expr {$track_y - 0.15}] \
-                $right [expr {$track_y + 0.15}]
+            ophlay::track $track_y [expr {$spine - 0.15}] $right
         }
     }
 
@@ -339,35 +310,19 @@ proc ophlay::mirror_write {cell dev w l counts dummies diode layout text opts} {
     }
     set total_dummies [expr {2 * $dummies * [llength $rows]}]
     if {$total_dummies > 0} {
-        lappend lines [format "XMDUMMY S S S %s %s w=%su l=%su ng=1 m=%d" \
-            $bulk $dev [ophlay::snap $w] [ophlay::snap $l] $total_dummies]
+        lappend lines [ophlay::dummy_line $dev $w $l $bulk $total_dummies]
     }
     set netlist [ophlay::netlist $cell $ports $lines]
 
     # manifest
     set letters {A B C D E F G H}
     set row_text {}
-    set dummy_rows {}
-    set row_index 0
-    foreach row $rows ends [dict get $layout dummy_gates] {
+    foreach row $rows {
         set names {}
         foreach slot $row {
             lappend names [lindex $letters $slot]
         }
         lappend row_text [json::write string [join $names {}]]
-        set left {}
-        foreach box [lindex $ends 0] {
-            lappend left [ophlay::json_box $box]
-        }
-        set right {}
-        foreach box [lindex $ends 1] {
-            lappend right [ophlay::json_box $box]
-        }
-        lappend dummy_rows [json::write object \
-            row $row_index left $dummies right $dummies \
-            left_gates [json::write array {*}$left] \
-            right_gates [json::write array {*}$right]]
-        incr row_index
     }
     set branch_list {}
     set index 0
@@ -377,22 +332,17 @@ proc ophlay::mirror_write {cell dev w l counts dummies diode layout text opts} {
             name [json::write string [lindex $letters [expr {$index - 1}]]] \
             net [json::write string D$index] ratio $count units $placed]
     }
-    set option_fields {}
-    foreach key [lsort [dict keys $opts]] {
-        lappend option_fields [string range $key 1 end] [ophlay::json_value [dict get $opts $key]]
-    }
     set manifest [ophlay::manifest $cell [list \
         cell      [json::write string $cell] \
         primitive [json::write string mirror] \
         call      [json::write string $text] \
-        options   [json::write object {*}$option_fields] \
+        options   [ophlay::json_options $opts] \
         device    [json::write string $dev] \
         ports     [ophlay::json_list $ports] \
         pins      [ophlay::json_pins [dict get $layout pins]] \
         gds       [json::write string [ophlay::path gds $cell]] \
         rings     [json::write array] \
-        dummies   [json::write object net [json::write string S] \
-                       rows [json::write array {*}$dummy_rows]] \
+        dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
         rows      [json::write array {*}$row_text] \
         branches  [json::write array {*}$branch_list]]]
 
