@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 package ifneeded ophlay 0.1 [list apply {{dir} {
-    foreach file {ophlay unit mirror ring} {
+    foreach file {ophlay unit mirror pair ring} {
         source [file join $dir $file.tcl]
     }
     package provide ophlay 0.1

@@ -114,3 +114,15 @@ proc ophlay::json_dummies {net dummies dummy_gates} {
     return [json::write object net [json::write string $net] \
         rows [json::write array {*}$rows]]
 }
+
+# ---- body ties ---------------------------------------------------------
+
+# One straight tap of diffusion, contacts and Metal1, layered as the
+# ring draws its sides.
+proc ophlay::tap_strip {type x0 y0 x1 y1} {
+    lassign [dict get {psub {hvpsd hvpsc} ntap {hvnsd hvnsc}} $type] diff contact
+    foreach layer [list $diff m1 $contact] inset {0 0.05 0.1} {
+        ophlay::rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
