@@ -75,13 +75,13 @@ proc ophlay::pattern {call option value} {
     }
     set units [string length $value]
     if {$units < 2 || $units > 32} {
-        error "ophlay: $call: $option $value has $units units, not 2 to 32"
+        error "ophlay: $call: $option $value has length $units, not 2 to 32"
     }
     set count_a [regexp -all A $value]
     set count_b [regexp -all B $value]
     if {$count_a != $count_b} {
-        error "ophlay: $call: $option $value has $count_a units of A and\
-            $count_b of B, which must be equal"
+        error "ophlay: $call: $option $value has $count_a A and $count_b B,\
+            which must be equal"
     }
     return $value
 }

@@ -9,43 +9,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root ophlay]
 package require ophlay
 
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
 # ---- helpers -----------------------------------------------------------
-
-set scratch_count 0
-
-proc scratch {} {
-    set dir [makeDirectory scratch[incr ::scratch_count]]
-    set ::env(OPHLAY_BUILD) $dir
-    return $dir
-}
-
-proc written {dir} {
-    return [lsort [glob -nocomplain -directory $dir -types f */*]]
-}
-
-proc contents {files} {
-    set result {}
-    foreach file $files {
-        set channel [open $file]
-        fconfigure $channel -translation binary
-        lappend result $file [read $channel]
-        close $channel
-    }
-    return $result
-}
-
-# A refused call ends in an ophlay: error that names the option and
-# leaves the build folder as it was.
-proc refused {option script {dir {}}} {
-    if {$dir eq ""} {
-        set dir [scratch]
-    }
-    set before [contents [written $dir]]
-    set code [catch {uplevel #0 $script} message]
-    set after [contents [written $dir]]
-    return [list $code [string match "ophlay: *" $message] \
-        [expr {[string first $option $message] >= 0}] [expr {$before eq $after}]]
-}
 
 proc centroids {rows branches} {
     set result {}
@@ -68,32 +34,7 @@ proc centroids {rows branches} {
     return $result
 }
 
-proc mag_ports {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set ports {}
-    foreach {-> name index} [regexp -all -inline {rlabel \S+ \S+ \S+ \S+ \S+ \S+ (\S+)\nport (\d+)} $text] {
-        lappend ports $index $name
-    }
-    set ordered {}
-    foreach {index name} [lsort -integer -stride 2 -index 0 $ports] {
-        lappend ordered $name
-    }
-    return $ordered
-}
-
-proc subckt_ports {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regexp -line {^\.subckt \S+ (.*)$} $text -> ports
-    return $ports
-}
-
 # ---- bad input: mirror -------------------------------------------------
-
-set ok {1 1 1 1}
 
 test mirror-dev-nokit {a made-up kit device} -body {
     refused -dev {ophlay::mirror -dev nokit_nmos -w 2 -l 2}
