@@ -11,11 +11,12 @@ package require ophlay
 ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
 set cell [ophlay::mirror -dev sg13_hv_pmos -w 8 -l 1 -ratio 1:1 -dummies 1]
 ophlay::ring -type ntap -around $cell
+ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1
 ```
 
 The library is being proved on the analog slice of a per-pixel floating-point
-dual-slope converter for an infrared readout. The primitives `mirror` and `ring`
-and the layout check are built. The `pair` and `capbank` primitives, the slice's
+dual-slope converter for an infrared readout. The primitives `mirror`, `pair`
+and `ring` and the layout check are built. The `capbank` primitive, the slice's
 sub-blocks and its benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
