@@ -144,6 +144,8 @@ proc ophlay::pair_draw {cell dev w l pattern dummies tie} {
         set strip_low [expr {$gate_end + 0.5}]
         set strip_high [expr {$strip_low + 0.36}]
         if {$tie eq "ntap"} {
+            # One well over the units' own wells and the strip, 0.62 um
+            # beyond every diffusion as the generator draws it.
             ophlay::rect nwell [expr {-$stub_out - 0.67}] [expr {-$hw - 0.715}] \
                 [expr {$row_right + 0.67}] [expr {$strip_high + 0.62}]
         }
