@@ -47,8 +47,6 @@ proc group_counts {grid groups} {
     return $counts
 }
 
-set ok {1 1 1 1}
-
 # ---- bad input ---------------------------------------------------------
 
 test capbank-dev-nokit {a made-up kit capacitor} -body {

@@ -69,3 +69,6 @@ proc subckt_ports {path} {
     regexp -line {^\.subckt \S+ (.*)$} $text -> ports
     return $ports
 }
+
+# result of a clean refusal
+set ok {1 1 1 1}

@@ -11,7 +11,7 @@ package require ophlay
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# ---- helpers -------------------------------------------------------------
+# ---- helpers -----------------------------------------------------------
 
 proc centroids {rows branches} {
     set result {}
@@ -35,8 +35,6 @@ proc centroids {rows branches} {
 }
 
 # ---- bad input: mirror -------------------------------------------------
-
-set ok {1 1 1 1}
 
 test mirror-dev-nokit {a made-up kit device} -body {
     refused -dev {ophlay::mirror -dev nokit_nmos -w 2 -l 2}
