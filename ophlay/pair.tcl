@@ -98,11 +98,14 @@ proc ophlay::pair_draw {cell dev w l pattern dummies tie} {
     # tracks
     # Drains below the row and gates above it, A nearer the devices on
     # both sides. Every stub of either side runs to the farther track, so
-    # that A and B carry the same Metal2.
+    # that A and B carry the same Metal2. A second source track beyond DB
+    # gives DB the same neighbours as DA, so both drains see equal
+    # coupling, and every source stub runs on to reach it.
     set slots [concat [lrepeat $dummies D] [split $pattern {}] [lrepeat $dummies D]]
     set columns [llength $slots]
     set source [expr {-$body - 0.65}]
     set drains [dict create A [expr {$source - 0.6}] B [expr {$source - 1.2}]]
+    set shield [expr {$source - 1.8}]
     set gates [dict create A [expr {$body + 0.65}] B [expr {$body + 1.25}]]
     set drain_end [dict get $drains B]
     set gate_end [dict get $gates B]
@@ -120,12 +123,12 @@ proc ophlay::pair_draw {cell dev w l pattern dummies tie} {
 
         if {$slot eq "D"} {
             foreach side {-1 1} {
-                ophlay::unit_stub $geometry $x 0 1 $side $source
+                ophlay::source_stub $geometry $x $side $source $shield
             }
             lappend row_dummies [ophlay::dummy_tie $geometry $x 0 1]
             continue
         }
-        ophlay::unit_stub $geometry $x 0 1 -1 $source
+        ophlay::source_stub $geometry $x -1 $source $shield
         ophlay::unit_stub $geometry $x 0 1 1 [dict get $drains $slot] $drain_end
         ophlay::gate_pad $geometry $x 0 1
         ophlay::rect m2 [expr {$x - 0.1}] $pad_low [expr {$x + 0.1}] [expr {$gate_end + 0.15}]
@@ -133,7 +136,7 @@ proc ophlay::pair_draw {cell dev w l pattern dummies tie} {
     }
 
     # tracks on Metal3
-    foreach y [list $source {*}[dict values $drains] {*}[dict values $gates]] {
+    foreach y [list $source {*}[dict values $drains] $shield {*}[dict values $gates]] {
         ophlay::track $y $left $right
     }
 
@@ -171,6 +174,11 @@ proc ophlay::pair_draw {cell dev w l pattern dummies tie} {
     return [dict create unit $unit ports $ports pins $pins tie $tie \
         dummy_gates [list [list [lrange $row_dummies 0 [expr {$dummies - 1}]] \
             [lrange $row_dummies $dummies end]]]]
+}
+
+proc ophlay::source_stub {geometry x side source shield} {
+    ophlay::unit_stub $geometry $x 0 1 $side $source $shield
+    ophlay::via via2 [expr {$x + $side * ([dict get $geometry stub_in] + 0.1)}] $shield
 }
 
 # ---- files -------------------------------------------------------------

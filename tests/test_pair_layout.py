@@ -2,6 +2,7 @@
 # test_pair_layout.py   Dummies, wiring balance and body tie of pairs
 # ----------------------------------------------------------------------
 
+import subprocess
 import sys
 
 import klayout.db as db
@@ -114,3 +115,27 @@ def test_pair_bulk_label_on_tap_strip(build):
         assert under.count() == 1, f"{cell}: the B strip holds {under.count()} taps"
         assert under.bbox().left <= gates.left and under.bbox().right >= gates.right, \
             f"{cell}: the {kind} strip does not run along the whole row"
+
+
+# ---- drain coupling ------------------------------------------------------
+# Equal metal alone left DA between the source and DB tracks, so DA read
+# 23% more wiring capacitance than DB before the second source track.
+
+def wiring_ff(netlist):
+    totals = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].startswith("C"):
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + float(fields[3]) * 1e15
+    return totals
+
+
+def test_pair_drains_see_equal_wiring_capacitance(build):
+    cell = "pair_p_w8_l1_ABBA_d1"
+    result = subprocess.run(["signoff", "extract", "signoff/pixel_slice.toml", cell],
+                            cwd=REPO, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    totals = wiring_ff(REPO / "build" / "extracted" / f"{cell}.spice")
+    assert totals.get("DA", 0) > 1 and totals.get("DB", 0) > 1, totals
+    assert abs(totals["DA"] / totals["DB"] - 1) < 0.02, totals
