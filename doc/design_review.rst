@@ -10,9 +10,10 @@ recomputed its budgets and reported only faults that they could show, each with
 its failing case. The plan was then fixed. No limit of the specification was
 eased.
 
-At the time of writing, only the layout primitives ``ophlay::mirror`` and
-``ophlay::ring`` and the layout check are being built. A finding whose part is
-not built yet names the test or run that will cover it.
+The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
+``ophlay::capbank`` and ``ophlay::ring`` and the layout check are built. The
+slice's sub-blocks and benches are not built yet. A finding whose part is not
+built yet names the test or run that will cover it.
 
 1. Findings of the first review
 ===============================
@@ -203,21 +204,60 @@ in the project's pending list under the key shown.
        cell passes any ring around a capacitor bank, which has no gates,
        even one drawn beside the bank. A check that counts dummy gates at
        each row end cannot see the edge dummies of a capacitor bank.
-     - Fixed for the mirror and the ring, as the layout check was written.
-       Not built yet for the edge dummies of the capacitor bank.
+     - Fixed. The mirror and the ring were checked from the first version
+       of the layout check, and the edge dummies of the capacitor bank since
+       the capbank primitive was added.
      - The manifest records the expected position of every dummy, and the
        layout check tests each position. A ring must enclose every device
        shape of its cell (MOS gates and MIM), and the check fails a cell
        in which it finds none. The layout check's tests include a ring that
-       encloses nothing and a ring drawn beside the devices. The edge
-       dummies of the capacitor bank will be checked when the capbank
-       primitive is built.
-     - unbuilt:capbank
+       encloses nothing and a ring drawn beside the devices. For a capacitor
+       bank the check counts the recorded edge units against its array,
+       finds a MIM at each recorded box, traces each dummy's top plate to
+       the common plate and fails any other MIM outside the ring. Its tests
+       remove the first and the last edge unit, cut one dummy's TopVia1, drop
+       one recorded unit and place a MIM outside the ring.
+     - none
 
-3. Status
+3. Findings of the primitive work
+=================================
+
+The cases below were found in extraction runs of the built primitives. Each
+figure is the total of the extracted wiring capacitors on a net, from
+``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 34 20
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The pair's drains carried equal metal but unequal capacitance. DA lay
+       between the S and DB tracks and DB beside DA alone, so in
+       ``pair_p_w8_l1_ABBA_d1`` DA read 8.70 fF and DB 7.06 fF, 23% apart. In
+       a latch or a comparator's input stage that difference is an offset.
+     - Medium
+     - A second source track was placed beyond DB, so both drains have a
+       source track on one side and the other drain on the other. Both now
+       read 8.93 fF (the library datasheet, section 7, at commit 4b7e69a).
+     - ``test_pair_drains_see_equal_wiring_capacitance``, which holds DA and
+       DB within 2%.
+   * - In a capacitor bank of several groups the channel wiring adds 7.4% to
+       16% of a group's MIM capacitance to C, independent of its unit count,
+       and up to 27 fF between groups, so a binary ratio of 4 um or 5 um
+       units is off by several percent.
+     - Low
+     - None in the primitive. The figures are given in the library datasheet,
+       section 7, so that a block that needs an exact ratio can choose larger
+       units. The integration capacitor is one group and has no channels.
+     - Not covered by a test.
+
+4. Status
 =========
 
-Apart from the layout check's tests named in case 4 of the second review, none
-of the tests or runs in the two tables exists yet, and none has been run. Each
-stays in the project's pending list until its part is built and its figure is
-met.
+Apart from the layout check's tests named in case 4 of the second review and
+the tests named in section 3, none of the tests or runs in the tables exists
+yet, and none has been run. Each stays in the project's pending list until its
+part is built and its figure is met.

@@ -6,8 +6,9 @@ Flow
 
 Every layout, netlist and manifest is built from the scripts in ``cells/`` by
 one Magic run (``make slice``), into ``build/``. ``make test`` then runs the
-package tests in Magic, the layout-check tests in pytest, the layout check on
-every manifest and ``signoff run signoff/pixel_slice.toml`` whole, prints
+package tests in Magic, the Python tests in pytest, the layout check on every
+manifest, the capacitance check of one bank and
+``signoff run signoff/pixel_slice.toml`` whole, prints
 ``signoff/pending`` and ends with the count of unit tests. ``.ci/run`` installs
 the packages it needs and calls ``make test``.
 
@@ -18,6 +19,7 @@ Target                     Does
 =========================  =====================================================
 ``make slice``             builds every cell script into ``build/``
 ``make layout-check``      checks every ring and dummy against its manifest
+``make capacitance``       one extracted bank against its hand value
 ``make test``              all of the above, the unit tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
 ``make netlists``          not built yet, exits non-zero
@@ -28,18 +30,21 @@ Target                     Does
 2. Run times
 ------------
 
-The times below were taken on this project's eight-core machine on 2026-12-19,
-at commit 252f942, with the 15 cell scripts of that commit. Build and sign-off
-times are medians of three whole-process runs.
+The times below were taken on this project's eight-core machine on 2026-12-20,
+at commit 4b7e69a, with the 34 cell scripts of that commit. The build time is
+the median of three whole-process runs and the sign-off time is one run.
 
 =====================================================  ============
 Run                                                    Wall time
 =====================================================  ============
-``make slice`` (15 cell scripts, 30 cells)             2.1 s
-``signoff run signoff/pixel_slice.toml``               18.8 s
+``make slice`` (34 cell scripts)                       1.9 s
+``signoff run signoff/pixel_slice.toml``               32.1 s
 =====================================================  ============
 
-The sign-off spends most of its time in the kit's KLayout DRC deck.
+The sign-off spends most of its time in the kit's KLayout DRC deck and in the
+two planted faults, each of which rebuilds a copy of the project. At commit
+252f942, with 15 cell scripts and one fault, the same runs took 2.1 s and
+18.8 s (medians of three).
 
 3. Cost of a primitive call
 ---------------------------
@@ -76,3 +81,30 @@ Run                                                    Wall time
 =====================================================  ============
 ``.ci/run``, eight cores                               38 s
 =====================================================  ============
+
+5. Capacitance of an extracted bank
+-----------------------------------
+
+``make capacitance`` extracts the statement's bank
+(``ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge``) with
+``signoff extract`` and simulates the extracted netlist in ngspice at the
+typical corner. A 1 V AC source at 1 MHz drives T1 while every other port is
+grounded, and the capacitance is the imaginary part of the source current over
+2 pi f. The hand value is the unit count times 1.5 fF/um2 of area plus
+0.04 fF/um of edge, and the check fails outside 0.90 to 1.10 of it, which a
+factor of two or a sign error of the current cannot meet. The figures below
+come from one run of ``make capacitance`` at commit 4b7e69a.
+
+====================================  ============
+Quantity                              Value
+====================================  ============
+units of 5 um by 5 um                 8
+hand value                            306.40 fF
+measured, extracted netlist           317.20 fF
+ratio                                 1.0352
+====================================  ============
+
+The extracted netlist holds the eight MIM devices, 10.33 fF of wiring from T1
+to C (the TopMetal1 pads and the joins between them over the Metal5 sheet) and
+0.47 fF from T1 to the substrate, which together give the 10.80 fF between the
+two values.

@@ -6,9 +6,10 @@ ophlay layout primitives
 
 ophlay is loaded in Magic after the kit's ``ihp-sg13g2.magicrc`` with
 ``package require ophlay``. Each primitive is a proc in namespace ``ophlay``
-with named options. A call draws one cell with unit devices from the kit's
-generators (``sg13_hv_nmos`` and ``sg13_hv_pmos``, one finger each), writes three
-files and returns the cell's name. Every option is checked before anything is
+with named options. A call draws one cell, writes three files and returns the
+cell's name. Transistor arrays are built of unit devices from the kit's
+generators (``sg13_hv_nmos`` and ``sg13_hv_pmos``, one finger each), and the
+capacitor bank of unit ``cap_cmim`` capacitors drawn by ophlay itself. Every option is checked before anything is
 drawn, so a refused call writes no file and leaves the files of earlier calls as
 they were.
 
@@ -20,7 +21,7 @@ File                           Contents
 =============================  ==================================================
 ``build/mag/CELL.mag``         layout, ports labelled on metal in the top cell
 ``build/gds/CELL.gds``         the same layout as Magic writes it, for the check
-``build/spice/CELL.spice``     ``.subckt CELL ports``, one line a branch
+``build/spice/CELL.spice``     ``.subckt CELL ports``, one line a branch or group
 ``build/manifest/CELL.json``   the call, pins, rings and the position of every
                                dummy
 =============================  ==================================================
@@ -111,7 +112,10 @@ S track. Every drain stub, of A or of B, runs down to the level of the DB track
 and has a Via2 only on the drain track of its side. Every gate pad carries a
 Metal2 stub up to the level of the GB track, again with a Via2 only on the gate
 track of its side. The two drain tracks have the same length, and so have the
-two gate tracks. Dummies have gate, source and drain on the S track, as in the
+two gate tracks. A second source track lies beyond DB, so that DB has a source
+track on one side and DA on the other, as DA has. Every source stub runs down
+to it with a Via2 on both source tracks, and the two drains then see the same
+wiring capacitance (section 7). Dummies have gate, source and drain on the S track, as in the
 mirror. The tracks are 0.3 um wide on a 0.6 um pitch. Their heights are given
 below from the origin of the units, which the generator places 0.095 um above
 the centre of the channel, with W the unit width.
@@ -124,6 +128,7 @@ GA                      W/2 + 0.925            Metal3
 S                       -(W/2 + 0.925)         Metal3
 DA                      -(W/2 + 1.525)         Metal3
 DB                      -(W/2 + 2.125)         Metal3
+S, second track         -(W/2 + 2.725)         Metal3
 body-tie strip          W/2 + 2.025 to         tap, Metal1
                         W/2 + 2.385
 ======================  =====================  ===============
@@ -158,7 +163,74 @@ one line for the dummies, all on bulk net B. The manifest records the pattern
 as its one row, and the dummies' channel boxes in the mirror's form, so the
 layout check treats both primitives alike.
 
-4. Tap ring
+4. Capacitor bank
+-----------------
+
+``ophlay::capbank`` draws an array of unit ``cap_cmim`` capacitors whose top
+plates form one or more groups and whose bottom plates share one common plate.
+Each unit is a MIM of ``-w`` by ``-l`` on its own Metal5 plate, with a MIM
+contact inset by 0.2 um and a TopMetal1 pad over it. The units are placed on a
+sheet of Metal5 that joins every bottom plate, and the sheet is the common plate
+``C``. Its options are listed below.
+
+=============  ===========================  ====================================
+Option         Values                       Default
+=============  ===========================  ====================================
+``-dev``       cap_cmim                     required
+``-w``         1.14 to 1000 um, 5 nm grid   5
+``-l``         1.14 to 1000 um, 5 nm grid   5
+``-units``     1 to 64                      required
+``-ratio``     a[:b...] summing to          one group of all units
+               ``-units``, 6 groups at most
+``-centroid``  flag, no value               off
+``-dummies``   edge or none                 none
+``-name``      cell name                    derived from the options
+=============  ===========================  ====================================
+
+A unit must also hold between 1.3 um2 and 5625 um2 of MIM (the kit's MIM.f and
+MIM.g rules), so a 1.14 um square is refused and 1.14 um by 1.145 um is the
+smallest unit drawn.
+
+The array has exactly ``-units`` places, in the most nearly square shape that
+is never taller than wide (8 units give 4 by 2, 16 give 4 by 4). Without
+``-centroid`` the groups fill the array in order, row by row from the bottom.
+With it, a unit and its image turned by 180 degrees about the array centre
+always belong to the same group, so every group has its centroid at the centre.
+A group with an odd count then needs the centre place, which only an array of
+odd size has, so a ratio with two or more odd groups is refused with
+``-centroid`` (1:1:2:4 on 8 units, for example). The groups are interleaved
+along the lower half of the array by the same spreading rule as the mirror.
+
+With ``-dummies edge`` one ring of dummy units surrounds the array at the same
+pitch. The top plate of each dummy is tied to the common plate by a TopVia1
+placed just outside its MIM on the outer side of the array, so a dummy holds
+no charge. The manifest records the MIM box of every dummy and the size of the
+array, and the layout check looks for each of them.
+
+The top plates are wired on TopMetal1. With one group the pads of neighbouring
+units are joined across the gaps, and the units sit at the least pitch that
+keeps the MIM spacing and the TopMetal1 spacing between unrelated pads. With
+several groups a channel is left above each row of units. Every pad carries a
+TopMetal1 stub up into the channel to a TopMetal2 track of its own group, and
+each group's tracks end on a TopMetal1 bus right of the array, where its port
+is labelled. The channel holds one track a group, so it costs about 4 um of
+height for each group. The common plate is labelled on Metal5 at the lower left
+corner of the sheet.
+
+The ports are listed below.
+
+======  =====================================================================
+Port    Function
+======  =====================================================================
+T1...   top plate of each group, in ratio order, on TopMetal1
+C       common bottom plate on Metal5, dummies included
+======  =====================================================================
+
+The netlist gives one ``cap_cmim`` line a group with its top plate first and
+``m`` set to the group's unit count, and one line for the dummies with both
+plates on ``C``.
+
+5. Tap ring
 -----------
 
 ``ophlay::ring -type psub|ntap -around CELL [-name NAME]`` draws a new cell that
@@ -173,7 +245,7 @@ A ring is refused around a cell that ophlay did not build, an ntap ring around
 NMOS devices, and a psub ring around PMOS devices, whose wells it would leave
 untied.
 
-5. Layout check
+6. Layout check
 ---------------
 
 Extraction cannot see a ring or a dummy, so ``make layout-check`` reads every
@@ -181,10 +253,14 @@ manifest and the GDS beside it with KLayout's ``klayout.db``. A cell fails where
 a ring is not one closed loop of tap diffusion with contacts and Metal1 that
 encloses every device, where a ring is of the wrong type, where a row end holds
 fewer dummies than asked for at their recorded positions, or where a dummy gate
-is not on its tie net. A missing GDS, a manifest that does not parse or a
-missing layer is a failure.
+is not on its tie net. For a capacitor bank with edge dummies it fails where
+the manifest records fewer or more dummy units than a ring around its array
+needs, where a MIM is missing at a recorded box, where a dummy's top plate does
+not reach the label ``C`` through Vmim, TopMetal1 and TopVia1, or where any
+other MIM lies outside the ring. A missing GDS, a manifest that does not parse
+or a missing layer is a failure.
 
-6. Limits
+7. Limits
 ---------
 
 A mirror without a ring has no substrate or well tie and breaks the kit's
@@ -192,19 +268,47 @@ latch-up rules (LU.a and LU.b) on its own. Only ringed mirrors are listed for
 sign-off, and a bare mirror is meant to sit inside a larger cell's ties. A pair
 is listed with or without its ring, since a bare pair has its own strip.
 
-The equal metal of a pair does not give equal capacitance. DA lies between the
-S and DB tracks while DB has no track beyond it, so DA couples more to S. The
-figures below come from one run of ``signoff extract`` on three built cells
-and are the total wiring capacitance of each net in fF.
+The wiring capacitance of a pair's drains and gates is listed below, as the
+total of every extracted wiring capacitor on each net in fF, from one run of
+``signoff extract`` on each cell at commit 4b7e69a. Before the second source
+track was added, DA read 8.70 fF and DB 7.06 fF in the first cell, because DA
+lay between two tracks and DB beside one.
 
 =============================  ======  ======  ======  ======
 Cell                           DA      DB      GA      GB
 =============================  ======  ======  ======  ======
-pair_p_w8_l1_ABBA_d1           8.70    7.06    6.23    6.20
-pair_p_w4_l1_ABBA_d1_ntap      6.73    5.11    4.82    4.85
-pair_n_w2_l2_ABBA_d1           7.38    5.06    6.23    6.33
+pair_p_w8_l1_ABBA_d1           8.93    8.93    6.23    6.20
+pair_p_w4_l1_ABBA_d1_ntap      6.95    6.95    4.82    4.85
+pair_n_w2_l2_ABBA_d1           7.61    7.60    6.24    6.33
 =============================  ======  ======  ======  ======
 
-In the first cell DA exceeds DB by 1.64 fF, and their coupling to S alone
-differs by 2.01 fF (5.18 fF against 3.17 fF). The gates differ by less than
-2%.
+The gates still differ by up to 1.4%, because GB lies next to the body-tie
+strip or the ring and GA next to the units.
+
+A bank with several groups pays for its channels in wiring. The figures below
+are the extracted wiring capacitors of two built banks in fF, from one run of
+``signoff extract`` on each cell at commit 4b7e69a, beside the MIM capacitance
+of each group from the unit area and edge. The MIM value of a 4 um unit is
+24.64 fF and of a 5 um unit 38.30 fF.
+
+===========================================  =====  =======  =========  ==========
+Cell and group                               Units  MIM fF   Wiring to  Wiring to
+                                                             C, fF      groups, fF
+===========================================  =====  =======  =========  ==========
+capbank_w4_l4_n16_r2_2_4_8_centroid_edge T1  2      49.28    6.22       8.06
+capbank_w4_l4_n16_r2_2_4_8_centroid_edge T2  2      49.28    5.25       9.33
+capbank_w4_l4_n16_r2_2_4_8_centroid_edge T3  4      98.56    12.02      27.10
+capbank_w4_l4_n16_r2_2_4_8_centroid_edge T4  8      197.12   31.44      25.29
+capbank_w5_l5_n8_r1_1_2_4_edge T1            1      38.30    2.92       2.96
+capbank_w5_l5_n8_r1_1_2_4_edge T2            1      38.30    2.84       4.82
+capbank_w5_l5_n8_r1_1_2_4_edge T3            2      76.60    6.97       3.19
+capbank_w5_l5_n8_r1_1_2_4_edge T4            4      153.20   16.68      0.15
+===========================================  =====  =======  =========  ==========
+
+The wiring to C adds 7.4% to 16% to a group's capacitance and does not scale
+with its unit count, so the ratio of two groups is off by several percent at
+these unit sizes. The coupling between groups comes mostly from neighbouring
+TopMetal2 tracks in a channel. A bank whose ratio must hold to better than that
+needs larger units, for which the channels cost relatively less. A bank of one
+group has no channels and its wiring to C is 3.4% of its MIM capacitance
+(Flow, section 5).

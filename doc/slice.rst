@@ -247,10 +247,10 @@ search steps.
 7. Status
 =========
 
-None of the sub-blocks or benches above is built yet. The parts being built
-now are the layout primitives ``ophlay::mirror``, ``ophlay::pair`` and
-``ophlay::ring`` and the layout check. The sizing study, the ``capbank``
-primitive and the netlisting step are not built yet either. The capacitor, swing and derived
+None of the sub-blocks or benches above is built yet. The layout primitives
+``ophlay::mirror``, ``ophlay::pair``, ``ophlay::capbank`` and ``ophlay::ring``
+and the layout check are built. The sizing study and the netlisting step are
+not built yet. The capacitor, swing and derived
 currents in this description (31.2 uA, about 90 nA) follow the plan's example
 of 6 pF and 1.0 V, and no figure in it was measured.
 

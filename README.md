@@ -1,10 +1,10 @@
 # ophlay
 
 ophlay is a Tcl library of layout primitives for thick-oxide analog design in
-IHP SG13G2, driven from Magic. Each primitive draws one cell from the kit's own
-device generators, writes a netlist for netgen and a manifest of the rings and
-dummies that were asked for, and returns the cell's name so that a later call
-can wrap or place it.
+IHP SG13G2, driven from Magic. Each primitive draws one cell, its transistors
+from the kit's own device generators, writes a netlist for netgen and a manifest
+of the rings and dummies that were asked for, and returns the cell's name so
+that a later call can wrap or place it.
 
 ```tcl
 package require ophlay
@@ -12,12 +12,13 @@ ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
 set cell [ophlay::mirror -dev sg13_hv_pmos -w 8 -l 1 -ratio 1:1 -dummies 1]
 ophlay::ring -type ntap -around $cell
 ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1
+ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
 ```
 
 The library is being proved on the analog slice of a per-pixel floating-point
-dual-slope converter for an infrared readout. The primitives `mirror`, `pair`
-and `ring` and the layout check are built. The `capbank` primitive, the slice's
-sub-blocks and its benches are not built yet. Everything still open is listed in
+dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
+`capbank` and `ring` and the layout check are built. The slice's sub-blocks and
+its benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
@@ -29,8 +30,9 @@ The main job builds every layout, netlist and manifest from the cell scripts in
 make slice
 ```
 
-The tests build the cells, run the package and layout-check tests, check every
-ring and dummy, and run the sign-off:
+The tests build the cells, run the package and Python tests, check every ring
+and dummy, hold one extracted capacitor bank against its hand value, and run
+the sign-off:
 
 ```sh
 make test
@@ -44,11 +46,11 @@ times in `doc/flow.rst`, and the slice as planned in `doc/slice.rst`.
 
 Sign-off is the command `signoff`, which this project needs and does not contain.
 `make test` runs `signoff run signoff/pixel_slice.toml` whole. It runs the kit's
-KLayout DRC and LVS, extracts parasitics and holds every figure against the
-specification table in `signoff/pixel_slice.limits.toml`, a copy of the locked
-table. The last line of its output is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+KLayout DRC decks and LVS by Magic and netgen, extracts parasitics and holds
+every figure against the specification table in
+`signoff/pixel_slice.limits.toml`, a copy of the locked table. The last line of
+its output is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 ## Tools
 
@@ -60,10 +62,10 @@ The project uses these tools of the machine, and installs nothing of its own:
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
 | xschem | schematics and benches (not used yet) |
-| ngspice | benches (not used yet) |
+| ngspice | the capacitance check of an extracted bank; benches are not written yet |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
-| tcllib | JSON output of the manifests |
-| pytest | tests of the layout check |
+| tcllib | JSON output and reading of the manifests |
+| pytest | tests of the layout check, the pair wiring and the capacitance check |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
 because no bench exists.
