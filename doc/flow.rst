@@ -73,13 +73,14 @@ two cells with their GDS, netlists and manifests.
 -------------------------
 
 CI must end within 60 minutes on a two-core machine. The whole ``.ci/run`` on a
-clean clone of commit 252f942, with an empty HOME and installs included, took
-the time below in one run. A two-core machine has not been timed.
+clean clone, with an empty HOME and installs included, took the times below in
+one run each. A two-core machine has not been timed.
 
 =====================================================  ============
 Run                                                    Wall time
 =====================================================  ============
-``.ci/run``, eight cores                               38 s
+``.ci/run`` at commit 252f942, eight cores             38 s
+``.ci/run`` at commit 5129866, eight cores             65 s
 =====================================================  ============
 
 5. Capacitance of an extracted bank
