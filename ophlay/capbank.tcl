@@ -458,14 +458,6 @@ proc ophlay::capbank_write {cell dev w l counts grid layout text opts} {
 
     # manifest
     set letters {A B C D E F}
-    set placement {}
-    foreach row $grid {
-        set names {}
-        foreach group $row {
-            lappend names [lindex $letters $group]
-        }
-        lappend placement [json::write string [join $names {}]]
-    }
     set group_list {}
     foreach count $counts group [lsearch -all $counts *] {
         lappend group_list [json::write object \
@@ -476,28 +468,17 @@ proc ophlay::capbank_write {cell dev w l counts grid layout text opts} {
     foreach box $boxes {
         lappend dummy_list [ophlay::json_box $box]
     }
-    set option_fields {}
-    foreach key [lsort [dict keys $opts]] {
-        lappend option_fields [string range $key 1 end] [ophlay::json_value [dict get $opts $key]]
-    }
-    set manifest [ophlay::manifest $cell [list \
-        cell      [json::write string $cell] \
-        primitive [json::write string capbank] \
-        call      [json::write string $text] \
-        options   [json::write object {*}$option_fields] \
-        device    [json::write string $dev] \
-        ports     [ophlay::json_list $ports] \
-        pins      [ophlay::json_pins [dict get $layout pins]] \
-        gds       [json::write string [ophlay::path gds $cell]] \
-        rings     [json::write array] \
-        array     [json::write object columns [dict get $layout columns] \
-                       rows [dict get $layout rows] \
-                       pitch_x [dict get $layout pitch_x]] \
-        groups    [json::write array {*}$group_list] \
-        placement [json::write array {*}$placement] \
-        dummies   [json::write object net [json::write string C] \
-                       edge [expr {[llength $boxes] > 0 ? "true" : "false"}] \
-                       units [json::write array {*}$dummy_list]]]]
+    set manifest [ophlay::manifest $cell [concat \
+        [ophlay::manifest_head $cell capbank $text $opts $dev $ports [dict get $layout pins]] \
+        [list \
+            array     [json::write object columns [dict get $layout columns] \
+                           rows [dict get $layout rows] \
+                           pitch_x [dict get $layout pitch_x]] \
+            groups    [json::write array {*}$group_list] \
+            placement [ophlay::json_rows $grid] \
+            dummies   [json::write object net [json::write string C] \
+                           edge [expr {[llength $boxes] > 0 ? "true" : "false"}] \
+                           units [json::write array {*}$dummy_list]]]]]
 
     ophlay::save_cell $cell [list [dict get $layout unit]]
     ophlay::write_text [ophlay::path spice $cell] $netlist

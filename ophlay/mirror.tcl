@@ -316,14 +316,6 @@ proc ophlay::mirror_write {cell dev w l counts dummies diode layout text opts} {
 
     # manifest
     set letters {A B C D E F G H}
-    set row_text {}
-    foreach row $rows {
-        set names {}
-        foreach slot $row {
-            lappend names [lindex $letters $slot]
-        }
-        lappend row_text [json::write string [join $names {}]]
-    }
     set branch_list {}
     set index 0
     foreach count $counts placed $units {
@@ -332,19 +324,12 @@ proc ophlay::mirror_write {cell dev w l counts dummies diode layout text opts} {
             name [json::write string [lindex $letters [expr {$index - 1}]]] \
             net [json::write string D$index] ratio $count units $placed]
     }
-    set manifest [ophlay::manifest $cell [list \
-        cell      [json::write string $cell] \
-        primitive [json::write string mirror] \
-        call      [json::write string $text] \
-        options   [ophlay::json_options $opts] \
-        device    [json::write string $dev] \
-        ports     [ophlay::json_list $ports] \
-        pins      [ophlay::json_pins [dict get $layout pins]] \
-        gds       [json::write string [ophlay::path gds $cell]] \
-        rings     [json::write array] \
-        dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
-        rows      [json::write array {*}$row_text] \
-        branches  [json::write array {*}$branch_list]]]
+    set manifest [ophlay::manifest $cell [concat \
+        [ophlay::manifest_head $cell mirror $text $opts $dev $ports [dict get $layout pins]] \
+        [list \
+            dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
+            rows      [ophlay::json_rows $rows] \
+            branches  [json::write array {*}$branch_list]]]]
 
     ophlay::save_cell $cell [list [dict get $layout unit]]
     ophlay::write_text [ophlay::path spice $cell] $netlist

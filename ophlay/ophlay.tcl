@@ -323,6 +323,34 @@ proc ophlay::json_box {box} {
     return [json::write array {*}$items]
 }
 
+# The fields that open every manifest, in their fixed order.
+proc ophlay::manifest_head {cell primitive text opts dev ports pins} {
+    return [list \
+        cell      [json::write string $cell] \
+        primitive [json::write string $primitive] \
+        call      [json::write string $text] \
+        options   [ophlay::json_options $opts] \
+        device    [json::write string $dev] \
+        ports     [ophlay::json_list $ports] \
+        pins      [ophlay::json_pins $pins] \
+        gds       [json::write string [ophlay::path gds $cell]] \
+        rings     [json::write array]]
+}
+
+# One string a row, each unit named by the letter of its branch or group.
+proc ophlay::json_rows {rows} {
+    set letters {A B C D E F G H}
+    set items {}
+    foreach row $rows {
+        set names {}
+        foreach slot $row {
+            lappend names [lindex $letters $slot]
+        }
+        lappend items [json::write string [join $names {}]]
+    }
+    return [json::write array {*}$items]
+}
+
 proc ophlay::manifest {cell fields} {
     return "[json::write object {*}$fields]\n"
 }

@@ -208,19 +208,12 @@ proc ophlay::pair_write {cell dev w l pattern dummies layout text opts} {
             gate  [json::write string G$side] \
             units $units]
     }
-    set fields [list \
-        cell      [json::write string $cell] \
-        primitive [json::write string pair] \
-        call      [json::write string $text] \
-        options   [ophlay::json_options $opts] \
-        device    [json::write string $dev] \
-        ports     [ophlay::json_list $ports] \
-        pins      [ophlay::json_pins [dict get $layout pins]] \
-        gds       [json::write string [ophlay::path gds $cell]] \
-        rings     [json::write array] \
-        dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
-        rows      [ophlay::json_list [list $pattern]] \
-        branches  [json::write array {*}$sides]]
+    set fields [concat \
+        [ophlay::manifest_head $cell pair $text $opts $dev $ports [dict get $layout pins]] \
+        [list \
+            dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
+            rows      [ophlay::json_list [list $pattern]] \
+            branches  [json::write array {*}$sides]]]
     set tie [dict get $layout tie]
     if {$tie ne "none"} {
         lappend fields bulk [json::write object \

@@ -95,6 +95,17 @@ def ring_slit(layout, cell):
     return db.Box(middle, side.bottom, middle + 5, side.top)
 
 
+# Deletes the unit instance nearest to a box and runs the check.
+def remove_unit(tmp_path, build, manifest, box):
+    def edit(layout, cell):
+        centre = box(layout).center()
+        unit = min(cell.each_inst(), key=lambda instance:
+                   instance.bbox().center().distance(centre))
+        unit.delete()
+
+    return check(mutate(tmp_path, build, manifest, edit))
+
+
 def dummy_box(layout, manifest, side):
     values = manifest["dummies"]["rows"][0][f"{side}_gates"][0]
     return db.DBox(*values).to_itype(layout.dbu)
@@ -221,15 +232,8 @@ def test_ring_around_devices(tmp_path, gates, capacitors, expected):
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_dummy_removed(tmp_path, build, side):
     manifest = dummy_cell(build)
-
-    def edit(layout, cell):
-        centre = dummy_box(layout, manifest, side).center()
-        unit = min(cell.each_inst(), key=lambda instance:
-                   instance.bbox().center().distance(centre))
-        unit.delete()
-
-    path = mutate(tmp_path, build, manifest, edit)
-    status, output = check(path)
+    status, output = remove_unit(tmp_path, build, manifest,
+                                 lambda layout: dummy_box(layout, manifest, side))
     assert status == 1, output
     assert f"row 0 {side} end lacks dummies, asked for" in output, output
 
@@ -278,15 +282,8 @@ def unit_box(layout, manifest, position):
 @pytest.mark.parametrize("position", [0, -1])
 def test_capbank_edge_unit_removed(tmp_path, build, position):
     manifest = capbank_cell(build)
-
-    def edit(layout, cell):
-        centre = unit_box(layout, manifest, position).center()
-        unit = min(cell.each_inst(), key=lambda instance:
-                   instance.bbox().center().distance(centre))
-        unit.delete()
-
-    path = mutate(tmp_path, build, manifest, edit)
-    status, output = check(path)
+    status, output = remove_unit(tmp_path, build, manifest,
+                                 lambda layout: unit_box(layout, manifest, position))
     number = len(manifest["dummies"]["units"]) if position == -1 else 1
     assert status == 1 and f"edge dummy {number} at" in output, output
     assert "is missing" in output, output

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from test_layout_check import REPO, build, check, dummy_box, mutate
+from test_layout_check import REPO, build, dummy_box, remove_unit
 
 sys.path.insert(0, str(REPO / "scripts"))
 import layout_check  # noqa: E402
@@ -60,15 +60,8 @@ def test_pair_dummy_removed(tmp_path, build, side):
                      if manifest.get("primitive") == "pair"
                      and manifest["dummies"]["rows"][0]["left"] > 0), None)
     assert manifest is not None, "no built pair cell with dummies"
-
-    def edit(layout, cell):
-        centre = dummy_box(layout, manifest, side).center()
-        unit = min(cell.each_inst(), key=lambda instance:
-                   instance.bbox().center().distance(centre))
-        unit.delete()
-
-    path = mutate(tmp_path, build, manifest, edit)
-    status, output = check(path)
+    status, output = remove_unit(tmp_path, build, manifest,
+                                 lambda layout: dummy_box(layout, manifest, side))
     assert status == 1, output
     assert f"row 0 {side} end lacks dummies, asked for" in output, output
 
