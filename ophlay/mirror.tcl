@@ -96,14 +96,7 @@ proc ophlay::mirror {args} {
     }
 
     set dummies [ophlay::integer $call -dummies [dict get $opts -dummies] 0 4]
-    set ring [ophlay::choice $call -ring [dict get $opts -ring] {psub ntap none}]
-    if {$ring eq "ntap" && $kind eq "n"} {
-        error "ophlay: $call: -ring ntap does not fit an NMOS array, use psub"
-    }
-    if {$ring eq "psub" && $kind eq "p"} {
-        error "ophlay: $call: -ring psub leaves the n-well of a PMOS array\
-            untied, use ntap"
-    }
+    set ring [ophlay::ring_option $call [dict get $opts -ring] $kind array]
     set diode [ophlay::choice $call -diode [dict get $opts -diode] {0 1}]
 
     # names

@@ -125,6 +125,19 @@ proc ophlay::choice {call option value choices} {
     return $value
 }
 
+# A ring must tie what it surrounds: psub round NMOS, ntap round PMOS.
+proc ophlay::ring_option {call value kind noun} {
+    set ring [ophlay::choice $call -ring $value {psub ntap none}]
+    if {$ring eq "ntap" && $kind eq "n"} {
+        error "ophlay: $call: -ring ntap does not fit an NMOS $noun, use psub"
+    }
+    if {$ring eq "psub" && $kind eq "p"} {
+        error "ophlay: $call: -ring psub leaves the n-well of a PMOS $noun\
+            untied, use ntap"
+    }
+    return $ring
+}
+
 proc ophlay::cellname_ok {call option value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,63}$} $value]} {
         error "ophlay: $call: $option $value is not a valid cell name"

@@ -29,14 +29,7 @@ proc ophlay::pair {args} {
     set pattern [ophlay::pattern $call -pattern [dict get $opts -pattern]]
 
     set dummies [ophlay::integer $call -dummies [dict get $opts -dummies] 0 4]
-    set ring [ophlay::choice $call -ring [dict get $opts -ring] {psub ntap none}]
-    if {$ring eq "ntap" && $kind eq "n"} {
-        error "ophlay: $call: -ring ntap does not fit an NMOS pair, use psub"
-    }
-    if {$ring eq "psub" && $kind eq "p"} {
-        error "ophlay: $call: -ring psub leaves the n-well of a PMOS pair\
-            untied, use ntap"
-    }
+    set ring [ophlay::ring_option $call [dict get $opts -ring] $kind pair]
 
     # names
     set name [dict get $opts -name]
