@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 package ifneeded ophlay 0.1 [list apply {{dir} {
-    foreach file {ophlay unit mirror pair ring capbank} {
+    foreach file {ophlay unit mirror pair ring capbank block} {
         source [file join $dir $file.tcl]
     }
     package provide ophlay 0.1

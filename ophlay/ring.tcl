@@ -11,12 +11,17 @@ proc ophlay::ring {args} {
     set opts [ophlay::options $call $args {
         -type    {}
         -around  {}
+        -net     B
         -name    {}
     }]
     ophlay::required $call $opts {-type -around}
     set type [ophlay::choice $call -type [dict get $opts -type] {psub ntap}]
     set around [dict get $opts -around]
-    ophlay::ring_target $call $type $around
+    set net [dict get $opts -net]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,31}$} $net]} {
+        error "ophlay: $call: -net $net is not a valid net name"
+    }
+    ophlay::ring_target $call $type $around $net
 
     set name [dict get $opts -name]
     if {$name eq ""} {
@@ -27,12 +32,13 @@ proc ophlay::ring {args} {
     if {$name eq $around} {
         error "ophlay: $call: -name $name is the cell inside the ring"
     }
-    return [ophlay::ring_draw $name $type $around "ophlay::ring $args"]
+    return [ophlay::ring_draw $name $type $around "ophlay::ring $args" $net]
 }
 
 # The wrapped cell must have been built by ophlay, with its three files,
-# and its devices must suit the ring.
-proc ophlay::ring_target {call type around} {
+# and its devices must suit the ring. A psub ring may surround PMOS
+# devices only where the cell ties their well with its own ntap.
+proc ophlay::ring_target {call type around {net B}} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $around]} {
         error "ophlay: $call: -around $around is not a cell built by ophlay"
     }
@@ -49,12 +55,50 @@ proc ophlay::ring_target {call type around} {
     if {$type eq "ntap" && [dict get $devices n] > 0} {
         error "ophlay: $call: -type ntap does not fit $around, which holds NMOS devices"
     }
-    if {$type eq "psub" && [dict get $devices p] > 0} {
+    if {$type eq "psub" && [dict get $devices p] > 0 && ![ophlay::ties_well $around]} {
         error "ophlay: $call: -type psub leaves the n-well of $around untied, use ntap"
     }
-    if {"B" in [dict get $devices ports]} {
-        error "ophlay: $call: -around $around already has a port B"
+    if {$net in [dict get $devices ports]} {
+        set pin [ophlay::edge_pin $around $net]
+        if {$pin eq ""} {
+            error "ophlay: $call: -net $net is a port of $around that is not on\
+                Metal1 within 1 um of its edge, so the ring cannot join it"
+        }
     }
+}
+
+proc ophlay::ties_well {cell} {
+    set manifest [json::json2dict [ophlay::read_manifest $cell]]
+    if {![dict exists $manifest ties]} {
+        return 0
+    }
+    foreach tie [dict get $manifest ties] {
+        if {[dict get $tie type] eq "ntap"} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The pin of a net that lies on Metal1 within 1 um of the cell's edge,
+# as {side x y}, or nothing.
+proc ophlay::edge_pin {cell net} {
+    lassign [ophlay::cell_box $cell] x0 y0 x1 y1
+    set manifest [json::json2dict [ophlay::read_manifest $cell]]
+    foreach pin [dict get $manifest pins] {
+        if {[dict get $pin name] ne $net || [dict get $pin layer] ne "m1"} {
+            continue
+        }
+        set x [dict get $pin x]
+        set y [dict get $pin y]
+        set distances [list left [expr {$x - $x0}] right [expr {$x1 - $x}] \
+            bottom [expr {$y - $y0}] top [expr {$y1 - $y}]]
+        set side [lindex [lsort -real -stride 2 -index 1 $distances] 0]
+        if {[dict get $distances $side] <= 1.0} {
+            return [list $side $x $y]
+        }
+    }
+    return {}
 }
 
 proc ophlay::netlist_devices {path} {
@@ -89,7 +133,12 @@ proc ophlay::netlist_devices {path} {
 
 # ---- layout ------------------------------------------------------------
 
-proc ophlay::ring_draw {cell type around text} {
+proc ophlay::ring_draw {cell type around text {net B}} {
+    set devices [ophlay::netlist_devices [ophlay::path spice $around]]
+    set join {}
+    if {$net in [dict get $devices ports]} {
+        set join [ophlay::edge_pin $around $net]
+    }
     if {![ophlay::loaded $around]} {
         load [ophlay::path mag $around] -silent
     }
@@ -100,7 +149,9 @@ proc ophlay::ring_draw {cell type around text} {
     select clear
 
     # tap, contact and Metal1 strips of one loop
-    set gap 0.6
+    # A psub ring keeps 1 um from a cell with PMOS devices, since their
+    # n-well may reach the cell's edge and needs 0.62 um to the tap.
+    set gap [expr {$type eq "psub" && [dict get $devices p] > 0 ? 1.0 : 0.6}]
     set width 0.36
     set inner_x0 [expr {$x0 - $gap - $width}]
     set inner_y0 [expr {$y0 - $gap - $width}]
@@ -139,20 +190,32 @@ proc ophlay::ring_draw {cell type around text} {
             lappend pins [list $name $layer $x $y]
         }
     }
-    lappend pins [list B m1 [expr {$inner_x0 + 0.075}] [expr {($y0 + $y1) / 2.0}]]
+    # The ring joins a port of the same name on the cell's edge by a
+    # straight Metal1 strap to its nearest side.
+    if {$join ne ""} {
+        lassign $join side x y
+        set middle [expr {$gap + $half}]
+        switch -- $side {
+            left   { ophlay::wire m1 $x $y [expr {$x0 - $middle}] $y }
+            right  { ophlay::wire m1 $x $y [expr {$x1 + $middle}] $y }
+            bottom { ophlay::wire m1 $x $y $x [expr {$y0 - $middle}] }
+            top    { ophlay::wire m1 $x $y $x [expr {$y1 + $middle}] }
+        }
+    } else {
+        lappend pins [list $net m1 [expr {$inner_x0 + 0.075}] [expr {($y0 + $y1) / 2.0}]]
+    }
     ophlay::pins $pins
     set ports {}
     foreach pin $pins {
         lappend ports [lindex $pin 0]
     }
-    set devices [ophlay::netlist_devices [ophlay::path spice $around]]
-    ophlay::ring_write $cell $type $around $ports $pins [dict get $devices lines] $text
+    ophlay::ring_write $cell $type $around $ports $pins [dict get $devices lines] $text $net
     return $cell
 }
 
 # ---- files -------------------------------------------------------------
 
-proc ophlay::ring_write {cell type around ports pins lines text} {
+proc ophlay::ring_write {cell type around ports pins lines text {net B}} {
     set netlist [ophlay::netlist $cell $ports $lines]
 
     set inner [string trim [ophlay::read_manifest $around]]
@@ -164,7 +227,7 @@ proc ophlay::ring_write {cell type around ports pins lines text} {
         pins      [ophlay::json_pins $pins] \
         gds       [json::write string [ophlay::path gds $cell]] \
         rings     [json::write array [json::write object \
-                       type [json::write string $type] net [json::write string B]]] \
+                       type [json::write string $type] net [json::write string $net]]] \
         inner     $inner]]
 
     ophlay::save_cell $cell {}

@@ -32,15 +32,16 @@ proc ophlay::unit_geometry {w l} {
 
 # Source or drain stub on Metal2 from the unit to a Metal3 track, with
 # its Via2 at target. A longer stub runs on to reach without a via.
+# The stub runs 0.2 um into the contact column, because the generator's
+# own Metal2 there starts 0.105 um later at the least PMOS length.
 proc ophlay::unit_stub {geometry x y flip side target {reach {}}} {
     if {$reach eq ""} {
         set reach $target
     }
     set x0 [expr {$x + $side * [dict get $geometry stub_in]}]
     set x1 [expr {$x + $side * [dict get $geometry stub_out]}]
-    set stub_end [expr {$y + $flip * [dict get $geometry stub_low]}]
-    ophlay::rect m2 $x0 [expr {$reach - $flip * 0.15}] \
-        $x1 [expr {$stub_end + $flip * 0.1}]
+    set stub_end [expr {$y + $flip * ([dict get $geometry stub_low] + 0.2)}]
+    ophlay::rect m2 $x0 [expr {$reach - $flip * 0.15}] $x1 $stub_end
     ophlay::via via2 [expr {($x0 + $x1) / 2.0}] $target
 }
 
@@ -57,12 +58,13 @@ proc ophlay::gate_pad {geometry x y flip} {
 
 # ---- dummies -----------------------------------------------------------
 
-# The dummy's gate pad is tied on Metal2 to its own source stub. Returns
-# the channel box that the manifest records for the layout check.
+# The dummy's gate pad is tied on Metal2 down its source column to its
+# own source stub. Returns the channel box that the manifest records for
+# the layout check.
 proc ophlay::dummy_tie {geometry x y flip} {
     dict with geometry {}
     set top [expr {$y + $flip * $pad_high}]
-    set low [expr {$y + $flip * ($stub_high - 0.05)}]
+    set low [expr {$y + $flip * ($stub_low + 0.1)}]
     ophlay::rect m2 [expr {$x - $stub_out}] $low [expr {$x - $stub_in}] $top
     set band [expr {$y + $flip * $pad_low}]
     ophlay::rect m2 [expr {$x - $stub_in - 0.01}] $band \

@@ -104,21 +104,40 @@ def read_manifest(path):
     return manifest
 
 
+def numbers(values, count):
+    return (isinstance(values, list) and len(values) == count
+            and all(isinstance(value, (int, float)) for value in values))
+
+
+# Every level of a cell: the cell a ring wraps, and the cells a block
+# places, each with its offset in um and, for a placed cell, the box it
+# covers in the top cell.
+def walk(manifest, offset=(0.0, 0.0), scope=None):
+    yield manifest, offset, scope
+    inner = manifest.get("inner")
+    if isinstance(inner, dict):
+        yield from walk(inner, offset, scope)
+    for child in manifest.get("children") or []:
+        if not isinstance(child, dict) or not isinstance(child.get("manifest"), dict) \
+                or not numbers(child.get("offset"), 2) or not numbers(child.get("bbox"), 4):
+            raise Failure("manifest does not parse: child entry without manifest, offset or bbox")
+        x, y = child["offset"]
+        x0, y0, x1, y1 = child["bbox"]
+        yield from walk(child["manifest"], (offset[0] + x, offset[1] + y),
+                        (offset[0] + x0, offset[1] + y0, offset[0] + x1, offset[1] + y1))
+
+
 def levels(manifest):
-    found = []
-    while isinstance(manifest, dict):
-        found.append(manifest)
-        manifest = manifest.get("inner")
-    return found
+    return [level for level, _, _ in walk(manifest)]
 
 
 def requested_rings(manifest):
     rings = []
-    for level in levels(manifest):
+    for level, _, scope in walk(manifest):
         for ring in level.get("rings") or []:
             if not isinstance(ring, dict) or ring.get("type") not in RING_LAYERS:
                 raise Failure(f"manifest does not parse: ring entry {ring!r}")
-            rings.append(ring)
+            rings.append((ring, scope))
     return rings
 
 
@@ -126,7 +145,7 @@ def requested_rings(manifest):
 # of unit boxes with the array they surround.
 def requested_dummies(manifest):
     groups = []
-    for level in levels(manifest):
+    for level, offset, scope in walk(manifest):
         dummies = level.get("dummies")
         if not dummies:
             continue
@@ -139,7 +158,8 @@ def requested_dummies(manifest):
                     isinstance(array.get(key), int) and array[key] > 0 for key in ("columns", "rows")):
                 raise Failure("manifest does not parse: capacitor dummies without their array")
             dummies = dict(dummies, array=array)
-        groups.append(dummies)
+        groups.append(dict(dummies, offset=offset, placed=scope is not None,
+                           pins=level.get("pins") or []))
     return groups
 
 
@@ -196,8 +216,9 @@ class Flat:
         return "(" + ", ".join(f"{value * self.dbu:g}" for value in
                                (box.left, box.bottom, box.right, box.top)) + ")"
 
-    def box(self, values):
-        x0, y0, x1, y1 = (round(float(value) / self.dbu) for value in values)
+    def box(self, values, offset=(0.0, 0.0)):
+        x0, y0, x1, y1 = (round((float(value) + shift) / self.dbu)
+                          for value, shift in zip(values, offset * 2))
         return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
     # ---- nets ----------------------------------------------------------
@@ -352,15 +373,42 @@ def check_ring(flat, ring, inside, other_kinds):
     return problems
 
 
+# A ring of a placed cell need only enclose the devices of that cell.
 def check_rings(flat, rings, inside):
     problems = []
-    asked = {ring["type"] for ring in rings}
-    for ring in rings:
-        problems += check_ring(flat, ring, inside, asked - {ring["type"]})
+    asked = {ring["type"] for ring, _ in rings}
+    for ring, scope in rings:
+        devices_here = inside if scope is None else inside & db.Region(flat.box(scope))
+        problems += check_ring(flat, ring, devices_here, asked - {ring["type"]})
     return problems
 
 
 # ---- dummies -----------------------------------------------------------
+
+MAGIC_METALS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4",
+                "m5": "Metal5", "m6": "TopMetal1", "m7": "TopMetal2"}
+
+
+# The nets that a group's dummies must sit on: those its labels name in
+# the top cell, or, for a cell placed in a block, where its own pin of
+# that name now lies, since its net carries the block's name there.
+def tie_nets(flat, group):
+    net = group.get("net", "")
+    if not net:
+        return set()
+    found = set() if group.get("placed") else flat.label_nets(net)
+    for pin in group.get("pins", []):
+        if not isinstance(pin, dict) or pin.get("name") != net:
+            continue
+        layer = MAGIC_METALS.get(pin.get("layer"))
+        if layer is None or not numbers([pin.get("x"), pin.get("y")], 2):
+            raise Failure(f"manifest does not parse: pin entry {pin!r}")
+        point = flat.box([pin["x"], pin["y"], pin["x"], pin["y"]], group["offset"]).center()
+        found_net = flat.net_at(layer, point)
+        if found_net is not None:
+            found.add(found_net)
+    return found
+
 
 def check_dummies(flat, group):
     net = group.get("net", "")
@@ -371,7 +419,7 @@ def check_dummies(flat, group):
         return problems
     problems += [missing_layer(layer, "dummies") for layer in flat.missing(DUMMY_LAYERS)]
     gates = flat.layer("GatPoly") & flat.layer("Activ")
-    tied = flat.label_nets(net) if net else set()
+    tied = tie_nets(flat, group)
 
     for row in rows:
         for side in ("left", "right"):
@@ -379,7 +427,7 @@ def check_dummies(flat, group):
             boxes = row.get(f"{side}_gates") or []
             present = 0
             for position, values in enumerate(boxes, start=1):
-                box = flat.box(values)
+                box = flat.box(values, group["offset"])
                 near = [gate for gate in gates.interacting(db.Region(box)).each()
                         if all(abs(a - b) <= TOLERANCE for a, b in zip(
                             (gate.bbox().left, gate.bbox().bottom,
@@ -390,8 +438,8 @@ def check_dummies(flat, group):
                 present += 1
                 where = f"row {row.get('row')} {side} dummy {position} at {flat.um(box)}"
                 if not tied:
-                    problems.append(f"{where} is not tied to {net}: no label {net} "
-                                    f"on metal in the top cell")
+                    problems.append(f"{where} is not tied to {net}: no label or pin {net} "
+                                    f"on metal")
                 elif flat.net_at("GatPoly", box.center()) not in tied:
                     problems.append(f"{where} is not tied to {net}")
             if present < asked:
@@ -411,7 +459,7 @@ def matching(region, box):
 
 def check_mim_dummies(flat, group):
     net = group.get("net", "")
-    boxes = [flat.box(values) for values in group["units"]]
+    boxes = [flat.box(values, group["offset"]) for values in group["units"]]
     if not group.get("edge") and not boxes:
         return []
     problems = [missing_layer(layer, "capacitor dummies") for layer in flat.missing(MIM_DUMMY_LAYERS)]
@@ -427,13 +475,13 @@ def check_mim_dummies(flat, group):
 
     # each recorded unit present and tied
     capacitors = flat.layer("MIM")
-    tied = flat.label_nets(net) if net else set()
+    tied = tie_nets(flat, group)
     for position, box in enumerate(boxes, start=1):
         where = f"edge dummy {position} at {flat.um(box)}"
         if not matching(capacitors, box):
             problems.append(f"{where} is missing")
         elif not tied:
-            problems.append(f"{where} is not tied to {net}: no label {net} on metal in the top cell")
+            problems.append(f"{where} is not tied to {net}: no label or pin {net} on metal")
         elif flat.net_at("MIM", box.center()) not in tied:
             problems.append(f"{where} is not tied to {net}")
 

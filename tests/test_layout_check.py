@@ -42,8 +42,9 @@ def pick(build, wanted, what):
 
 
 def ring_cell(build, kind):
-    return pick(build, lambda manifest: [ring["type"] for ring in manifest["rings"]] == [kind],
-                f"a {kind} ring")
+    return pick(build, lambda manifest: [ring["type"] for ring in manifest["rings"]] == [kind]
+                and manifest.get("inner", {}).get("primitive") == "mirror",
+                f"a {kind} ring around a mirror")
 
 
 def dummy_cell(build):
@@ -266,6 +267,51 @@ def test_dummy_gate_floating(tmp_path, build, side):
     status, output = check(path)
     assert status == 1 and f"row 0 {side} dummy 1" in output, output
     assert "is not tied to S" in output, output
+
+
+# ---- blocks --------------------------------------------------------------
+
+def block_cell(build):
+    return pick(build, lambda manifest: manifest["primitive"] == "ring"
+                and manifest.get("inner", {}).get("primitive") == "block", "a ring around a block")
+
+
+# A dummy of a cell placed in the block, in the block's coordinates.
+def child_dummy_box(layout, manifest, child, side):
+    placed = manifest["inner"]["children"][child]
+    x, y = placed["offset"]
+    x0, y0, x1, y1 = placed["manifest"]["dummies"]["rows"][0][f"{side}_gates"][0]
+    return db.DBox(x0 + x, y0 + y, x1 + x, y1 + y).to_itype(layout.dbu)
+
+
+@pytest.mark.parametrize("child, side", [(0, "left"), (1, "right")])
+def test_block_child_dummy_removed(tmp_path, build, child, side):
+    manifest = block_cell(build)
+
+    # The units sit two levels down, under the block and its parts.
+    def edit(layout, cell):
+        cell.flatten(2, True)
+        centre = child_dummy_box(layout, manifest, child, side).center()
+        unit = min(cell.each_inst(), key=lambda instance:
+                   instance.bbox().center().distance(centre))
+        unit.delete()
+
+    status, output = check(mutate(tmp_path, build, manifest, edit))
+    assert status == 1 and f"row 0 {side} end lacks dummies" in output, output
+
+
+@pytest.mark.parametrize("child", [0, 1])
+def test_block_child_dummy_floating(tmp_path, build, child):
+    manifest = block_cell(build)
+
+    def edit(layout, cell):
+        cell.flatten(-1, True)
+        gate = child_dummy_box(layout, manifest, child, "left")
+        carve(layout, cell, [METAL2], db.Box(gate.left - 45, gate.top, gate.left - 40,
+                                             gate.top + 500))
+
+    status, output = check(mutate(tmp_path, build, manifest, edit))
+    assert status == 1 and "row 0 left dummy 1" in output and "is not tied to S" in output, output
 
 
 # ---- capacitor banks ---------------------------------------------------

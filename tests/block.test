@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------
+# block.test   Placed cells, wires and rings that join a net
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root ophlay]
+package require ophlay
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# ---- helpers -------------------------------------------------------------
+
+# A block of one bare NMOS mirror with its S pin carried to Metal1 at
+# the given point.
+proc mirror_block {name x y} {
+    set mirror [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 0.5 -ratio 1:1 -name ${name}_part]
+    ophlay::block_begin $name
+    set pins [ophlay::block_place $mirror part 0 0]
+    lassign [dict get $pins S] layer pin_x pin_y
+    ophlay::wire m3 $pin_x $pin_y $x $pin_y
+    ophlay::wire m3 $x $pin_y $x $y
+    ophlay::via_stack m1 m3 $x $y
+    ophlay::block_device "XM1 D1 D1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=2"
+    ophlay::block_device "XM2 D2 D1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=2"
+    return [ophlay::block_end {D1 D2 VSS} [list \
+        [concat D1 [dict get $pins D1]] [concat D2 [dict get $pins D2]] \
+        [list VSS m1 $x $y]] "mirror_block $name"]
+}
+
+# ---- wires -------------------------------------------------------------
+
+test wire-bent {a wire that is not straight} -body {
+    list [catch {ophlay::wire m1 0 0 1 1} message] [string match "ophlay: *" $message]
+} -result {1 1}
+
+test via-stack-same {a via stack on one metal} -body {
+    list [catch {ophlay::via_stack m2 m2 0 0} message] [string match "ophlay: *" $message]
+} -result {1 1}
+
+test block-place-foreign {a cell that ophlay did not build} -setup {
+    set dir [scratch]
+    ophlay::block_begin foreign_block
+} -body {
+    list [catch {ophlay::block_place nokit_cell part 0 0} message] \
+        [string match "ophlay: *" $message]
+} -result {1 1}
+
+# ---- rings that join a net ---------------------------------------------
+
+test ring-net-joined {a ring joins the port of its name on the edge} -setup {
+    set dir [scratch]
+    set cell [mirror_block joined 8.0 -4.2]
+} -body {
+    set ring [ophlay::ring -type psub -around $cell -net VSS -name joined_ring]
+    list [subckt_ports [file join $dir spice $ring.spice]] \
+        [mag_ports [file join $dir mag $ring.mag]]
+} -result {{D1 D2 VSS} {D1 D2 VSS}}
+
+test ring-net-inside {a port of the ring's name away from the edge} -setup {
+    set dir [scratch]
+    set cell [mirror_block inside 3.0 -1.0]
+} -body {
+    refused -net [list ophlay::ring -type psub -around $cell -net VSS] $dir
+} -result $ok
+
+test ring-net-name {a ring net that is no name} -body {
+    refused -net {ophlay::ring -type psub -around nokit_cell -net 9v}
+} -result $ok
+
+test ring-net-default {without -net the ring adds port B} -setup {
+    set dir [scratch]
+    set cell [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 0.5 -ratio 1:2]
+} -body {
+    set ring [ophlay::ring -type psub -around $cell]
+    subckt_ports [file join $dir spice $ring.spice]
+} -result {D1 D2 S B}
+
+unset -nocomplain ::env(OPHLAY_BUILD)
