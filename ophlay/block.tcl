@@ -126,9 +126,15 @@ proc ophlay::block_tie {type net x0 y0 x1 y1} {
 }
 
 # Labels the ports and writes the block's files.
+# Every pin gets a small square of its metal in the block itself, so that
+# its label lies on paint of this cell.
 proc ophlay::block_end {ports pins text} {
     variable block
     set cell [dict get $block cell]
+    foreach pin $pins {
+        lassign $pin name layer x y
+        ophlay::rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
     ophlay::pins $pins
     set netlist [ophlay::netlist $cell $ports [dict get $block devices]]
 

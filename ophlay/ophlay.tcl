@@ -145,6 +145,28 @@ proc ophlay::cellname_ok {call option value} {
     return $value
 }
 
+# ---- parameters --------------------------------------------------------
+
+# The .param lines of a SPICE parameter file, as a dict of name to value.
+# Values stay as written, SPICE suffixes included.
+proc ophlay::read_params {path} {
+    if {![file readable $path]} {
+        error "ophlay: parameter file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set params {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set params $name $value
+        } elseif {[regexp -nocase {^\s*\.param} $line]} {
+            error "ophlay: parameter file $path has a line it cannot read: $line"
+        }
+    }
+    return $params
+}
+
 # ---- names -------------------------------------------------------------
 
 # 0.5 becomes 0p5, so that names stay plain identifiers.
