@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice layout-check capacitance test test-tcl test-py signoff pending netlists cace mc clean flow-timing
+.PHONY: slice layout-check capacitance sizing test test-tcl test-py signoff pending netlists cace mc clean flow-timing
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -45,6 +45,13 @@ capacitance:
 	{ echo "make capacitance: signoff extract failed, see $(LOG)/extract.log"; exit 1; }
 	@tclsh scripts/capacitance.tcl $(BUILD)/manifest/$(CAP_CELL).json \
 	$(BUILD)/extracted/$(CAP_CELL).spice $(BUILD)/capacitance
+
+# ---- sizing study ------------------------------------------------------
+
+sizing:
+	@mkdir -p $(LOG)
+	@tclsh scripts/sizing.tcl > $(LOG)/sizing.log 2>&1; \
+	status=$$?; cat $(LOG)/sizing.log; exit $$status
 
 # ---- tests -------------------------------------------------------------
 
@@ -74,6 +81,7 @@ test:
 	$(MAKE) --no-print-directory test-py || status=1; \
 	$(MAKE) --no-print-directory layout-check || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
+	$(MAKE) --no-print-directory sizing || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \

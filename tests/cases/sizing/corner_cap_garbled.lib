@@ -1,0 +1,12 @@
+* MIM corners written for the tests, cap_wcs scaled by a word
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.ENDL cap_typ
+
+.LIB cap_bcs
+.param cap_carea = 0.9*1.5E-15
+.ENDL cap_bcs
+
+.LIB cap_wcs
+.param cap_carea = wide*1.5E-15
+.ENDL cap_wcs
