@@ -290,14 +290,16 @@ set rules {}
 foreach source {recomputed published} {
     foreach combine {sum rss} {
         foreach rounding {rounded truncated} {
-            set matches 0
+            set counts {}
             foreach kelvin {70 300} {
+                set matches 0
                 foreach shot [dict get [set $source] shot_mv] thermal [dict get [set $source] thermal_${kelvin}k_mv] \
                         entry [dict get $published ratio_${kelvin}k] {
                     incr matches [expr {[printed [ratio $combine $shot $thermal] $rounding] == $entry}]
                 }
+                lappend counts $matches
             }
-            lappend rules [list $source $combine $rounding $matches]
+            lappend rules [list $source $combine $rounding [tcl::mathop::+ {*}$counts] {*}$counts]
         }
     }
 }
@@ -352,10 +354,13 @@ puts [format "published thermal 70 K over 300 K: %s, equation 5.3 gives %.4f" \
     [join $halves {, }] [expr {sqrt(70.0 / 300.0)}]]
 
 puts ""
-puts "---- ratio rows, entries matched of $entries ---------------------------------"
+puts "---- ratio rows, entries matched ------------------------------------"
+set half [expr {$entries / 2}]
+puts [format "%-12s  %-8s  %-10s  %5s  %5s  %5s" noise combined printed 70_K 300_K all]
 foreach rule $rules {
-    lassign $rule source combine rounding matches
-    puts [format "%-12s %-4s %-10s %d" $source $combine $rounding $matches]
+    lassign $rule source combine rounding matches cold warm
+    puts [format "%-12s  %-8s  %-10s  %5s  %5s  %5s" $source $combine $rounding \
+        $cold/$half $warm/$half $matches/$entries]
 }
 set names {sum "the sum" rss "the root sum of squares"}
 if {[llength $followed] == 1} {
@@ -406,6 +411,7 @@ puts [format "%-34s %.1f pF" "chosen C" [expr {$chosen * 1e12}]]
 puts [format "%-34s %.4f nA" "I_dis for t_fs = 64 us" [expr {$i_dis * 1e9}]]
 puts [format "%-34s %d of %s um by %s um, %.2f fF each" "units" $cint_units $side $side $unit_built]
 puts [format "%-34s %.2f fF" "built C" [expr {$cint_units * $unit_built}]]
+puts [format "%-34s %.2f %%" "edge share of a unit" [expr {100 * $b * $side / $unit_built}]]
 
 # ---- discharge source operating point --------------------------------------
 

@@ -171,6 +171,8 @@ def test_swing_over_noise_limit(tmp_path, case, sid, passes):
     ("--op-output", "op_sid_garbled.txt", "sid of n.xm2.nsg13_hv_nmos"),
     ("--op-output", "op_gm_negative.txt", "gm of n.xm2.nsg13_hv_nmos"),
     ("--op-output", "op_other_device.txt", "no device n.xm2.nsg13_hv_nmos"),
+    ("--op-output", "op_gm_twice.txt", "no single gm of n.xm2.nsg13_hv_nmos"),
+    ("--op-output", "op_error_line.txt", "ngspice reported: Error: Could not find library file"),
 ])
 def test_bad_input(tmp_path, option, case, expected):
     options = [option, CASES / case]
