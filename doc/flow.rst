@@ -7,7 +7,7 @@ Flow
 Every layout, netlist and manifest is built from the scripts in ``cells/`` by
 one Magic run (``make slice``), into ``build/``. ``make test`` then runs the
 package tests in Magic, the Python tests in pytest, the layout check on every
-manifest, the capacitance check of one bank and
+manifest, the capacitance check of one bank, the sizing study and
 ``signoff run signoff/pixel_slice.toml`` whole, prints
 ``signoff/pending`` and ends with the count of unit tests. ``.ci/run`` installs
 the packages it needs and calls ``make test``.
@@ -20,6 +20,7 @@ Target                     Does
 ``make slice``             builds every cell script into ``build/``
 ``make layout-check``      checks every ring and dummy against its manifest
 ``make capacitance``       one extracted bank against its hand value
+``make sizing``            the sizing study, which writes ``benches/params.spice``
 ``make test``              all of the above, the unit tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
 ``make netlists``          not built yet, exits non-zero

@@ -249,10 +249,11 @@ search steps.
 
 None of the sub-blocks or benches above is built yet. The layout primitives
 ``ophlay::mirror``, ``ophlay::pair``, ``ophlay::capbank`` and ``ophlay::ring``
-and the layout check are built. The sizing study and the netlisting step are
-not built yet. The capacitor, swing and derived
-currents in this description (31.2 uA, about 90 nA) follow the plan's example
-of 6 pF and 1.0 V, and no figure in it was measured.
+and the layout check are built. The netlisting step is not built yet. The
+sizing study chose C = 6.1 pF and V_sw = 1.0 V (Sizing study, section 3.3).
+The capacitor, swing and derived currents in this description (31.2 uA, about
+90 nA) still follow the plan's example of 6 pF and 1.0 V, and no figure in it
+was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``

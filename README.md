@@ -40,7 +40,8 @@ make test
 
 `make test` ends with a line `N passed, N failed` for the unit tests. The cell
 library and its options are described in `doc/ophlay.rst`, the flow and its run
-times in `doc/flow.rst`, and the slice as planned in `doc/slice.rst`.
+times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
+capacitor and swing chosen for it in `doc/sizing.rst`.
 
 ## Sign-off
 
@@ -62,7 +63,7 @@ The project uses these tools of the machine, and installs nothing of its own:
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
 | xschem | schematics and benches (not used yet) |
-| ngspice | the capacitance check of an extracted bank; benches are not written yet |
+| ngspice | the capacitance check of an extracted bank and the operating point of the sizing study; benches are not written yet |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
 | pytest | tests of the layout check, the pair wiring and the capacitance check |
@@ -76,7 +77,7 @@ because no bench exists.
 |---|---|
 | `ophlay/` | the Tcl package |
 | `cells/` | one script a cell |
-| `scripts/` | the build, the layout check and the test tally |
+| `scripts/` | the build, the layout check, the sizing study and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
