@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice layout-check capacitance test test-tcl test-py signoff pending netlists cace mc clean flow-timing
+.PHONY: slice netlists layout-check capacitance test test-tcl test-py signoff pending cace mc clean flow-timing
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -34,6 +34,15 @@ slice:
 	status=$$?; grep '^ophlay build:' $(LOG)/slice.log; \
 	grep -q '^ophlay build: .* scripts, 0 failed' $(LOG)/slice.log || status=1; \
 	if [ $$status -ne 0 ]; then echo "make slice: failed, see $(LOG)/slice.log"; fi; \
+	exit $$status
+	@$(MAKE) --no-print-directory netlists
+
+netlists:
+	@rm -rf $(BUILD)/xschem $(BUILD)/benches $(BUILD)/xschem_home
+	@mkdir -p $(LOG)
+	@tclsh scripts/netlist.tcl -build $(BUILD) > $(LOG)/netlists.log 2>&1; \
+	status=$$?; grep -e 'FAIL' -e 'schematics,' $(LOG)/netlists.log; \
+	if [ $$status -ne 0 ]; then echo "make netlists: failed, see $(LOG)/netlists.log"; fi; \
 	exit $$status
 
 layout-check:
@@ -80,9 +89,6 @@ test:
 	exit $$status
 
 # ---- not built yet -----------------------------------------------------
-
-netlists:
-	@echo "make netlists: not built yet (no xschem schematics exist yet)"; exit 1
 
 cace:
 	@echo "make cace BLOCK=$(BLOCK) CORNERS=$(CORNERS): not built yet (no benches exist yet)"; exit 1

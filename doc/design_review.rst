@@ -139,7 +139,8 @@ The eight findings are listed below with the fix now in the plan.
      - Netlisting uses the project's rc file and fails on any ``IS MISSING``
        line, on an empty netlist and on a bench netlist without its device
        under test (the project plan, section 8).
-     - The netlisting step and its nokit unit test, not built yet.
+     - The netlisting step (``make netlists``) and its unit tests, among them
+       a schematic with the made-up symbol nokit_nmos that must fail.
 
 2. Cases of the second review
 =============================

@@ -5,10 +5,10 @@ Flow
 ---------
 
 Every layout, netlist and manifest is built from the scripts in ``cells/`` by
-one Magic run (``make slice``), into ``build/``. ``make test`` then runs the
-package tests in Magic, the Python tests in pytest, the layout check on every
-manifest, the capacitance check of one bank and
-``signoff run signoff/pixel_slice.toml`` whole, prints
+one Magic run (``make slice``), into ``build/``, and the xschem schematics are
+then netlisted (section 6). ``make test`` then runs the package tests in Magic,
+the Python tests in pytest, the layout check on every manifest, the capacitance
+check of one bank and ``signoff run signoff/pixel_slice.toml`` whole, prints
 ``signoff/pending`` and ends with the count of unit tests. ``.ci/run`` installs
 the packages it needs and calls ``make test``.
 
@@ -17,12 +17,13 @@ The targets are listed below.
 =========================  =====================================================
 Target                     Does
 =========================  =====================================================
-``make slice``             builds every cell script into ``build/``
+``make slice``             builds every cell script into ``build/``, then runs
+                           ``make netlists``
+``make netlists``          netlists every schematic and bench with xschem
 ``make layout-check``      checks every ring and dummy against its manifest
 ``make capacitance``       one extracted bank against its hand value
 ``make test``              all of the above, the unit tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
-``make netlists``          not built yet, exits non-zero
 ``make cace``              not built yet, exits non-zero
 ``make mc``                not built yet, exits non-zero
 =========================  =====================================================
@@ -109,3 +110,50 @@ The extracted netlist holds the eight MIM devices, 10.33 fF of wiring from T1
 to C (the TopMetal1 pads and the joins between them over the Metal5 sheet) and
 0.47 fF from T1 to the substrate, which together give the 10.80 fF between the
 two values.
+
+6. Schematic netlists
+---------------------
+
+``make netlists`` runs ``scripts/netlist.tcl``, which calls xschem in batch
+mode once for each schematic with the project's rc file
+(``--rcfile xschem/xschemrc``). The rc file finds the kit's symbols under
+``$PDK_ROOT/ihp-sg13g2/libs.tech/xschem``, xschem's own devices under the
+install folder that xschem reports at run time, and the project's ``xschem/``
+and ``benches/`` folders relative to itself. The outputs are listed below.
+
+=====================  =============================  ========================================
+Schematic              Netlist                        Form
+=====================  =============================  ========================================
+``xschem/CELL.sch``    ``build/xschem/CELL.spice``    ``.subckt CELL`` in xschem's LVS mode,
+                                                      top level as a subcircuit, ports in the
+                                                      order of ``xschem/CELL.sym``
+``benches/BENCH.sch``  ``build/benches/BENCH.spice``  plain ngspice deck, with xschem's
+                                                      ``sch_path`` comment as its title line
+=====================  =============================  ========================================
+
+A bench names its device under test with the attribute ``dut=CELL`` in the
+symbol properties of its schematic (the ``K`` block of the file), which xschem
+keeps out of the SPICE netlist. The netlist must then hold an ``x`` instance
+of subcircuit CELL outside every ``.subckt``.
+
+xschem in batch mode exits 0 when a symbol is missing and writes the instance
+as a comment. The step therefore checks every run itself and fails a
+schematic, with one line that names the file and the reason, in the cases
+below. A netlist that fails is deleted, so no later step can simulate it.
+
+* The schematic is missing or is not an xschem file.
+* A cell has no symbol of its own name beside it, since xschem would then
+  order the ports as the pins lie in the schematic.
+* A bench has no ``dut=CELL`` attribute, or its netlist holds no instance of
+  CELL.
+* xschem's output names a symbol that it did not find, or the netlist holds an
+  ``IS MISSING`` line.
+* xschem exits non-zero or writes no netlist.
+* The netlist holds no element line.
+* A cell's ``.subckt`` line differs from its symbol's name and pins.
+
+Some xschem runs exit 1 with no netlist where HOME holds no ``.xschem``
+folder, and some runs started in the same second exit 1 unless undo is kept in
+memory. Each run therefore gets a HOME of its own in ``build/xschem_home`` and
+``--tcl 'set undo_type memory'``, and the step works with HOME pointing at an
+empty folder, as in CI.
