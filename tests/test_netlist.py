@@ -188,3 +188,9 @@ def test_cint_circuit(project):
     netlist = (project / "xschem" / "cint.spice").read_text()
     assert re.search(r"(?m)^\.subckt cint TOP BOT$", netlist), netlist
     assert re.search(r"(?m)^C\S+ TOP BOT cap_cmim w=15.76u l=15.76u m=16$", netlist), netlist
+
+
+def test_dis_dc_deck(project):
+    deck = (project / "benches" / "dis_dc.spice").read_text()
+    assert re.search(r"(?m)^xdut IB OUT VDD VDD VSS dis_source$", deck), deck
+    assert re.search(r"(?m)^\.dc Vout \{vlow\} \{vhigh\} ", deck), deck
