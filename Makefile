@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check capacitance test test-tcl test-py signoff pending cace mc clean flow-timing
+.PHONY: slice netlists layout-check capacitance rout-check test test-tcl test-py signoff pending cace mc clean flow-timing
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -55,6 +55,9 @@ capacitance:
 	@tclsh scripts/capacitance.tcl $(BUILD)/manifest/$(CAP_CELL).json \
 	$(BUILD)/extracted/$(CAP_CELL).spice $(BUILD)/capacitance
 
+rout-check:
+	@$(PYTHON) scripts/rout_check.py $(BUILD)/benches/dis_dc.spice --run $(BUILD)/rout_check
+
 # ---- tests -------------------------------------------------------------
 
 test-tcl:
@@ -83,6 +86,7 @@ test:
 	$(MAKE) --no-print-directory test-py || status=1; \
 	$(MAKE) --no-print-directory layout-check || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
+	$(MAKE) --no-print-directory rout-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \

@@ -8,9 +8,10 @@ Every layout, netlist and manifest is built from the scripts in ``cells/`` by
 one Magic run (``make slice``), into ``build/``, and the xschem schematics are
 then netlisted (section 6). ``make test`` then runs the package tests in Magic,
 the Python tests in pytest, the layout check on every manifest, the capacitance
-check of one bank and ``signoff run signoff/pixel_slice.toml`` whole, prints
-``signoff/pending`` and ends with the count of unit tests. ``.ci/run`` installs
-the packages it needs and calls ``make test``.
+check of one bank, the output resistance check of the ``dis_dc`` bench and
+``signoff run signoff/pixel_slice.toml`` whole, prints ``signoff/pending`` and
+ends with the count of unit tests. ``.ci/run`` installs the packages it needs
+and calls ``make test``.
 
 The targets are listed below.
 
@@ -22,6 +23,7 @@ Target                     Does
 ``make netlists``          netlists every schematic and bench with xschem
 ``make layout-check``      checks every ring and dummy against its manifest
 ``make capacitance``       one extracted bank against its hand value
+``make rout-check``        the ``dis_dc`` figure against a small-signal run
 ``make test``              all of the above, the unit tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
 ``make cace``              not built yet, exits non-zero

@@ -1,0 +1,2 @@
+* garbled.spice   Not a deck
+{{{ .dc

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------
+# limits_garbled.toml   Not TOML
+# ----------------------------------------------------------------------
+
+[[corner]
+name = tt

@@ -1,0 +1,8 @@
+* params_ratio_0p79.spice   Sink whose chord reads 0.79 of its slope
+.param vlow = 0.5
+.param vmid = 1.0
+.param vhigh = 1.5
+.param idis = 93.75n
+.param isink = 94n
+.param gout = 3.84615e-11
+.param kcubic = 4.08958e-11
