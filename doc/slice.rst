@@ -42,8 +42,8 @@ Cell             Function                                       Built from      
                  an n-well tied to its source, shutter
                  switches that steer the current to the
                  capacitor or to VDUMP, and ``bdi_amp``
-``cint``         integration capacitor                          capbank               not built yet
-``dis_source``   cascoded NMOS discharge current source with    mirror, ring          not built yet
+``cint``         integration capacitor                          capbank               schematic only
+``dis_source``   cascoded NMOS discharge current source with    mirror, ring          schematic only
                  complementary switches and bias decoupling
 ``exp_comp``     clocked regenerative latch against VMID, SR    pair, hand-placed     not built yet
                  latch and the gating that stops the            devices
@@ -156,7 +156,7 @@ with the specification row that each figure is held to.
      - output current of the extracted ``dis_source`` from V_low to V_high
      - ``rout_gohm`` (discharge_rout)
      - one sweep a corner
-     - not built yet
+     - runs on the schematic only
    * - ``noise``
      - ``.noise`` on the held integrator over the discharge window
      - ``swing_over_noise`` (swing_over_noise)
@@ -247,12 +247,15 @@ search steps.
 7. Status
 =========
 
-None of the sub-blocks or benches above is built yet. The layout primitives
-``ophlay::mirror``, ``ophlay::pair``, ``ophlay::capbank`` and ``ophlay::ring``
-and the layout check are built. The sizing study and the netlisting step are
-not built yet. The capacitor, swing and derived
-currents in this description (31.2 uA, about 90 nA) follow the plan's example
-of 6 pF and 1.0 V, and no figure in it was measured.
+The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
+``ophlay::capbank`` and ``ophlay::ring``, the layout check and the netlisting
+step are built. Of the sub-blocks, ``dis_source`` and ``cint`` have
+schematics and no layout, and of the benches only ``dis_dc`` is written. Its
+schematic figures are given in the Discharge source datasheet, section 5. The
+sizing study is not built yet, so ``cint`` holds the plan's 6 pF. The
+capacitor, swing and derived currents in this description (31.2 uA, about
+90 nA) follow the plan's example of 6 pF and 1.0 V, and no figure in it was
+measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``

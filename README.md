@@ -17,8 +17,10 @@ ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
 
 The library is being proved on the analog slice of a per-pixel floating-point
 dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
-`capbank` and `ring` and the layout check are built. The slice's sub-blocks and
-its benches are not built yet. Everything still open is listed in
+`capbank` and `ring` and the layout check are built. The schematics of the
+discharge source and the integration capacitor and the `dis_dc` bench are
+drawn in xschem. The other sub-blocks and benches, and every sub-block's
+layout, are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
@@ -40,7 +42,8 @@ make test
 
 `make test` ends with a line `N passed, N failed` for the unit tests. The cell
 library and its options are described in `doc/ophlay.rst`, the flow and its run
-times in `doc/flow.rst`, and the slice as planned in `doc/slice.rst`.
+times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
+discharge source in `doc/dis_source.rst`.
 
 ## Sign-off
 
@@ -61,14 +64,15 @@ The project uses these tools of the machine, and installs nothing of its own:
 | Magic | drawing, through the kit's `ihp-sg13g2.magicrc` and device generators |
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
-| xschem | schematics and benches (not used yet) |
-| ngspice | the capacitance check of an extracted bank; benches are not written yet |
+| xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
+| ngspice | the benches, the capacitance check of an extracted bank and the output resistance check |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
-| pytest | tests of the layout check, the pair wiring and the capacitance check |
+| pytest | tests of the layout check, the pair wiring, the capacitance check, the netlisting step and the output resistance check |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
-because no bench exists.
+because only the `dis_dc` bench exists and it cannot run on an extracted cell
+yet.
 
 ## Layout
 
@@ -76,7 +80,9 @@ because no bench exists.
 |---|---|
 | `ophlay/` | the Tcl package |
 | `cells/` | one script a cell |
-| `scripts/` | the build, the layout check and the test tally |
+| `xschem/` | cell schematics, their symbols and the project's xschem rc file |
+| `benches/` | bench schematics and the parameter file that every bench reads |
+| `scripts/` | the build, the netlisting step, the layout, capacitance and output resistance checks, and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
