@@ -42,8 +42,8 @@ Cell             Function                                       Built from      
                  an n-well tied to its source, shutter
                  switches that steer the current to the
                  capacitor or to VDUMP, and ``bdi_amp``
-``cint``         integration capacitor                          capbank               not built yet
-``dis_source``   cascoded NMOS discharge current source with    mirror, ring          not built yet
+``cint``         integration capacitor                          capbank               schematic only
+``dis_source``   cascoded NMOS discharge current source with    mirror, ring          schematic only
                  complementary switches and bias decoupling
 ``exp_comp``     clocked regenerative latch against VMID, SR    pair, hand-placed     not built yet
                  latch and the gating that stops the            devices
@@ -156,7 +156,7 @@ with the specification row that each figure is held to.
      - output current of the extracted ``dis_source`` from V_low to V_high
      - ``rout_gohm`` (discharge_rout)
      - one sweep a corner
-     - not built yet
+     - runs on the schematic only
    * - ``noise``
      - ``.noise`` on the held integrator over the discharge window
      - ``swing_over_noise`` (swing_over_noise)
@@ -247,13 +247,14 @@ search steps.
 7. Status
 =========
 
-None of the sub-blocks or benches above is built yet. The layout primitives
-``ophlay::mirror``, ``ophlay::pair``, ``ophlay::capbank`` and ``ophlay::ring``
-and the layout check are built. The netlisting step is not built yet. The
-sizing study chose C = 6.1 pF and V_sw = 1.0 V (Sizing study, section 3.3).
-The capacitor, swing and derived currents in this description (31.2 uA, about
-90 nA) still follow the plan's example of 6 pF and 1.0 V, and no figure in it
-was measured.
+The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
+``ophlay::capbank`` and ``ophlay::ring``, the layout check, the netlisting
+step and the sizing study are built. The sizing study chose C = 6.1 pF and
+V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``
+and ``cint`` are drawn, and of the benches only ``dis_dc`` is written (the
+Discharge source datasheet). The capacitor, swing and derived currents in this
+description (31.2 uA, about 90 nA) still follow the plan's example of 6 pF and
+1.0 V, and no figure in it was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``

@@ -17,8 +17,10 @@ ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
 
 The library is being proved on the analog slice of a per-pixel floating-point
 dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
-`capbank` and `ring` and the layout check are built. The slice's sub-blocks and
-its benches are not built yet. Everything still open is listed in
+`capbank` and `ring`, the layout check, the netlisting step and the sizing
+study are built. The discharge source and the integration capacitor are drawn,
+each with its xschem schematic, and the `dis_dc` bench is written. The other
+sub-blocks and benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
@@ -41,7 +43,8 @@ make test
 `make test` ends with a line `N passed, N failed` for the unit tests. The cell
 library and its options are described in `doc/ophlay.rst`, the flow and its run
 times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
-capacitor and swing chosen for it in `doc/sizing.rst`.
+capacitor and swing chosen for it in `doc/sizing.rst` and the
+discharge source in `doc/dis_source.rst`.
 
 ## Sign-off
 
@@ -62,14 +65,15 @@ The project uses these tools of the machine, and installs nothing of its own:
 | Magic | drawing, through the kit's `ihp-sg13g2.magicrc` and device generators |
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
-| xschem | schematics and benches (not used yet) |
-| ngspice | the capacitance check of an extracted bank and the operating point of the sizing study; benches are not written yet |
+| xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
+| ngspice | the benches, the capacitance check of an extracted bank, the output resistance check and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
-| pytest | tests of the layout check, the pair wiring and the capacitance check |
+| pytest | tests of the layout check, the pair wiring, the capacitance check, the netlisting step and the output resistance check |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
-because no bench exists.
+because only the `dis_dc` bench exists and it cannot run on an extracted cell
+yet.
 
 ## Layout
 
@@ -77,7 +81,9 @@ because no bench exists.
 |---|---|
 | `ophlay/` | the Tcl package |
 | `cells/` | one script a cell |
-| `scripts/` | the build, the layout check, the sizing study and the test tally |
+| `xschem/` | cell schematics, their symbols and the project's xschem rc file |
+| `benches/` | bench schematics and the parameter file that every bench reads |
+| `scripts/` | the build, the netlisting step, the layout, capacitance and output resistance checks, the sizing study and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
