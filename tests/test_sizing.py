@@ -202,3 +202,18 @@ def test_committed_params_current(tmp_path):
     status, output = run(tmp_path)
     assert status == 0, output
     assert (tmp_path / "params.spice").read_text() == PARAMS.read_text()
+
+
+# ---- capacitor schematic -----------------------------------------------
+# The schematic of cint carries literal sizes, since LVS reads no
+# parameters, so it must agree with the study's file by hand.
+
+def test_cint_schematic_matches_parameters():
+    params = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)\s*$",
+                             PARAMS.read_text()))
+    schematic = (REPO / "xschem" / "cint.sch").read_text()
+    device = re.search(r"C \{sg13g2_pr/cap_cmim\.sym\}[^{]*\{([^}]*)\}", schematic).group(1)
+    values = dict(re.findall(r"(?m)^(\w+)=(\S+)$", device))
+    assert values["w"] == f"{params['cint_w']}u", (values, params)
+    assert values["l"] == f"{params['cint_l']}u", (values, params)
+    assert values["m"] == params["cint_units"], (values, params)
