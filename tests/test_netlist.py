@@ -187,7 +187,11 @@ def test_dis_source_circuit(project):
 def test_cint_circuit(project):
     netlist = (project / "xschem" / "cint.spice").read_text()
     assert re.search(r"(?m)^\.subckt cint TOP BOT$", netlist), netlist
-    assert re.search(r"(?m)^C\S+ TOP BOT cap_cmim w=15.76u l=15.76u m=16$", netlist), netlist
+    params = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)\s*$",
+                             (ROOT / "benches" / "params.spice").read_text()))
+    device = (f"cap_cmim w={params['cint_w']}u l={params['cint_l']}u "
+              f"m={params['cint_units']}")
+    assert re.search(rf"(?m)^C\S+ TOP BOT {device}$", netlist), netlist
 
 
 def test_dis_dc_deck(project):
