@@ -11,8 +11,10 @@ its failing case. The plan was then fixed. No limit of the specification was
 eased.
 
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
-``ophlay::capbank`` and ``ophlay::ring`` and the layout check are built. The
-slice's sub-blocks and benches are not built yet. A finding whose part is not
+``ophlay::capbank`` and ``ophlay::ring``, the layout check, the sizing study
+and the netlisting step are built, with the sub-blocks ``dis_source`` and
+``cint`` and the ``dis_dc`` bench. The other sub-blocks and benches are not
+built yet. A finding whose part is not
 built yet names the test or run that will cover it.
 
 1. Findings of the first review
@@ -58,7 +60,11 @@ The eight findings are listed below with the fix now in the plan.
        points at it. A clean design sits 1.5 times above the limit and the
        fault 1.7 times below it. The cascode is not shortened.
      - The dis_dc bench on the extracted dis_source and the cascode fault
-       entry, not built yet.
+       entry. ``signoff run`` at commit 2061037 read 19.70 to 34.55 GOhm on
+       the clean cell and 4.08 to 5.74 GOhm with the fault planted, 1.97
+       times above and 1.74 times below the limit (Discharge source,
+       section 6). The discharge source is a self-biased cascode, not the
+       plan's cascode with its own bias, and the fault still fails the row.
    * - 3
      - Into 10 kOhm to VDD/2, an output 0.2 V from a rail carries 117.5 uA at
        2.75 V and still 92.5 uA at 2.25 V. At ss and 85 C the drive at a V_DS
@@ -242,7 +248,7 @@ figure is the total of the extracted wiring capacitors on a net, from
      - Medium
      - A second source track was placed beyond DB, so both drains have a
        source track on one side and the other drain on the other. Both now
-       read 8.93 fF (the library datasheet, section 7, at commit 4b7e69a).
+       read 8.93 fF (the library datasheet, section 8, at commit 4b7e69a).
      - ``test_pair_drains_see_equal_wiring_capacitance``, which holds DA and
        DB within 2%.
    * - In a capacitor bank of several groups the channel wiring adds 7.4% to
@@ -251,14 +257,25 @@ figure is the total of the extracted wiring capacitors on a net, from
        units is off by several percent.
      - Low
      - None in the primitive. The figures are given in the library datasheet,
-       section 7, so that a block that needs an exact ratio can choose larger
+       section 8, so that a block that needs an exact ratio can choose larger
        units. The integration capacitor is one group and has no channels.
      - Not covered by a test.
+   * - A PMOS unit of the least length, 0.4 um, left every source and drain
+       stub of a mirror or pair unconnected, and its dummies untied. The
+       kit's generator draws the Metal2 over its contacts 0.105 um shorter
+       there, and the stubs reached only 0.1 um into it. No cell signed off
+       at the time used that length, so no check had seen it. It was found
+       when the discharge source's PMOS switch failed LVS.
+     - High
+     - The stubs run 0.2 um into the contact column and each dummy's tie
+       runs down its source column to the stub.
+     - Two cells at 0.4 um in sign-off, ``mirror_p_w1_l0p4_r1_1_d1_ntap``
+       and ``pair_p_w1_l0p4_ABBA_d1``, which pass DRC and LVS.
 
 4. Status
 =========
 
-Apart from the layout check's tests named in case 4 of the second review and
-the tests named in section 3, none of the tests or runs in the tables exists
-yet, and none has been run. Each stays in the project's pending list until its
-part is built and its figure is met.
+The runs and tests named for findings 2 and 8 of the first review, for case 4
+of the second review and in section 3 exist and have been run. None of the
+other tests or runs in the tables exists yet. Each stays in the project's
+pending list until its part is built and its figure is met.

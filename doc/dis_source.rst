@@ -79,42 +79,60 @@ A source whose current falls as OUT falls reads a positive ``rout_gohm``. The
 bench names its device under test as ``dut=dis_source`` in the properties of
 its schematic.
 
-5. Schematic figures
---------------------
+5. Layout
+---------
 
-``signoff sim signoff/pixel_slice.toml dis_dc --schematic`` stops with
-``SIGNOFF ERROR: bench dis_dc instantiates none of the cells`` followed by the
-listed cells, because ``dis_source`` is not yet a ``[[cell]]`` of the
-configuration. The figures below were therefore printed by
-``signoff sim CONFIG dis_dc --schematic`` on the netlists of ``make netlists``,
-where CONFIG is a configuration outside the repository that holds only these
-lines:
+The layout is drawn by ``cells/dis_source.tcl`` as a block of ophlay cells
+inside one psub ring. The parts are listed below from the bottom up.
 
-.. code-block:: toml
+==========================  ============================================  =========================
+Part                        Call                                          Devices
+==========================  ============================================  =========================
+``dis_source_mirror``       ``ophlay::mirror -w 1 -l 10 -ratio 1:1``      XM1, XM2, four dummies
+                            ``-dummies 1``, a cross-coupled quad
+``dis_source_cascode``      ``ophlay::mirror -w 10 -l 2 -ratio 4:4``      XM3, two dummies on C
+                            ``-diode 0 -dummies 1``, one row
+``dis_source_decap``        ``ophlay::mirror -w 10 -l 5 -ratio 2:2``      XM6
+                            ``-diode 0``, one row
+switch units                the kit's generator, placed in the block      XM4, XM5
+==========================  ============================================  =========================
 
-   include = "signoff/pixel_slice.toml"
+The PMOS switch sits in its own n-well with an ntap strip on VDD, and the
+block records that tie, so that the psub ring may surround it. The ring keeps
+1 um from the block for the n-well's 0.62 um spacing to the tap. Every net
+leaves its parts on Metal3 and is joined on a Metal4 bus right of them. VSS is
+carried down to the bottom edge on Metal1, where the ring joins it, so the
+ring is the VSS net (``ophlay::ring -type psub -around dis_source_core -net
+VSS``). The cell is 2130 um2 (signoff's ``dis_source.area_um2``).
 
-   [[cell]]
-   name      = "dis_source"
-   layout    = ""
-   schematic = "build/xschem/dis_source.spice"
+6. Figures after extraction
+---------------------------
 
-The corners are those of the specification table. The limit is that of the
-discharge_rout row, and the parameters are the values of
-``benches/params.spice`` with ``idis`` at 93.75 nA.
+``signoff run signoff/pixel_slice.toml`` at commit 2061037 ran the ``dis_dc``
+bench on the extracted cell at the corners of the specification table, with
+``idis`` at 95.3125 nA from the sizing study. LVS compared the layout with the
+netlist of ``xschem/dis_source.sch``.
 
 ======  ======  ============  =========  =============  ======================
 Corner  VDD     Temperature   I_dis      R_out          discharge_rout limit
 ======  ======  ============  =========  =============  ======================
-tt      2.5 V   27 C          91.46 nA   26.09 GOhm     at least 10 GOhm
-ss      2.25 V  85 C          91.93 nA   35.15 GOhm     at least 10 GOhm
-ff      2.75 V  -40 C         90.72 nA   20.02 GOhm     at least 10 GOhm
+tt      2.5 V   27 C          92.98 nA   25.63 GOhm     at least 10 GOhm
+ss      2.25 V  85 C          93.46 nA   34.55 GOhm     at least 10 GOhm
+ff      2.75 V  -40 C         92.23 nA   19.70 GOhm     at least 10 GOhm
 ======  ======  ============  =========  =============  ======================
 
-These are schematic figures. The row discharge_rout is held to the extracted
-cell, and stays in the pending list until the layout exists.
+The least figure is 1.97 times the limit. The output current is 2% to 3% below
+the bias current, because XM1 works at a drain voltage of about 0.65 V and XM2
+at about 0.2 V. ``signoff sim signoff/pixel_slice.toml dis_dc --schematic``
+at the same commit printed the same figures to within 0.1%, because the bench
+is a DC sweep and extraction adds only capacitance.
 
-6. Second opinion
+The planted cascode fault (``tests/faults/cascode_l.patch``) cuts XM3 to
+0.45 um in the layout source and the schematic. In the same run it was caught
+by discharge_rout with 4.08 GOhm at ss and at most 5.74 GOhm over the three
+corners, 1.74 times below the limit.
+
+7. Second opinion
 -----------------
 
 ``make rout-check`` (``scripts/rout_check.py``) checks the bench's figure
@@ -128,9 +146,9 @@ fall outside that band, and a device that sources current fails on its own.
 
 The DC figure is a chord from V_low to V_high and the AC figure a slope at
 V_mid, so the band also bounds the bow of the output curve. The run of
-``make rout-check`` after ``make netlists`` printed the line below. Its DC
-figure is the one that ``signoff sim`` printed at tt.
+``make rout-check`` at commit 2061037 printed the line below. Its DC figure is
+the schematic figure of ``signoff sim`` at tt.
 
 .. code-block:: text
 
-   rout check: PASS tt dc 26.09 GOhm from vlow to vhigh, ac 26.20 GOhm at vmid, ratio 0.996, band 0.80 to 1.20
+   rout check: PASS tt dc 25.63 GOhm from vlow to vhigh, ac 25.75 GOhm at vmid, ratio 0.995, band 0.80 to 1.20

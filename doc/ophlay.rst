@@ -115,8 +115,8 @@ track of its side. The two drain tracks have the same length, and so have the
 two gate tracks. A second source track lies beyond DB, so that DB has a source
 track on one side and DA on the other, as DA has. Every source stub runs down
 to it with a Via2 on both source tracks, and the two drains then see the same
-wiring capacitance (section 7). Dummies have gate, source and drain on the S track, as in the
-mirror. The tracks are 0.3 um wide on a 0.6 um pitch. Their heights are given
+wiring capacitance (section 8). Dummies have gate, source and drain on the S
+track, as in the mirror. The tracks are 0.3 um wide on a 0.6 um pitch. Their heights are given
 below from the origin of the units, which the generator places 0.095 um above
 the centre of the channel, with W the unit width.
 
@@ -233,19 +233,56 @@ plates on ``C``.
 5. Tap ring
 -----------
 
-``ophlay::ring -type psub|ntap -around CELL [-name NAME]`` draws a new cell that
-holds CELL inside one closed loop of tap diffusion, 0.36 um wide, with a line of
-contacts and Metal1 over its whole length. The loop lies 0.6 um outside CELL.
-An ntap ring sits in an n-well that also covers the whole of CELL, so the wells
-of its PMOS devices join it. CELL's ports are labelled again in the new cell and
-the ring net ``B`` is added last. The default name is ``CELL_psub`` or
-``CELL_ntap``.
+``ophlay::ring -type psub|ntap -around CELL [-net NET] [-name NAME]`` draws a
+new cell that holds CELL inside one closed loop of tap diffusion, 0.36 um wide,
+with a line of contacts and Metal1 over its whole length. The loop lies 0.6 um
+outside CELL. An ntap ring sits in an n-well that also covers the whole of
+CELL, so the wells of its PMOS devices join it. CELL's ports are labelled again
+in the new cell and the ring net, ``B`` unless ``-net`` names another, is added
+last. The default name is ``CELL_psub`` or ``CELL_ntap``.
+
+Where ``-net`` names a port that CELL already has, the ring joins that net
+instead of adding a port. The port must lie on Metal1 within 1 um of CELL's
+edge, and a straight Metal1 strap runs from it to the nearest side of the
+ring. The discharge source uses this to make its psub ring the VSS net.
 
 A ring is refused around a cell that ophlay did not build, an ntap ring around
 NMOS devices, and a psub ring around PMOS devices, whose wells it would leave
-untied.
+untied. A block that ties its PMOS wells with its own ntap (section 6) may have
+a psub ring, which then keeps 1 um from the block, because the well may reach
+the block's edge and needs 0.62 um to the tap.
 
-6. Layout check
+6. Blocks
+---------
+
+A cell script builds a block from cells that ophlay drew, unit devices of the
+kit's generators and its own wiring, and writes the same three files as a
+primitive. The procs are listed below, with sizes in um on the 5 nm grid.
+
+=====================================================  ==============================================
+Proc                                                   Does
+=====================================================  ==============================================
+``block_begin CELL``                                   starts a new, empty block
+``block_place SUB INSTANCE X Y``                       places a built cell unturned and returns its
+                                                       pins at their new places, name to
+                                                       {layer x y}
+``block_unit DEV W L INSTANCE X Y [ORIENT]``           places one unit device of the kit's generator
+``block_tie TYPE NET X0 Y0 X1 Y1``                     draws a tap strip and records the tie
+``block_device LINE``                                  adds one line, in the block's net names, to
+                                                       the netlist it writes
+``block_end PORTS PINS TEXT``                          labels the pins and writes the files
+``wire LAYER X0 Y0 X1 Y1 [WIDTH]``                     a straight wire between two centre points
+``via_stack FROM TO X Y``                              cuts and pads from one metal to another
+``cell_box CELL``                                      the bounding box of a built cell
+``read_params PATH``                                   the ``.param`` lines of a SPICE file
+=====================================================  ==============================================
+
+The manifest of a block lists every placed cell with its offset, its box and
+its own manifest, so that the layout check finds the dummies and rings of the
+parts. The netlist that a block writes is the script's statement of its
+circuit. LVS of a block holds the layout to its xschem schematic instead.
+
+7. Layout check
 ---------------
 
 Extraction cannot see a ring or a dummy, so ``make layout-check`` reads every
@@ -258,9 +295,12 @@ the manifest records fewer or more dummy units than a ring around its array
 needs, where a MIM is missing at a recorded box, where a dummy's top plate does
 not reach the label ``C`` through Vmim, TopMetal1 and TopVia1, or where any
 other MIM lies outside the ring. A missing GDS, a manifest that does not parse
-or a missing layer is a failure.
+or a missing layer is a failure. The check walks into the cells that a block
+places, moves their recorded boxes by their offsets, holds a placed cell's
+ring to the devices inside that cell alone, and takes a placed cell's tie net
+from its own pin of that name, since the net carries the block's name there.
 
-7. Limits
+8. Limits
 ---------
 
 A mirror without a ring has no substrate or well tie and breaks the kit's
