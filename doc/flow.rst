@@ -36,20 +36,22 @@ Target                     Does
 ------------
 
 The times below were taken on this project's eight-core machine on 2026-12-20,
-at commit 4b7e69a, with the 34 cell scripts of that commit. The build time is
-the median of three whole-process runs and the sign-off time is one run.
+at commit ccd92b1, with the 38 cell scripts and 3 schematics of that commit.
+The build time is the median of three whole-process runs and the sign-off time
+is one run.
 
 =====================================================  ============
 Run                                                    Wall time
 =====================================================  ============
-``make slice`` (34 cell scripts)                       1.9 s
-``signoff run signoff/pixel_slice.toml``               32.1 s
+``make slice`` (38 cell scripts, 3 netlists)           2.6 s
+``signoff run signoff/pixel_slice.toml``               44.5 s
 =====================================================  ============
 
 The sign-off spends most of its time in the kit's KLayout DRC deck and in the
-two planted faults, each of which rebuilds a copy of the project. At commit
+three planted faults, each of which rebuilds a copy of the project. At commit
 252f942, with 15 cell scripts and one fault, the same runs took 2.1 s and
-18.8 s (medians of three).
+18.8 s (medians of three), and at commit 4b7e69a, with 34 cell scripts and two
+faults, 1.9 s and 32.1 s.
 
 3. Cost of a primitive call
 ---------------------------
@@ -86,6 +88,7 @@ Run                                                    Wall time
 =====================================================  ============
 ``.ci/run`` at commit 252f942, eight cores             38 s
 ``.ci/run`` at commit 5129866, eight cores             65 s
+``.ci/run`` at commit ccd92b1, eight cores             87 s
 =====================================================  ============
 
 5. Capacitance of an extracted bank
