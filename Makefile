@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check capacitance rout-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing
+.PHONY: slice netlists layout-check capacitance rout-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -120,3 +120,6 @@ flow-timing:
 	@$(MAGIC) scripts/flow_timing.tcl < /dev/null > $(LOG)/flow-timing.log 2>&1; \
 	status=$$?; grep '^flow timing:' $(LOG)/flow-timing.log; \
 	grep -q '^flow timing: ratio' $(LOG)/flow-timing.log || status=1; exit $$status
+
+flow-area:
+	@$(PYTHON) scripts/flow_area.py --build $(BUILD)/flow_area

@@ -27,8 +27,10 @@ File                           Contents
 =============================  ==================================================
 
 Port numbers in the ``.mag`` file follow the order of the ``.subckt`` line.
-Magic's random seed is fixed and every timestamp is written as 1, so the same
-call gives identical ``.mag`` and ``.spice`` files.
+Magic's random seed is fixed and every timestamp is written as 1. Magic's GDS
+writer fixes only the creation time, so the modification time of the library
+and of every structure is then set to it in the written file. The same call
+therefore gives identical ``.mag``, ``.gds``, ``.spice`` and manifest files.
 
 2. Current mirror
 -----------------

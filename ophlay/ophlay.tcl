@@ -313,13 +313,47 @@ proc ophlay::save_cell {cell subcells} {
         load $cell -silent
         cellname timestamp $cell 1
         save $cell
-        # Magic still stamps the GDS with the time of writing, so only
-        # the .mag, .spice and manifest files repeat to the byte.
         gds datestamp 1
         gds write $gds
     } finally {
         cd $here
     }
+    ophlay::gds_fix_times $gds
+}
+
+# Magic's datestamp option fixes only the creation time of the library
+# and of each structure, and stamps the modification time with the time
+# of writing. The modification time is set to the creation time, so
+# that the same call gives the same GDS.
+proc ophlay::gds_fix_times {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set position 0
+    set size [string length $data]
+    set ended 0
+    while {$position + 4 <= $size} {
+        binary scan $data @${position}Sucu length type
+        if {$length < 4 || $position + $length > $size} {
+            error "ophlay: internal: $path is not a GDS stream at byte $position"
+        }
+        # BGNLIB and BGNSTR hold two times of six 16-bit fields
+        if {($type == 0x01 || $type == 0x05) && $length == 28} {
+            set first [string range $data [expr {$position + 4}] [expr {$position + 15}]]
+            set data [string replace $data [expr {$position + 16}] [expr {$position + 27}] $first]
+        }
+        if {$type == 0x04} {
+            set ended 1
+            break
+        }
+        incr position $length
+    }
+    if {!$ended} {
+        error "ophlay: internal: $path is not a GDS stream, it has no end of library"
+    }
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
 }
 
 proc ophlay::netlist {cell ports lines} {

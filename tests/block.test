@@ -78,4 +78,20 @@ test ring-net-default {without -net the ring adds port B} -setup {
     subckt_ports [file join $dir spice $ring.spice]
 } -result {D1 D2 S B}
 
+
+# ---- GDS time stamps ---------------------------------------------------
+
+# A record longer than the file, and a file cut before its end of library
+foreach {name bytes} {long {0 40 5 0} cut {0 28 1 2}} {
+    test gds-times-$name "a GDS stream that is $name is refused" -setup {
+        set dir [scratch]
+        set path [file join $dir $name.gds]
+        set channel [open $path wb]
+        puts -nonewline $channel [binary format c* $bytes]
+        close $channel
+    } -body {
+        list [catch {ophlay::gds_fix_times $path} message] [string match "ophlay: *" $message]
+    } -result {1 1}
+}
+
 unset -nocomplain ::env(OPHLAY_BUILD)

@@ -224,11 +224,11 @@ test capbank-repeat {the same call twice gives identical files} -setup {
     set dir [scratch]
 } -body {
     ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
-    set first [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set first [contents [written $dir]]
     after 1100
     ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
-    set second [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set second [contents [written $dir]]
     list [expr {[llength $first] / 2}] [expr {$first eq $second}]
-} -result {4 1}
+} -result {5 1}
 
 unset -nocomplain ::env(OPHLAY_BUILD)

@@ -40,6 +40,14 @@ test mirror-dev-nokit {a made-up kit device} -body {
     refused -dev {ophlay::mirror -dev nokit_nmos -w 2 -l 2}
 } -result $ok
 
+test mirror-dev-low-voltage {a kit device that ophlay does not draw} -setup {
+    set dir [scratch]
+} -body {
+    set code [catch {ophlay::mirror -dev sg13_lv_nmos -w 2 -l 2} message]
+    list $code [string match "*is not a device that ophlay draws*" $message] \
+        [string match "*kit*" $message] [written $dir]
+} -result {1 1 0 {}}
+
 test mirror-ratio-letter {ratio 1:x} -body {
     refused -ratio {ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:x}
 } -result $ok
@@ -192,18 +200,16 @@ test files-named {a ringed call writes the three files and the GDS of both cells
 
 # ---- determinism and ports ---------------------------------------------
 
-# Magic stamps each GDS with the time of writing, so only the layout,
-# netlist and manifest files are compared.
 test repeat-identical {the same call twice gives identical files} -setup {
     set dir [scratch]
 } -body {
     ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
-    set first [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set first [contents [written $dir]]
     after 1100
     ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub
-    set second [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set second [contents [written $dir]]
     list [expr {[llength $first] / 2}] [expr {$first eq $second}]
-} -result {7 1}
+} -result {9 1}
 
 test ports-order-ring {port numbers follow the .subckt line} -setup {
     set dir [scratch]

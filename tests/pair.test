@@ -127,18 +127,16 @@ test pair-ports-ring {port numbers follow the .subckt line, ring as B} -setup {
         [dict exists [manifest_of ${cell}_core] bulk]
 } -result {{DA DB GA GB S B} 1 {DA DB GA GB S} 0}
 
-# Magic stamps each GDS with the time of writing, so only the layout,
-# netlist and manifest files are compared.
 test pair-repeat-identical {the same call twice gives identical files} -setup {
     set dir [scratch]
 } -body {
     ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1 -ring ntap
-    set first [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set first [contents [written $dir]]
     after 1100
     ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1 -ring ntap
-    set second [contents [lsearch -all -inline -not [written $dir] */gds/*]]
+    set second [contents [written $dir]]
     list [expr {[llength $first] / 2}] [expr {$first eq $second}]
-} -result {7 1}
+} -result {9 1}
 
 test pair-row-order {the manifest's row is the pattern as written} -setup {
     set dir [scratch]

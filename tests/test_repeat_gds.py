@@ -6,8 +6,6 @@ import os
 import pathlib
 import subprocess
 
-import pytest
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 SCRIPT = """
@@ -22,9 +20,6 @@ exit 0
 """
 
 
-# Magic writes the time of writing into each GDS, which the datestamp
-# option does not reach.
-@pytest.mark.xfail(strict=True, reason="Magic stamps the GDS modification time")
 def test_repeated_call_gives_identical_gds(tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
     script = tmp_path / "repeat.tcl"
