@@ -28,6 +28,7 @@ Target                     Does
 ``make rout-check``        the ``dis_dc`` figure against a small-signal run
 ``make test``              all of the above, the unit tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
+``make flow-area``         the mirror's area against one guarded device
 ``make cace``              not built yet, exits non-zero
 ``make mc``                not built yet, exits non-zero
 =========================  =====================================================
@@ -75,6 +76,31 @@ code, gave 110.1 ms against 36.0 ms, a ratio of 3.1, so the ratio moves by
 about a fifth from run to run on this shared machine. The mirror call draws the
 unit once and places it seven times, wires the array, draws the ring and writes
 two cells with their GDS, netlists and manifests.
+
+3.1 Area of a primitive call
+----------------------------
+
+``make flow-area`` builds the statement's mirror
+(``ophlay::mirror -dev sg13_hv_nmos -w 2 -l 2 -ratio 1:4 -dummies 1 -ring psub``)
+and a bare ``magic::gencell_makecell`` of ``sg13_hv_nmos`` with
+``w 2 l 2 nf 7 guard 1``, the same seven 2 um by 2 um gates in one guarded
+device, and measures both GDS files with ``klayout.db``. The gate area is
+GatPoly over Activ and is held to the hand value of 28 um2 within 2%. The
+figures below come from one run of ``make flow-area`` at commit 1336a24.
+
+=====================================  ===========  ==========  ============
+Cell                                   Area (um2)   Gate (um2)  Gate share
+=====================================  ===========  ==========  ============
+``ophlay::mirror`` with its ring       179.60       28.00       0.156
+bare device, nf 7, guard 1             74.45        28.00       0.376
+ratio of cell areas                    2.412
+=====================================  ===========  ==========  ============
+
+The mirror's area equals signoff's ``area_um2`` figure of the same cell. The
+mirror pays for its centroid placement, its separate drain tracks and its ring
+at 0.6 um from the array, where the bare device shares its diffusion between
+fingers and carries its guard ring tight around them. No target is set, and
+the figure is the baseline for later compaction.
 
 4. Continuous integration
 -------------------------

@@ -289,10 +289,13 @@ circuit. LVS of a block holds the layout to its xschem schematic instead.
 
 Extraction cannot see a ring or a dummy, so ``make layout-check`` reads every
 manifest and the GDS beside it with KLayout's ``klayout.db``. A cell fails where
-a ring is not one closed loop of tap diffusion with contacts and Metal1 that
-encloses every device, where a ring is of the wrong type, where a row end holds
-fewer dummies than asked for at their recorded positions, or where a dummy gate
-is not on its tie net. For a capacitor bank with edge dummies it fails where
+a ring is not one closed, rectangular loop of tap diffusion with contacts and
+Metal1 that encloses every device, where the contacts along a side leave a gap
+of more than 1.5 times the contact pitch that the ring records (0.34 um, from
+the kit's contact size and space), where a ring is of the wrong type, where
+the drawn gates or MIM capacitors differ in number from those the manifests
+record, where a row end holds fewer dummies than asked for at their recorded
+positions, or where a dummy gate is not on its tie net. For a capacitor bank with edge dummies it fails where
 the manifest records fewer or more dummy units than a ring around its array
 needs, where a MIM is missing at a recorded box, where a dummy's top plate does
 not reach the label ``C`` through Vmim, TopMetal1 and TopVia1, or where any

@@ -149,7 +149,8 @@ proc ophlay::block_end {ports pins text} {
         gds       [json::write string [ophlay::path gds $cell]] \
         rings     [json::write array] \
         ties      [json::write array {*}[dict get $block ties]] \
-        children  [json::write array {*}$children]]]
+        children  [json::write array {*}$children] \
+        devices   [ophlay::json_devices [llength $subcells] 0]]]
 
     ophlay::save_cell $cell $subcells
     ophlay::write_text [ophlay::path spice $cell] $netlist

@@ -478,7 +478,9 @@ proc ophlay::capbank_write {cell dev w l counts grid layout text opts} {
             placement [ophlay::json_rows $grid] \
             dummies   [json::write object net [json::write string C] \
                            edge [expr {[llength $boxes] > 0 ? "true" : "false"}] \
-                           units [json::write array {*}$dummy_list]]]]]
+                           units [json::write array {*}$dummy_list]] \
+            devices   [ophlay::json_devices 0 \
+                           [expr {[tcl::mathop::+ {*}$counts] + [llength $boxes]}]]]]]
 
     ophlay::save_cell $cell [list [dict get $layout unit]]
     ophlay::write_text [ophlay::path spice $cell] $netlist

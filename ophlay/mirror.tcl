@@ -322,7 +322,9 @@ proc ophlay::mirror_write {cell dev w l counts dummies diode layout text opts} {
         [list \
             dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
             rows      [ophlay::json_rows $rows] \
-            branches  [json::write array {*}$branch_list]]]]
+            branches  [json::write array {*}$branch_list] \
+            devices   [ophlay::json_devices \
+                           [expr {[tcl::mathop::+ {*}$units] + $total_dummies}] 0]]]]
 
     ophlay::save_cell $cell [list [dict get $layout unit]]
     ophlay::write_text [ophlay::path spice $cell] $netlist

@@ -406,6 +406,12 @@ proc ophlay::manifest_head {cell primitive text opts dev ports pins} {
         rings     [json::write array]]
 }
 
+# How many gates and MIM capacitors a cell draws at its own level, which
+# the layout check holds against the drawn layout.
+proc ophlay::json_devices {gates capacitors} {
+    return [json::write object gates $gates capacitors $capacitors]
+}
+
 # One string a row, each unit named by the letter of its branch or group.
 proc ophlay::json_rows {rows} {
     set letters {A B C D E F G H}

@@ -206,7 +206,9 @@ proc ophlay::pair_write {cell dev w l pattern dummies layout text opts} {
         [list \
             dummies   [ophlay::json_dummies S $dummies [dict get $layout dummy_gates]] \
             rows      [ophlay::json_list [list $pattern]] \
-            branches  [json::write array {*}$sides]]]
+            branches  [json::write array {*}$sides] \
+            devices   [ophlay::json_devices \
+                           [expr {[string length $pattern] + 2 * $dummies}] 0]]]
     set tie [dict get $layout tie]
     if {$tie ne "none"} {
         lappend fields bulk [json::write object \

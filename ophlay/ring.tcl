@@ -2,7 +2,11 @@
 # ring.tcl   Closed tap ring around a built cell
 # ----------------------------------------------------------------------
 
-namespace eval ophlay {}
+namespace eval ophlay {
+    # Magic places the ring's contacts on a grid of 0.16 um cuts at
+    # 0.18 um spacing (the kit's Cnt.a and Cnt.b), recorded for the check.
+    variable ring_contact_pitch 0.34
+}
 
 # ---- call --------------------------------------------------------------
 
@@ -216,6 +220,7 @@ proc ophlay::ring_draw {cell type around text {net B}} {
 # ---- files -------------------------------------------------------------
 
 proc ophlay::ring_write {cell type around ports pins lines text {net B}} {
+    variable ring_contact_pitch
     set netlist [ophlay::netlist $cell $ports $lines]
 
     set inner [string trim [ophlay::read_manifest $around]]
@@ -227,7 +232,8 @@ proc ophlay::ring_write {cell type around ports pins lines text {net B}} {
         pins      [ophlay::json_pins $pins] \
         gds       [json::write string [ophlay::path gds $cell]] \
         rings     [json::write array [json::write object \
-                       type [json::write string $type] net [json::write string $net]]] \
+                       type [json::write string $type] net [json::write string $net] \
+                       contact_pitch $ring_contact_pitch]] \
         inner     $inner]]
 
     ophlay::save_cell $cell {}

@@ -315,10 +315,24 @@ def ring_sides(polygon, hole):
     }
 
 
+# Greatest spacing between neighbouring contact centres along one side,
+# and from each end of the side to its nearest contact, in database units.
+def contact_gaps(contacts, box, along_x):
+    centres = sorted((polygon.bbox().center().x if along_x else polygon.bbox().center().y)
+                     for polygon in contacts.each())
+    start, end = (box.left, box.right) if along_x else (box.bottom, box.top)
+    inner = max((b - a for a, b in zip(centres, centres[1:])), default=end - start)
+    ends = max(centres[0] - start, end - centres[-1]) if centres else end - start
+    return inner, ends
+
+
 def check_ring(flat, ring, inside, other_kinds):
     kind = ring["type"]
     net = ring.get("net", "")
     name = f"{kind} ring {net}".strip()
+    pitch = ring.get("contact_pitch")
+    if not isinstance(pitch, (int, float)) or pitch <= 0:
+        raise Failure(f"manifest does not parse: ring entry without a contact pitch: {ring!r}")
     problems = [missing_layer(layer, name) for layer in flat.missing(RING_LAYERS[kind])]
 
     # closed loop of the asked type
@@ -348,16 +362,32 @@ def check_ring(flat, ring, inside, other_kinds):
     polygon, hole = chosen
     tap = db.Region(polygon)
 
+    # ophlay draws every ring as a rectangle, so its sides are known
+    if polygon.num_points_hull() != 4 or hole.num_points_hull() != 4:
+        problems.append(f"{name} is not a rectangular loop: its outline has "
+                        f"{polygon.num_points_hull()} corners and its opening "
+                        f"{hole.num_points_hull()}")
+
     # contacts and Metal1 along each side
+    # A side may lack a contact only where the grid places one in the
+    # corner it shares, so a gap over 1.5 pitches means missing contacts.
     contacts = flat.layer("Cont").inside(tap)
     metal = flat.layer("Metal1")
+    width = hole.bbox().bottom - polygon.bbox().bottom
+    greatest = round(1.5 * pitch / flat.dbu)
     for side, box in ring_sides(polygon, hole).items():
         strip = db.Region(box)
         on_side = contacts.interacting(strip)
         if on_side.is_empty():
             problems.append(f"{name} has no contacts along its {side} side")
-        elif on_side.inside(metal).is_empty():
+            continue
+        if on_side.inside(metal).is_empty():
             problems.append(f"{name} has no Metal1 over its contacts along its {side} side")
+        inner, ends = contact_gaps(on_side, box, side in ("top", "bottom"))
+        if inner > greatest or ends > greatest + width:
+            problems.append(f"{name} has a gap of {max(inner, ends - width) * flat.dbu:g} um "
+                            f"between contacts along its {side} side, over 1.5 times its "
+                            f"{pitch:g} um pitch")
     covered = [candidate for candidate in loops(metal & tap)
                if enclosing_hole(candidate, db.Region(hole)) is not None]
     if not covered:
@@ -500,6 +530,38 @@ def check_mim_dummies(flat, group):
     return problems
 
 
+# ---- device counts -----------------------------------------------------
+
+# Gates and MIM capacitors that the manifests account for, level by level.
+# A ring draws none of its own.
+def requested_devices(manifest):
+    gates = capacitors = 0
+    for level, _, _ in walk(manifest):
+        if level.get("primitive") == "ring":
+            continue
+        counts = level.get("devices")
+        if not isinstance(counts, dict) or not all(
+                isinstance(counts.get(key), int) and counts[key] >= 0
+                for key in ("gates", "capacitors")):
+            raise Failure(f"manifest does not parse: {level.get('cell')} has no device counts")
+        gates += counts["gates"]
+        capacitors += counts["capacitors"]
+    return gates, capacitors
+
+
+def check_devices(flat, manifest):
+    gates, capacitors = requested_devices(manifest)
+    drawn_gates = (flat.layer("GatPoly") & flat.layer("Activ")).merged().count()
+    drawn_capacitors = flat.layer("MIM").merged().count()
+    problems = []
+    if drawn_gates != gates:
+        problems.append(f"{drawn_gates} gates are drawn where the manifests account for {gates}")
+    if drawn_capacitors != capacitors:
+        problems.append(f"{drawn_capacitors} MIM capacitors are drawn where the manifests "
+                        f"account for {capacitors}")
+    return problems
+
+
 # ---- cells -------------------------------------------------------------
 
 def check_cell(manifest, root):
@@ -516,6 +578,7 @@ def check_cell(manifest, root):
     inside = devices(flat)
     if inside.is_empty():
         problems.append("no device found (no gate of GatPoly over Activ, no MIM)")
+    problems += check_devices(flat, manifest)
     problems += check_rings(flat, rings, inside)
     for group in groups:
         if "units" in group:

@@ -153,6 +153,112 @@ def test_ring_side_stripped(tmp_path, build, layer, expected):
     assert status == 1 and expected in output, output
 
 
+def test_ring_side_missing_one_contact(tmp_path, build):
+    def edit(layout, cell):
+        side = ring_top(layout, cell)
+        shapes = cell.shapes(layout.layer(*CONT))
+        on_side = sorted((shape for shape in shapes.each() if side.contains(shape.bbox().center())),
+                         key=lambda shape: shape.bbox().center().x)
+        shapes.erase(on_side[len(on_side) // 2])
+
+    status, output = check(mutate(tmp_path, build, ring_cell(build, "psub"), edit))
+    assert status == 1 and "between contacts along its top side" in output, output
+
+
+@pytest.mark.parametrize("kept", [1, 0])
+def test_ring_side_with_one_contact(tmp_path, build, kept):
+    # Every contact of the top side but the middle one is removed, or none
+    # is removed as the control case.
+    def edit(layout, cell):
+        side = ring_top(layout, cell)
+        shapes = cell.shapes(layout.layer(*CONT))
+        on_side = sorted((shape for shape in shapes.each() if side.contains(shape.bbox().center())),
+                         key=lambda shape: shape.bbox().center().x)
+        if kept:
+            middle = on_side[len(on_side) // 2]
+            for shape in on_side:
+                if shape.bbox() != middle.bbox():
+                    shapes.erase(shape)
+
+    status, output = check(mutate(tmp_path, build, ring_cell(build, "psub"), edit))
+    if kept:
+        assert status == 1 and "between contacts along its top side" in output, output
+    else:
+        assert status == 0, output
+
+
+@pytest.mark.parametrize("depth", [100, 0])
+def test_ring_with_notch(tmp_path, build, depth):
+    # A notch 2 um long and 0.1 um deep cut into the outer edge of the top
+    # side leaves the loop closed but no longer a rectangle.
+    def edit(layout, cell):
+        side = ring_top(layout, cell)
+        middle = (side.left + side.right) // 2
+        if depth:
+            carve(layout, cell, [ACTIV], db.Box(middle - 1000, side.top - depth,
+                                                middle + 1000, side.top))
+
+    status, output = check(mutate(tmp_path, build, ring_cell(build, "psub"), edit))
+    if depth:
+        assert status == 1 and "is not a rectangular loop" in output, output
+    else:
+        assert status == 0, output
+
+
+def test_ring_net_cut_from_its_port(tmp_path, build):
+    # The label B moves to a Metal1 island left of the ring, which stays
+    # whole and closed.
+    def edit(layout, cell):
+        side = ring_top(layout, cell)
+        labels = cell.shapes(layout.layer(8, 25))
+        for shape in list(labels.each()):
+            if shape.is_text() and shape.text_string == "B":
+                labels.erase(shape)
+        island = db.Box(side.left - 2000, side.top - 400, side.left - 1600, side.top)
+        cell.shapes(layout.layer(*METAL1)).insert(island)
+        labels.insert(db.Text("B", db.Trans(island.center())))
+
+    status, output = check(mutate(tmp_path, build, ring_cell(build, "psub"), edit))
+    assert status == 1 and "label B is not on the ring's Metal1" in output, output
+    assert "is not one closed loop" not in output, output
+
+
+def test_stray_gate_inside_ring(tmp_path, build):
+    manifest = ring_cell(build, "psub")
+
+    # A gate of 1 um by 1 um placed just inside the ring's lower left
+    # corner, far from every recorded dummy.
+    def edit(layout, cell):
+        ring = next(db.Region(cell.shapes(layout.layer(*ACTIV))).merged().each())
+        inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        x, y = inner.left + 300, inner.bottom + 300
+        cell.shapes(layout.layer(*ACTIV)).insert(db.Box(x, y + 200, x + 1400, y + 1200))
+        cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(x + 200, y, x + 1200, y + 1400))
+
+    status, output = check(mutate(tmp_path, build, manifest, edit))
+    assert status == 1 and "gates are drawn where the manifests account for" in output, output
+
+
+@pytest.mark.xfail(strict=True, reason="the gate count balances; a missing unit is left to LVS")
+def test_missing_unit_and_stray_gate(tmp_path, build):
+    manifest = ring_cell(build, "psub")
+
+    def edit(layout, cell):
+        cell.flatten(1, True)
+        ring = next(db.Region(cell.shapes(layout.layer(*ACTIV))).merged().each())
+        inner = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        middle = inner.center()
+        unit = min(cell.each_inst(), key=lambda instance:
+                   instance.bbox().center().distance(middle))
+        unit.delete()
+        x, y = inner.left + 300, inner.bottom + 300
+        cell.shapes(layout.layer(*ACTIV)).insert(db.Box(x, y + 200, x + 1400, y + 1200))
+        cell.shapes(layout.layer(*GATPOLY)).insert(db.Box(x + 200, y, x + 1200, y + 1400))
+
+    status, output = check(mutate(tmp_path, build, manifest, edit))
+    assert status == 1, output
+
+
 @pytest.mark.parametrize("kind, other", [("psub", "ntap"), ("ntap", "psub")])
 def test_ring_asked_of_other_type(tmp_path, build, kind, other):
     def edit(manifest):
@@ -204,9 +310,10 @@ def lone_ring(tmp_path, gates, capacitors):
     gds = tmp_path / "lone_ring.gds"
     layout.write(str(gds))
     manifest = {"cell": "lone_ring", "primitive": "ring", "gds": str(gds),
-                "rings": [{"type": "psub", "net": "B"}],
+                "rings": [{"type": "psub", "net": "B", "contact_pitch": 0.5}],
                 "inner": {"cell": "lone_core", "primitive": "mirror", "gds": "unused.gds",
-                          "rings": [], "dummies": {"net": "S", "rows": []}}}
+                          "rings": [], "dummies": {"net": "S", "rows": []},
+                          "devices": {"gates": len(gates), "capacitors": len(capacitors)}}}
     path = tmp_path / "lone_ring.json"
     path.write_text(json.dumps(manifest))
     return path
