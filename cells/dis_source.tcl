@@ -83,28 +83,10 @@ set taps [dict create \
               [list [expr {$switch_x - $n_stub}] $d_low] \
               [list [expr {$switch_x - $p_stub}] $d_high]]]
 
-foreach net [dict keys $taps] {
-    set x [dict get $bus $net]
-    set low 1e9
-    set high -1e9
-    foreach point [dict get $taps $net] {
-        lassign $point tap_x tap_y
-        ophlay::wire m3 $tap_x $tap_y $x $tap_y
-        ophlay::via_stack m3 m4 $x $tap_y
-        set low [expr {min($low, $tap_y)}]
-        set high [expr {max($high, $tap_y)}]
-    }
-    dict set spans $net [list $low $high]
-}
-
 # VSS reaches the bottom edge on Metal1, where the ring joins it.
 set edge_y [expr {[lindex [ophlay::cell_box $mirror] 1] - 0.4}]
 ophlay::via_stack m1 m4 [dict get $bus VSS] $edge_y
-dict set spans VSS [list $edge_y [lindex [dict get $spans VSS] 1]]
-foreach net [dict keys $spans] {
-    lassign [dict get $spans $net] low high
-    ophlay::wire m4 [dict get $bus $net] $low [dict get $bus $net] $high
-}
+set spans [ophlay::bus_route $taps $bus [dict create VSS $edge_y]]
 
 # ---- ports -------------------------------------------------------------
 

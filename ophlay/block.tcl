@@ -59,6 +59,14 @@ proc ophlay::via_stack {from to x y} {
     }
 }
 
+# From Metal3 up to TopMetal1 at a point: the TopVia1 box of 0.62 um
+# holds one 0.42 um cut, and the TopMetal1 pad meets its 1.64 um width.
+proc ophlay::top_via {x y} {
+    ophlay::via_stack m3 m5 $x $y
+    ophlay::rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    ophlay::rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
 # ---- blocks ------------------------------------------------------------
 
 proc ophlay::block_begin {cell} {
@@ -157,6 +165,31 @@ proc ophlay::block_end {ports pins text} {
     ophlay::write_text [ophlay::path manifest $cell] $manifest
     set block {}
     return $cell
+}
+
+# Each net gets one vertical Metal4 bus at its x in buses, fed by a Metal3
+# line from every tap, a point on Metal3 given as {x y}. Extra points
+# stretch a bus without a tap. Returns each bus's span as {low high}.
+proc ophlay::bus_route {taps buses {extra {}}} {
+    set spans {}
+    dict for {net points} $taps {
+        set x [dict get $buses $net]
+        set ys {}
+        foreach point $points {
+            lassign $point tap_x tap_y
+            ophlay::wire m3 $tap_x $tap_y $x $tap_y
+            ophlay::via_stack m3 m4 $x $tap_y
+            lappend ys $tap_y
+        }
+        if {[dict exists $extra $net]} {
+            lappend ys {*}[dict get $extra $net]
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        ophlay::wire m4 $x $low $x $high
+        dict set spans $net [list $low $high]
+    }
+    return $spans
 }
 
 # Bounding box of a built cell, as {x0 y0 x1 y1}.
