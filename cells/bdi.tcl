@@ -25,10 +25,11 @@ ophlay::block_end {D1 D2 G IIN} [list [concat D1 [dict get $pins D1]] \
 set cg_ring [ophlay::ring -type ntap -around bdi_cg_core -net IIN -name bdi_cg]
 
 # ---- amplifier ---------------------------------------------------------
-# bdi_amp is built by its own script first.
+# bdi_amp is built by its own script first, in a scope of its own so that
+# its variables leave this script's alone.
 
 if {![file exists [ophlay::path manifest bdi_amp]]} {
-    source [file join $root cells bdi_amp.tcl]
+    apply {{path} {source $path}} [file join $root cells bdi_amp.tcl]
 }
 
 ophlay::block_begin $core
