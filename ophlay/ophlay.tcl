@@ -206,9 +206,12 @@ proc ophlay::forget {cell} {
 # The kit's generator names its cell from a hash of the parameters, so
 # the same unit is shared by every cell that asks for it. A unit already
 # in memory is reused rather than drawn twice.
+# Units are drawn without the generator's D, G and S labels, because
+# KLayout joins them to the names of the parent's nets and its LVS deck
+# then finds no port of the parent's own name.
 proc ophlay::unit_device {dev w l} {
     variable seed
-    set params [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
+    set params [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1 doports 0]
     set merged [magic::gencell_defaults $dev sg13g2 $params]
     set cell ${dev}_[magic::get_gencell_hash $merged]
     if {[ophlay::loaded $cell]} {
