@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check capacitance rout-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing
+.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -47,6 +47,9 @@ netlists:
 
 layout-check:
 	@$(PYTHON) scripts/layout_check.py $(wildcard $(BUILD)/manifest/*.json) $(if $(wildcard $(BUILD)/manifest/*.json),,$(BUILD)/manifest/none.json)
+
+klayout-lvs:
+	@$(PYTHON) scripts/klayout_lvs.py signoff/$(BLOCK).toml --build $(BUILD) --run $(BUILD)/klayout_lvs
 
 capacitance:
 	@mkdir -p $(LOG)
@@ -94,6 +97,7 @@ test:
 	$(MAKE) --no-print-directory test-tcl || status=1; \
 	$(MAKE) --no-print-directory test-py || status=1; \
 	$(MAKE) --no-print-directory layout-check || status=1; \
+	$(MAKE) --no-print-directory klayout-lvs || status=1; \
 	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory sizing || status=1; \
 	$(MAKE) --no-print-directory rout-check || status=1; \

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------
+# garbled.toml   Not TOML
+# ----------------------------------------------------------------------
+
+[[cell]
+name = mirror_good

@@ -1,0 +1,3 @@
+* mirror_garbled.spice   Not a netlist
+{{{ subckt mirror_garbled
+]]] 
