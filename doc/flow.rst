@@ -7,8 +7,9 @@ Flow
 Every layout, netlist and manifest is built from the scripts in ``cells/`` by
 one Magic run (``make slice``), into ``build/``, and the xschem schematics are
 then netlisted (section 6). ``make test`` then runs the package tests in Magic,
-the Python tests in pytest, the layout check on every manifest, the capacitance
-check of one bank, the sizing study, the output resistance check of the
+the Python tests in pytest, the layout check on every manifest, the kit's
+KLayout LVS deck on every signed-off cell (section 7), the capacitance check of
+one bank, the sizing study, the output resistance check of the
 ``dis_dc`` bench and
 ``signoff run signoff/pixel_slice.toml`` whole, prints ``signoff/pending`` and
 ends with the count of unit tests. ``.ci/run`` installs the packages it needs
@@ -23,6 +24,7 @@ Target                     Does
                            ``make netlists``
 ``make netlists``          netlists every schematic and bench with xschem
 ``make layout-check``      checks every ring and dummy against its manifest
+``make klayout-lvs``       the kit's KLayout LVS deck on every signed-off cell
 ``make capacitance``       one extracted bank against its hand value
 ``make sizing``            the sizing study, which writes ``benches/params.spice``
 ``make rout-check``        the ``dis_dc`` figure against a small-signal run
@@ -164,3 +166,77 @@ folder, and some runs started in the same second exit 1 unless undo is kept in
 memory. Each run therefore gets a HOME of its own in ``build/xschem_home`` and
 ``--tcl 'set undo_type memory'``, and the step works with HOME pointing at an
 empty folder, as in CI.
+
+7. KLayout LVS
+--------------
+
+Every cell must pass the kit's KLayout LVS deck alone. ``signoff`` holds the
+cells to Magic and netgen instead, so ``make klayout-lvs`` runs
+``scripts/klayout_lvs.py``, which calls the kit's ``run_lvs.py`` where it lies
+under ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs``. It runs once for each
+``[[cell]]`` of ``signoff/pixel_slice.toml``, on ``build/gds/CELL.gds`` against
+the schematic that ``signoff`` uses for that cell, in a folder of its own
+(``build/klayout_lvs/CELL``). Up to eight cells run at once. The options are
+listed below.
+
+====================================  ============================================
+Option                                Reason
+====================================  ============================================
+``--topcell=CELL``                    the cell's own top, never a guess
+``--run_mode=deep``                   each label names nets of its own cell only,
+                                      and shorted dummies are kept on both sides
+no ``--ignore_top_ports_mismatch``    every port must carry the schematic's name
+====================================  ============================================
+
+The deck reads a kit device only from its element line (``M`` for a MOS,
+``C`` for a MIM capacitor) and reads an ``X`` line as the call of a
+subcircuit. The netlists that ophlay writes call the kit's devices with ``X``
+lines for netgen, and the deck takes each such call as an empty subcircuit,
+which its own simplification then removes together with the top circuit. The
+reference side of the lvsdb is then empty and the run fails. The check
+therefore writes ``CELL_reference.spice`` into the run folder, in which every
+``X`` call of a kit device is turned into the element line that the deck's own
+device table gives. The committed netlists keep their form.
+
+In the deck's default flat mode, every label of a subcell joins the name of the
+net it lies on in the top cell. The D, G and S labels that the kit's Magic
+generator draws into each unit made the mirror's ports read ``D1|G|S``, and
+the strict port check failed. The units are therefore drawn without those
+labels (``doports 0``), which renamed every unit cell, and the mirrors and
+pairs now pass in either mode. Flat mode also joins the labels of a placed
+block (``BOT|C`` in ``cint``), and it drops a layout device whose terminals all
+lie on one net while the schematic keeps it, as with the edge dummies of the
+capacitor banks. The check runs in deep mode, which has neither effect.
+
+A run passes only where the deck's log reads ``Congratulations! Netlists
+match.``, because ``run_lvs.py`` exits 0 on a mismatch. The verdicts are
+listed below. The run ends with the line
+``klayout lvs: N passed, N failed, N pending`` and fails on any ``FAIL``.
+
+===========  =================================================================
+Verdict      Meaning
+===========  =================================================================
+``PASS``     the deck matched the cell
+``FAIL``     a mismatch, which is described from the lvsdb, or a missing or
+             unreadable GDS, schematic, configuration, pending list or deck, an
+             ``X`` call of an undefined subcircuit, an element that is no kit
+             device, an error or time-out of the deck, or a log with no verdict
+``PENDING``  the cell failed and has a row ``klayout_lvs:CELL`` in
+             ``signoff/pending``, because the reason lies in the deck
+===========  =================================================================
+
+A pending row under a cell that passes, or one that names no listed cell, is a
+failure. The discharge source is pending. The deck compares its shorted
+dummies, which its xschem schematic leaves out because netgen drops them, and
+the deck has no switch to leave them out. The figures below come from one run
+of ``make klayout-lvs`` at commit ffee0c8, with the 38 cells of that commit, on
+this project's eight-core machine.
+
+=====================================  ============
+Quantity                               Value
+=====================================  ============
+cells passed                           37
+cells pending                          1
+cells failed                           0
+wall time, eight cells at once         43.0 s
+=====================================  ============

@@ -33,8 +33,8 @@ make slice
 ```
 
 The tests build the cells, run the package and Python tests, check every ring
-and dummy, hold one extracted capacitor bank against its hand value, and run
-the sign-off:
+and dummy, run the kit's KLayout LVS deck on every signed-off cell, hold one
+extracted capacitor bank against its hand value, and run the sign-off:
 
 ```sh
 make test
@@ -64,12 +64,12 @@ The project uses these tools of the machine, and installs nothing of its own:
 |---|---|
 | Magic | drawing, through the kit's `ihp-sg13g2.magicrc` and device generators |
 | netgen | LVS, run by `signoff` |
-| KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
+| KLayout (`klayout.db` in Python) | DRC run by `signoff`, the kit's LVS deck run by `make klayout-lvs`, and the layout check |
 | xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
 | ngspice | the benches, the capacitance check of an extracted bank, the output resistance check and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
-| pytest | tests of the layout check, the pair wiring, the capacitance check, the netlisting step and the output resistance check |
+| pytest | tests of the layout check, the KLayout LVS check, the pair wiring, the capacitance check, the netlisting step and the output resistance check |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
 because only the `dis_dc` bench exists and it cannot run on an extracted cell
@@ -83,7 +83,7 @@ yet.
 | `cells/` | one script a cell |
 | `xschem/` | cell schematics, their symbols and the project's xschem rc file |
 | `benches/` | bench schematics and the parameter file that every bench reads |
-| `scripts/` | the build, the netlisting step, the layout, capacitance and output resistance checks, the sizing study and the test tally |
+| `scripts/` | the build, the netlisting step, the layout, KLayout LVS, capacitance and output resistance checks, the sizing study and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
