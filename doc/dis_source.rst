@@ -43,7 +43,8 @@ VSS    supply     ground and bulk of the NMOS devices
 ----------
 
 The schematic contains the devices below, all thick-oxide devices of the kit
-with one finger each. The bulk of every NMOS device is VSS and that of XM5 is
+with one finger each. The dummies are shown as the layout draws them, because
+the kit's KLayout LVS deck compares shorted devices too. The bulk of every NMOS device is VSS and that of XM5 is
 VDD. Internal nets C and D are labelled in the schematic.
 
 ======  ============  ======  ======  ===  =====  ====  ======  ==============================
@@ -55,6 +56,8 @@ XM3     sg13_hv_nmos  10      2       8    D      IB    C       cascode, gate on
 XM4     sg13_hv_nmos  1       0.45    1    OUT    DIS   D       switch to the integration node
 XM5     sg13_hv_pmos  1       0.4     1    D      DIS   VDD     switch to VDD while DIS is low
 XM6     sg13_hv_nmos  10      5       4    VSS    IB    VSS     bias decoupling capacitor
+DUMMY1  sg13_hv_nmos  1       10      4    VSS    VSS   VSS     dummies of XM1 and XM2
+DUMMY2  sg13_hv_nmos  10      2       2    C      C     C       dummies of XM3
 ======  ============  ======  ======  ===  =====  ====  ======  ==============================
 
 4. Output resistance bench

@@ -83,3 +83,28 @@ C {lab_pin.sym} -80 170 0 1 {name=p23 lab=VSS}
 C {lab_pin.sym} -120 200 0 0 {name=p24 lab=IB}
 C {lab_pin.sym} -80 200 0 1 {name=p25 lab=VSS}
 C {lab_pin.sym} -80 230 0 1 {name=p26 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 200 0 0 {name=MDUMMY1
+l=10u
+w=1u
+ng=1
+m=4
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 170 0 1 {name=p40 lab=VSS}
+C {lab_pin.sym} -320 200 0 0 {name=p41 lab=VSS}
+C {lab_pin.sym} -280 200 0 1 {name=p42 lab=VSS}
+C {lab_pin.sym} -280 230 0 1 {name=p43 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MDUMMY2
+l=2u
+w=10u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 70 0 1 {name=p44 lab=C}
+C {lab_pin.sym} -320 100 0 0 {name=p45 lab=C}
+C {lab_pin.sym} -280 100 0 1 {name=p46 lab=VSS}
+C {lab_pin.sym} -280 130 0 1 {name=p47 lab=C}
+T {Dummies at the row ends, shorted, as the layout draws them} -320 260 0 0 0.2 0.2 {}
