@@ -252,17 +252,19 @@ Verdict      Meaning
 ===========  =================================================================
 
 A pending row under a cell that passes, or one that names no listed cell, is a
-failure. The discharge source is pending. The deck compares its shorted
-dummies, which its xschem schematic leaves out because netgen drops them, and
-the deck has no switch to leave them out. The figures below come from one run
-of ``make klayout-lvs`` at commit ffee0c8, with the 38 cells of that commit, on
-this project's eight-core machine.
+failure. In the first run, at commit ffee0c8 with 38 cells, the discharge
+source was pending, because the deck compares shorted dummies and its xschem
+schematic left them out (netgen drops them). Its schematic now shows them, and
+no cell is pending. The figures below come from one run of ``make
+klayout-lvs`` at commit abd1123, with the 40 cells of that commit, on this
+project's eight-core machine.
 
 =====================================  ============
 Quantity                               Value
 =====================================  ============
-cells passed                           37
-cells pending                          1
+cells passed                           40
+cells pending                          0
 cells failed                           0
-wall time, eight cells at once         43.0 s
 =====================================  ============
+
+The first run took 43.0 s for 38 cells, eight at once.
