@@ -198,3 +198,123 @@ def test_dis_dc_deck(project):
     deck = (project / "benches" / "dis_dc.spice").read_text()
     assert re.search(r"(?m)^xdut IB OUT VDD VDD VSS dis_source$", deck), deck
     assert re.search(r"(?m)^\.dc Vout \{vlow\} \{vhigh\} ", deck), deck
+
+
+# ---- BDI input ---------------------------------------------------------
+# The op-amp and the input must netlist to these circuits, device names
+# aside.
+
+BDI_AMP = sorted([
+    "IB IB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "TAIL IB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "BP IB VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "BP BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1 m=4",
+    "FL BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1 m=6",
+    "FR BP VDD VDD sg13_hv_pmos w=1u l=10u ng=1 m=6",
+    "FL INP TAIL VSS sg13_hv_nmos w=4u l=2u ng=1 m=2",
+    "FR INN TAIL VSS sg13_hv_nmos w=4u l=2u ng=1 m=2",
+    "X BP FL VDD sg13_hv_pmos w=10u l=2u ng=1 m=4",
+    "OUT BP FR VDD sg13_hv_pmos w=10u l=2u ng=1 m=4",
+    "NL X VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "X X NL VSS sg13_hv_nmos w=10u l=2u ng=1 m=4",
+    "NR X VSS VSS sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "OUT X NR VSS sg13_hv_nmos w=10u l=2u ng=1 m=4",
+    "OUT VSS cap_cmim w=20u l=20u m=4",
+])
+
+BDI_OWN = sorted([
+    "D G IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=8",
+    "INTB INT VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 m=1",
+    "INTB INT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1",
+    "D INT VINT VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1",
+    "D INTB VINT VDD sg13_hv_pmos w=10u l=0.4u ng=1 m=1",
+    "D INTB VDUMP VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1",
+    "D INT VDUMP VDD sg13_hv_pmos w=10u l=0.4u ng=1 m=1",
+])
+
+
+def subcircuits(netlist):
+    """{name: (ports, element lines)} of every .subckt in the netlist."""
+    found, name = {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[:1] == [".ends"]:
+            name = None
+        elif name and words and line[0] not in "*.":
+            found[name][1].append(words)
+    return found
+
+
+def devices(elements):
+    return sorted(" ".join(words[1:]) for words in elements)
+
+
+def flattened(circuits, name, nodes=None, path=""):
+    """Device lines of a subcircuit with its instances expanded, as a flat
+    extraction sees them. A net inside an instance is named by its path."""
+    ports, elements = circuits[name]
+    nodes = nodes or {port: port for port in ports}
+    lines = []
+    for words in elements:
+        if words[0][0] in "Xx" and words[-1] in circuits:
+            inner_ports = circuits[words[-1]][0]
+            inner = {port: nodes.get(net, path + net) for port, net in zip(inner_ports, words[1:-1])}
+            lines += flattened(circuits, words[-1], inner, f"{path}{words[0]}/")
+        else:
+            count = 2 if words[0][0] in "Cc" else 4
+            nets = [nodes.get(net, path + net) for net in words[1:count + 1]]
+            lines.append([path + words[0], *nets, *words[count + 1:]])
+    return lines
+
+
+def test_bdi_amp_circuit(project):
+    circuits = subcircuits((project / "xschem" / "bdi_amp.spice").read_text())
+    assert circuits["bdi_amp"][0] == "INP INN OUT IB VDD VSS".split()
+    assert devices(circuits["bdi_amp"][1]) == BDI_AMP
+
+
+def test_bdi_circuit(project):
+    circuits = subcircuits((project / "xschem" / "bdi.spice").read_text())
+    assert circuits["bdi"][0] == "IIN VDET VINT VDUMP INT IB VDD VSS".split()
+    amp = [words for words in circuits["bdi"][1] if words[-1] == "bdi_amp"]
+    assert [words[1:] for words in amp] == [["VDET", "IIN", "G", "IB", "VDD", "VSS", "bdi_amp"]], amp
+    assert devices([words for words in circuits["bdi"][1] if words[-1] != "bdi_amp"]) == BDI_OWN
+
+
+def test_bdi_flattens_through_its_op_amp(project):
+    # The layout is extracted flat, so the netlist must carry the op-amp's
+    # subcircuit and expand into every device once.
+    circuits = subcircuits((project / "xschem" / "bdi.spice").read_text())
+    assert "bdi_amp" in circuits
+    flat = flattened(circuits, "bdi")
+    names = [words[0] for words in flat]
+    assert len(names) == len(set(names)) == len(BDI_AMP) + len(BDI_OWN)
+    outside = {"INP": "VDET", "INN": "IIN", "OUT": "G", "IB": "IB", "VDD": "VDD", "VSS": "VSS"}
+    expected = []
+    for line in BDI_AMP:
+        words = line.split()
+        count = 2 if words[2] == "cap_cmim" else 4
+        expected.append(" ".join([outside.get(net, "XAMP/" + net) for net in words[:count]] + words[count:]))
+    inside = sorted(" ".join(words[1:]) for words in flat if words[0].startswith("XAMP/"))
+    assert inside == sorted(expected)
+
+
+def test_bdi_loop_holds_the_input_devices_of_bdi(project):
+    deck = (project / "benches" / "bdi_loop.spice").read_text()
+    top = [line.split() for line in deck.split("\n.control")[0].splitlines()
+           if line[:2] == "XM"]
+    assert devices(top) == BDI_OWN
+    assert re.search(r"(?m)^xdut VDET IIN A IB VDD VSS bdi_amp$", deck), deck
+    assert re.search(r"(?m)^Vprobe A G dc 0 ac 1$", deck), deck
+    assert re.search(r"(?m)^Iprobe 0 A dc 0 ac 0$", deck), deck
+
+
+@pytest.mark.parametrize("bench", ["bdi_dc", "bdi_int"])
+def test_bdi_benches_hold_bdi(project, bench):
+    deck = (project / "benches" / f"{bench}.spice").read_text()
+    assert re.search(r"(?m)^xdut IIN VDET VINT VDUMP INT IB VDD VSS bdi$", deck), deck
+    assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
+    assert re.search(r"(?m)^Iin 0 IIN ", deck), deck
