@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check capacitance rout-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
+.PHONY: slice netlists layout-check capacitance rout-check pm-check static-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -67,6 +67,12 @@ sizing:
 rout-check:
 	@$(PYTHON) scripts/rout_check.py $(BUILD)/benches/dis_dc.spice --run $(BUILD)/rout_check
 
+pm-check:
+	@$(PYTHON) scripts/pm_check.py $(BUILD)/benches/bdi_loop.spice --run $(BUILD)/pm_check
+
+static-check:
+	@$(PYTHON) scripts/static_check.py $(BUILD)/benches/bdi_dc.spice --run $(BUILD)/static_check
+
 # ---- tests -------------------------------------------------------------
 
 test-tcl:
@@ -97,6 +103,8 @@ test:
 	$(MAKE) --no-print-directory capacitance || status=1; \
 	$(MAKE) --no-print-directory sizing || status=1; \
 	$(MAKE) --no-print-directory rout-check || status=1; \
+	$(MAKE) --no-print-directory pm-check || status=1; \
+	$(MAKE) --no-print-directory static-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \

@@ -1,0 +1,2 @@
+* garbled
+this is not a deck {
