@@ -14,11 +14,11 @@ C {lab_pin.sym} 90 20 0 1 {name=l6 lab=VDUMP}
 C {lab_pin.sym} 0 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 0 120 0 1 {name=l8 lab=VSS}
 C {isource.sym} -300 300 0 0 {name=Iin value="dc 25n ac 1"}
-C {lab_pin.sym} -300 270 0 1 {name=l9 lab=0}
+C {lab_pin.sym} -300 270 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} -300 330 0 1 {name=l10 lab=IIN}
 C {capa.sym} -200 300 0 0 {name=Cdet value=1p m=1}
 C {lab_pin.sym} -200 270 0 1 {name=l11 lab=IIN}
-C {lab_pin.sym} -200 330 0 1 {name=l12 lab=0}
+C {lab_pin.sym} -200 330 0 1 {name=l12 lab=VSS}
 C {vsource.sym} -400 600 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -400 570 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} -400 630 0 1 {name=l14 lab=0}
@@ -42,8 +42,9 @@ C {lab_pin.sym} 200 570 0 1 {name=l25 lab=VINT}
 C {lab_pin.sym} 200 630 0 1 {name=l26 lab=VSS}
 C {code_shown.sym} -400 800 0 0 {name=sweep only_toplevel=true
 value="
-* The operating point at ff and -40 C fails gmin stepping without a start
-* on the input node. Only IIN is set, since it keeps its name in every netlist.
+* ngspice's operating point at ff and -40 C can fail gmin stepping without
+* a start on the input node. IIN alone is set, since it keeps its name in
+* every netlist.
 .nodeset v(iin)=\{vdet\}
 .csparam vlow = \{vlow\}
 .csparam vmid = \{vmid\}

@@ -14,14 +14,14 @@ C {lab_pin.sym} 90 20 0 1 {name=l6 lab=VDUMP}
 C {lab_pin.sym} 0 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 0 120 0 1 {name=l8 lab=VSS}
 C {isource.sym} -300 300 0 0 {name=Iin value=\{irun\}}
-C {lab_pin.sym} -300 270 0 1 {name=l9 lab=0}
+C {lab_pin.sym} -300 270 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} -300 330 0 1 {name=l10 lab=IIN}
 C {capa.sym} -200 300 0 0 {name=Cdet value=\{cdet\} m=1}
 C {lab_pin.sym} -200 270 0 1 {name=l11 lab=IIN}
-C {lab_pin.sym} -200 330 0 1 {name=l12 lab=0}
+C {lab_pin.sym} -200 330 0 1 {name=l12 lab=VSS}
 C {capa.sym} 300 300 0 0 {name=Cint value="\{cint * cap_carea / 1.5e-15\}" m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l13 lab=VINT}
-C {lab_pin.sym} 300 330 0 1 {name=l14 lab=0}
+C {lab_pin.sym} 300 330 0 1 {name=l14 lab=VSS}
 C {vsource.sym} -400 600 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -400 570 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} -400 630 0 1 {name=l16 lab=0}
@@ -45,12 +45,16 @@ value="
 .param tint = 100n
 .param irun = 25n
 .param cdet = 2p
+
+* Cint follows the kit's MIM corner through cap_carea, which is 1.5 fF/um2
+* at the typical corner.
 .csparam capacitance = \{cint * cap_carea / 1.5e-15\}
 .csparam detector = \{cdet\}
 .csparam swing = \{vsw\}
 
-* The operating point at ff and -40 C fails gmin stepping without a start
-* on the input node. Only IIN is set, since it keeps its name in every netlist.
+* ngspice's operating point at ff and -40 C can fail gmin stepping without
+* a start on the input node. IIN alone is set, since it keeps its name in
+* every netlist.
 .nodeset v(iin)=\{vdet\}
 .ic v(vint)=\{vlow\}
 .option reltol=1e-4

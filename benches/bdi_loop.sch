@@ -103,11 +103,11 @@ C {lab_pin.sym} 780 300 0 0 {name=l36 lab=INT}
 C {lab_pin.sym} 820 270 0 1 {name=l37 lab=VDUMP}
 C {lab_pin.sym} 820 300 0 1 {name=l38 lab=VDD}
 C {isource.sym} -300 300 0 0 {name=Iin value="dc 25n"}
-C {lab_pin.sym} -300 270 0 1 {name=l39 lab=0}
+C {lab_pin.sym} -300 270 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -300 330 0 1 {name=l40 lab=IIN}
 C {capa.sym} -200 300 0 0 {name=Cdet value=1p m=1}
 C {lab_pin.sym} -200 270 0 1 {name=l41 lab=IIN}
-C {lab_pin.sym} -200 330 0 1 {name=l42 lab=0}
+C {lab_pin.sym} -200 330 0 1 {name=l42 lab=VSS}
 C {vsource.sym} -400 600 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -400 570 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} -400 630 0 1 {name=l44 lab=0}
@@ -131,8 +131,9 @@ C {lab_pin.sym} 200 570 0 1 {name=l55 lab=VINT}
 C {lab_pin.sym} 200 630 0 1 {name=l56 lab=VSS}
 C {code_shown.sym} -400 800 0 0 {name=loop only_toplevel=true
 value="
-* The operating point at ff and -40 C fails gmin stepping without a start
-* on the input node. Only IIN is set, since it keeps its name in every netlist.
+* ngspice's operating point at ff and -40 C can fail gmin stepping without
+* a start on the input node. IIN alone is set, since it keeps its name in
+* every netlist.
 .nodeset v(iin)=\{vdet\}
 
 .control

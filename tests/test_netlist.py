@@ -317,4 +317,4 @@ def test_bdi_benches_hold_bdi(project, bench):
     deck = (project / "benches" / f"{bench}.spice").read_text()
     assert re.search(r"(?m)^xdut IIN VDET VINT VDUMP INT IB VDD VSS bdi$", deck), deck
     assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
-    assert re.search(r"(?m)^Iin 0 IIN ", deck), deck
+    assert re.search(r"(?m)^Iin VSS IIN ", deck), deck
