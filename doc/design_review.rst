@@ -13,8 +13,9 @@ eased.
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the sizing study
 and the netlisting step are built, with the sub-blocks ``dis_source`` and
-``cint`` and the ``dis_dc`` bench. The other sub-blocks and benches are not
-built yet. A finding whose part is not
+``cint`` and the ``dis_dc`` bench, and the schematics of ``bdi_amp`` and
+``bdi`` with their benches. The other sub-blocks and benches are not built
+yet. A finding whose part is not
 built yet names the test or run that will cover it.
 
 1. Findings of the first review
@@ -46,8 +47,12 @@ The eight findings are listed below with the fix now in the plan.
        at 50 uA at ss. The shutter switch drops less than 50 mV. Row 3 and the
        injection loss in row 1 are budgeted on the frozen-gate case at ss
        (the project plan, sections 4.6 to 4.8).
-     - The transfer bench at ss with k = 0 and k = 1 swept in full, and a BDI
-       loop run at 25 nA with C_det of 0.5 pF and 2 pF. Neither is built yet.
+     - The transfer bench at ss with k = 0 and k = 1 swept in full, not
+       built yet, and the BDI benches. On the schematics at commit b73b15a,
+       with eight 8/1 units, ``bdi_loop`` read at least 63.82 deg of phase
+       margin at 25 nA with C_det of 0.5 pF to 2 pF, and ``bdi_int`` moved
+       the input node by at most 4.27 mV at the end of integration and bent
+       k = 0 and k = 1 by at most 0.046 LSB (BDI input, section 5).
    * - 2
      - With the discharge cascode at L = 2 um, the source's output resistance
        is 15 to 43 GOhm and the INL 0.003 to 0.007 LSB. With the cascode cut
@@ -276,6 +281,7 @@ figure is the total of the extracted wiring capacitors on a net, from
 =========
 
 The runs and tests named for findings 2 and 8 of the first review, for case 4
-of the second review and in section 3 exist and have been run. None of the
-other tests or runs in the tables exists yet. Each stays in the project's
+of the second review and in section 3 exist and have been run. The BDI
+benches named for finding 1 run on the schematics only. None of the other
+tests or runs in the tables exists yet. Each stays in the project's
 pending list until its part is built and its figure is met.

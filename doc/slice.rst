@@ -36,9 +36,9 @@ own and must pass DRC and LVS alone before the slice does.
 ===============  =============================================  ====================  =============
 Cell             Function                                       Built from            Status
 ===============  =============================================  ====================  =============
-``bdi_amp``      BDI op-amp holding the input node at V_det,    pair, mirror, ring    not built yet
+``bdi_amp``      BDI op-amp holding the input node at V_det,    pair, mirror, ring    schematic only
                  compensated at its output
-``bdi``          common-gate PMOS of four to ten 8/1 units in   the above             not built yet
+``bdi``          common-gate PMOS of four to ten 8/1 units in   the above             schematic only
                  an n-well tied to its source, shutter
                  switches that steer the current to the
                  capacitor or to VDUMP, and ``bdi_amp``
@@ -157,6 +157,24 @@ with the specification row that each figure is held to.
      - ``rout_gohm`` (discharge_rout)
      - one sweep a corner
      - runs on the schematic only
+   * - ``bdi_loop``
+     - loop gain of ``bdi_amp`` and the common-gate device by a probe at the
+       op-amp output, 25 nA with C_det of 0.5, 1 and 2 pF and 50 uA with 1 pF
+     - ``pm_deg`` (bdi_phase_margin)
+     - one run a corner
+     - runs on the schematic only
+   * - ``bdi_dc``
+     - input node and op-amp gain of ``bdi`` from 25 nA to 50 uA, VINT at
+       V_low, V_mid and V_high
+     - ``gain_db`` (bdi_gain), ``vin_static_mv`` (bdi_static_move)
+     - one sweep a corner
+     - runs on the schematic only
+   * - ``bdi_int``
+     - integration through the shutter switch, nine currents in each of
+       k = 0 and k = 1 and 25 nA over 204.8 us, C_det = 2 pF
+     - ``vin_move_mv`` (bdi_frozen_move), ``inj_lsb`` (bdi_injection)
+     - one set of runs a corner
+     - runs on the schematic only
    * - ``noise``
      - ``.noise`` on the held integrator over the discharge window
      - ``swing_over_noise`` (swing_over_noise)
@@ -188,7 +206,8 @@ with the specification row that each figure is held to.
      - one run a corner
      - not built yet
 
-The BDI loop check of section 2 has no bench in this table yet.
+The rows of the BDI benches are the project's own, added after the locked
+table (BDI input, section 5).
 
 6.1 Transfer
 ------------
@@ -251,8 +270,9 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the netlisting
 step and the sizing study are built. The sizing study chose C = 6.1 pF and
 V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``
-and ``cint`` are drawn, and of the benches only ``dis_dc`` is written (the
-Discharge source datasheet). The capacitor, swing and derived currents in this
+and ``cint`` are drawn, and ``bdi_amp`` and ``bdi`` have their schematics.
+The benches ``dis_dc`` (the Discharge source datasheet), ``bdi_loop``,
+``bdi_dc`` and ``bdi_int`` (the BDI input datasheet) are written. The capacitor, swing and derived currents in this
 description (31.2 uA, about 90 nA) still follow the plan's example of 6 pF and
 1.0 V, and no figure in it was measured.
 

@@ -23,8 +23,9 @@ BAND_DEG = 3.0
 CASE     = 2
 
 # ---- break -------------------------------------------------------------
-# The inductor keeps the operating point and opens the loop above a few
-# microhertz. The capacitor ties the gate to the drive at every frequency.
+# The inductor keeps the operating point, and from the 1 Hz start of the
+# sweep its impedance stays far above the op-amp's output resistance. The
+# capacitor ties the gate to the drive at every frequency.
 BREAK_HENRY = 1e12
 BREAK_FARAD = 1e3
 PROBE       = "Vprobe"

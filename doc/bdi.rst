@@ -1,0 +1,338 @@
+BDI input
+=========
+
+1. Design
+---------
+
+The buffered direct-injection input holds the detector node IIN at V_det and
+passes the detector current to the integration capacitor. ``bdi_amp`` compares
+IIN with VDET and drives the gate G of the common-gate PMOS XMCG, whose source
+is IIN and whose drain D carries the detector current on to the shutter
+switches. The loop keeps IIN at VDET over the whole input range of 25 nA to
+50 uA.
+
+XMCG is eight 8/1 units (64/1) in an n-well of its own that is tied to its
+source. The well tie removes the body effect, and the width keeps the
+source-gate voltage and V_SD,sat small enough at 50 uA and ss for the stack of
+levels (Pixel slice, section 5). Two transmission gates steer D. While INT is
+high XMS1 and XMS2 connect it to VINT, the integration node, and while INT is
+low XMS3 and XMS4 connect it to VDUMP, which sits at V_mid so that D sees only
+a small step when the current is steered. XMI1 and XMI2 form the inverter for
+INTB.
+
+``bdi_amp`` is a folded cascode with its NMOS input pair XM1 and XM2 in weak
+inversion. IB takes IB_BDI (20 nA) into the diode XMB1. XMT mirrors it into
+the 20 nA tail, and XMB2 mirrors it into the diode XMPB, whose bias line BP
+feeds the folding sources XM3 and XM4 at 30 nA each. These ratios draw about
+100 nA from VDD in all. The folding sources and their cascodes XM5 and XM6
+share BP as a self-cascode. The wide, short cascodes need a much smaller
+gate-source voltage than the long sources below them, which leaves those
+sources a small drain voltage. The NMOS output mirror XM7 to XM10 is a
+self-cascode on X in the same way. XCC, four 20/20 MIM units at the output,
+sets the dominant pole.
+
+The common-gate device puts a pole of g_m / C_det on the input node, about
+120 kHz at 25 nA with 1 pF and far higher at 50 uA (the project plan, section
+4.7). The op-amp's unity-gain frequency is therefore held well below it, in
+the tens of kHz. During the 100 ns and 200 ns integrations of k = 0 and k = 1
+the op-amp cannot follow, and IIN is held by XMCG alone. IIN then rises with D
+by the device's g_ds / g_m as the capacitor ramps, and the charge that this
+leaves on C_det is missing from the capacitor. The benches measure both
+effects.
+
+The levels below are read from the parameter file that ``make sizing``
+writes.
+
+==========  =======  ========================================================
+Parameter   Value    Function
+==========  =======  ========================================================
+``vdet``    1.8 V    detector bias on VDET
+``vdump``   1.0 V    dump node VDUMP, equal to ``vmid``
+``ibdi``    20 nA    op-amp bias current on IB, drawn from VDD
+==========  =======  ========================================================
+
+2. Pins
+-------
+
+The pins of ``bdi_amp`` are listed below in the order of the symbol and the
+``.subckt`` line.
+
+=====  =========  ===========================================================
+Pin    Direction  Function
+=====  =========  ===========================================================
+INP    in         non-inverting input, VDET in ``bdi``
+INN    in         inverting input, the input node IIN in ``bdi``
+OUT    out        output, the common-gate gate G in ``bdi``
+IB     in         bias current into the diode XMB1, 20 nA
+VDD    supply     2.5 V nominal
+VSS    supply     ground and bulk of the NMOS devices
+=====  =========  ===========================================================
+
+The pins of ``bdi`` are listed below in the same order.
+
+=====  =========  ===========================================================
+Pin    Direction  Function
+=====  =========  ===========================================================
+IIN    inout      detector input node, held at VDET
+VDET   in         detector bias reference, 1.8 V
+VINT   inout      integration node, fed while INT is high
+VDUMP  inout      dump node near V_mid, fed while INT is low, sinking up to
+                  50 uA
+INT    in         high to integrate, low to dump
+IB     in         bias current of ``bdi_amp``, 20 nA
+VDD    supply     2.5 V nominal
+VSS    supply     ground and bulk of the NMOS devices
+=====  =========  ===========================================================
+
+3. Devices
+----------
+
+The devices of ``bdi_amp`` are listed below. All are thick-oxide devices of
+the kit with one finger. The bulk of every NMOS device is VSS and that of
+every PMOS device VDD. The internal nets TAIL, BP, FL, FR, X, NL and NR are
+labelled in the schematic.
+
+======  ============  ======  ======  ===  =====  =====  ======  ===========================
+Device  Type          W (um)  L (um)  m    Drain  Gate   Source  Function
+======  ============  ======  ======  ===  =====  =====  ======  ===========================
+XMB1    sg13_hv_nmos  1       10      2    IB     IB     VSS     bias diode
+XMT     sg13_hv_nmos  1       10      2    TAIL   IB     VSS     tail source, 20 nA
+XMB2    sg13_hv_nmos  1       10      2    BP     IB     VSS     bias of BP, 20 nA
+XMPB    sg13_hv_pmos  1       10      4    BP     BP     VDD     PMOS bias diode
+XM3     sg13_hv_pmos  1       10      6    FL     BP     VDD     folding source, 30 nA
+XM4     sg13_hv_pmos  1       10      6    FR     BP     VDD     folding source, 30 nA
+XM1     sg13_hv_nmos  4       2       2    FL     INP    TAIL    input device
+XM2     sg13_hv_nmos  4       2       2    FR     INN    TAIL    input device
+XM5     sg13_hv_pmos  10      2       4    X      BP     FL      folding cascode
+XM6     sg13_hv_pmos  10      2       4    OUT    BP     FR      folding cascode
+XM7     sg13_hv_nmos  1       10      2    NL     X      VSS     mirror, diode side
+XM8     sg13_hv_nmos  10      2       4    X      X      NL      mirror cascode, diode side
+XM9     sg13_hv_nmos  1       10      2    NR     X      VSS     mirror, output side
+XM10    sg13_hv_nmos  10      2       4    OUT    X      NR      mirror cascode, output side
+======  ============  ======  ======  ===  =====  =====  ======  ===========================
+
+XCC is a ``cap_cmim`` of four 20 um by 20 um units from OUT to VSS.
+
+The devices of ``bdi`` are listed below. XAMP is an instance of ``bdi_amp``
+with INP on VDET, INN on IIN and OUT on G. The internal nets G, D and INTB are
+labelled in the schematic.
+
+======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
+Device  Type          W (um)  L (um)  m    Drain  Gate   Source  Bulk   Function
+======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
+XMCG    sg13_hv_pmos  8       1       8    D      G      IIN     IIN    common-gate device
+XMI1    sg13_hv_pmos  1       0.4     1    INTB   INT    VDD     VDD    inverter
+XMI2    sg13_hv_nmos  1       0.45    1    INTB   INT    VSS     VSS    inverter
+XMS1    sg13_hv_nmos  10      0.45    1    D      INT    VINT    VSS    switch to VINT
+XMS2    sg13_hv_pmos  10      0.4     1    D      INTB   VINT    VDD    switch to VINT
+XMS3    sg13_hv_nmos  10      0.45    1    D      INTB   VDUMP   VSS    switch to VDUMP
+XMS4    sg13_hv_pmos  10      0.4     1    D      INT    VDUMP   VDD    switch to VDUMP
+======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
+
+The netlist of ``bdi`` that ``make netlists`` writes holds XAMP as an
+instance, followed by the ``.subckt`` of ``bdi_amp``, so that LVS can expand
+it against the flat extraction of the layout. A unit test holds both netlists
+to the device lists above and expands the instance.
+
+4. Benches
+----------
+
+Each bench is an xschem schematic in ``benches/`` netlisted into a plain
+ngspice deck. Every source is returned to VDD or VSS, IB_BDI is drawn from VDD,
+and the detector is a current source into IIN with C_det beside it. Each deck
+starts the operating point with IIN at V_det (``.nodeset``), because ngspice's
+gmin stepping can fail at ff and -40 C without it. The decks write their data
+to the run folder, and ``benches/bdi_figures.py`` reads it after the run
+(signoff's ``post``) and prints the figures.
+
+4.1 Loop gain
+~~~~~~~~~~~~~
+
+``bdi_loop`` holds ``bdi_amp`` with a copy of the common-gate device, the
+switches and the inverter of ``bdi``, INT high and VINT at V_mid. The loop is
+broken between the op-amp output A and the gate G by a Tian probe, a voltage
+source Vprobe from A to G and a current source Iprobe into A. One AC run drives
+Vprobe and gives T_v = -v(A) / v(G). A second run drives Iprobe with 1 A and
+gives T_i = (1 - i) / i, where i is the current through Vprobe from A to G.
+The loop gain is T = (T_v T_i - 1) / (T_v + T_i + 2), from 1 Hz to 100 MHz at
+40 points a decade. The phase margin is 180 degrees plus the phase of T where
+the magnitude of T crosses 1, the least over the crossings, with the phase
+unwrapped from 1 Hz. A phase outside plus or minus 90 degrees at 1 Hz fails
+the run, because the loop would then feed back positively.
+
+The bench runs four cases, 25 nA with C_det of 0.5, 1 and 2 pF and 50 uA with
+1 pF, and prints ``pm_deg`` and ``ugf_hz`` once for each, in that order. Every
+value printed is held to the row.
+
+4.2 Static input node and gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bdi_dc`` holds ``bdi`` with INT high. It steps the input current through 25
+values in equal ratios from 25 nA to 50 uA with VINT at each of V_low, V_mid
+and V_high, 75 operating points in all. At each point a 1 mHz AC run with the
+detector current as its source gives the magnitude of dV_G / dV_IIN, which is
+the op-amp's gain at that output voltage. The small-signal ratio is used
+because the differences of neighbouring DC points scatter at ngspice's
+tolerances. The figures are listed below.
+
+=================  ======================================================  ====
+Figure             Value                                                   Unit
+=================  ======================================================  ====
+``vin_static_mv``  greatest minus least IIN over the 75 points             mV
+``gain_db``        least op-amp gain over the 75 points                    dB
+``gate_low_v``     least gate voltage G                                    V
+``gate_high_v``    greatest gate voltage G                                 V
+=================  ======================================================  ====
+
+4.3 Integration
+~~~~~~~~~~~~~~~
+
+``bdi_int`` holds ``bdi`` with C_det = 2 pF and the capacitor on VINT, an
+ideal capacitor of ``cint`` scaled by the kit's MIM corner (``cap_carea``
+over its typical 1.5 fF/um2). Each run starts from an operating point with
+INT low, so D is on VDUMP and the op-amp is settled, and with VINT held at
+V_low. INT then rises for 100 ns x 2^k, measured between the 50% points of its
+edges, and the run ends at the 50% point of its fall. Nine currents are spread
+evenly over each of k = 0 and k = 1, from the current that lifts the capacitor
+to V_mid + 2% of the swing to the one that lifts it to V_high - 2%, or to
+50 uA in k = 0. One more run integrates 25 nA for 204.8 us.
+
+The charge left on C_det by a run is C_det times the rise of IIN from the start
+to the end of integration. It is expressed in mantissa LSB, C (V_sw / 2) / 256
+on the capacitor at the corner's capacitance. Within each of k = 0 and k = 1
+the line fit of ``benches/inl.py`` takes the largest deviation of these
+charges from their best-fit line against input current. It follows the rules
+of the transfer INL and fails an exponent with fewer than five points or whose
+points cover less than 90% of the count span that 25 nA to 50 uA can reach in
+it. The figures are listed below.
+
+=================  ======================================================  ====
+Figure             Value                                                   Unit
+=================  ======================================================  ====
+``vin_move_mv``    greatest minus least IIN at the end of integration,     mV
+                   over all 19 runs
+``inj_lsb``        the greater of the bends of k = 0 and k = 1             LSB
+``inj_total_lsb``  largest charge left on C_det in any run                 LSB
+=================  ======================================================  ====
+
+5. Schematic figures
+--------------------
+
+The rows below are the project's own, after the locked table of the sign-off
+configuration. Each names its cell and binds at every corner like the rows of
+the specification.
+
+====================  ========================  ===============  ====================
+Row                   Figure                    Limit            Cell
+====================  ========================  ===============  ====================
+bdi_phase_margin      ``bdi_loop.pm_deg``       at least 45 deg  ``bdi_amp``
+bdi_gain              ``bdi_dc.gain_db``        at least 50 dB   ``bdi``
+bdi_static_move       ``bdi_dc.vin_static_mv``  at most 5 mV     ``bdi``
+bdi_frozen_move       ``bdi_int.vin_move_mv``   at most 15 mV    ``bdi``
+bdi_injection         ``bdi_int.inj_lsb``       at most 0.3 LSB  ``bdi``
+====================  ========================  ===============  ====================
+
+The figures of this section were printed at commit b73b15a by
+``signoff sim signoff/pixel_slice.toml BENCH --schematic`` for each of the
+three benches, at the corners of the specification table (tt at 2.5 V and
+27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with the
+MIM at bcs). Every row is met on the schematics at every corner.
+
+The phase margins and unity-gain frequencies of ``bdi_loop`` are listed below.
+
+======  ===============  =============  =============  ==============  ===============
+Corner  25 nA, 0.5 pF    25 nA, 1 pF    25 nA, 2 pF    50 uA, 1 pF     Unity gain
+======  ===============  =============  =============  ==============  ===============
+tt      80.47 deg        75.04 deg      65.80 deg      86.69 deg       18.4 to 19.8 kHz
+ss      81.26 deg        76.17 deg      67.35 deg      87.06 deg       14.0 to 14.9 kHz
+ff      79.31 deg        73.49 deg      63.82 deg      86.02 deg       26.2 to 28.6 kHz
+======  ===============  =============  =============  ==============  ===============
+
+The least margin, 63.82 deg at ff with 2 pF, is 18.8 deg above the row. The
+figures of ``bdi_dc`` are listed below.
+
+======  =============  ========  ===================  ========================
+Corner  vin_static     gain      gate range           least gain at
+======  =============  ========  ===================  ========================
+tt      0.0237 mV      85.07 dB  0.941 V to 1.369 V   50 uA, VINT at 1.5 V
+ss      0.0360 mV      82.78 dB  0.929 V to 1.442 V   25 nA, VINT at 1.0 V
+ff      0.0184 mV      85.29 dB  0.955 V to 1.297 V   50 uA, VINT at 1.0 V
+======  =============  ========  ===================  ========================
+
+The gate is highest at 25 nA and lowest at 50 uA, and over that whole range
+the op-amp's gain stays above 82 dB. The figures of
+``bdi_int`` are listed below, with the count span that the nine points of
+k = 0 cover out of the span it can reach. In k = 1 they cover 266.2 to 501.8
+of 256 to 512 counts at every corner.
+
+======  ============  ===========  ===========  ===========  =============  ======================
+Corner  vin_move      bend, k = 0  bend, k = 1  inj_lsb      inj_total      k = 0 counts
+======  ============  ===========  ===========  ===========  =============  ======================
+tt      3.59 mV       0.0149 LSB   0.0075 LSB   0.0149 LSB   0.599 LSB      266.2 to 419.7 of 419.7
+ss      4.10 mV       0.0122 LSB   0.0464 LSB   0.0464 LSB   0.579 LSB      266.2 to 381.5 of 381.5
+ff      4.27 mV       0.0158 LSB   0.0059 LSB   0.0158 LSB   0.677 LSB      266.2 to 466.3 of 466.3
+======  ============  ===========  ===========  ===========  =============  ======================
+
+The input node moves by at most 4.27 mV at the end of integration, against the
+15 mV of bdi_frozen_move and the 20 mV of the specification's input_movement.
+The total charge left on C_det reaches 0.68 LSB, but it grows almost linearly
+with the current, and its bend after the best-fit line is at most 0.046 LSB,
+at ss in k = 1.
+
+6. Second opinions
+------------------
+
+``make pm-check`` (``scripts/pm_check.py``) checks the probe against a loop
+broken the classical way, at 25 nA with C_det = 2 pF at the typical corner. It
+runs ``bdi_loop`` itself with the kit's tt models, 2.5 V and 27 C, and takes the
+probe's margin for that case. It then replaces the probe by a 1 TH inductor
+from A to G and a 1 kF capacitor from G to a 1 V AC source. The inductor keeps
+the operating point, and from the 1 Hz start of the sweep upward its impedance
+stays far above the op-amp's output resistance. A plain AC run gives
+T = -v(A) / v(G) and the margin of the broken loop. The check passes when the
+two margins lie within 3 deg. The broken loop leaves the gate's load off the
+op-amp output, which the probe keeps, so the two differ a little. The run of ``make pm-check`` at commit b73b15a printed the line
+below.
+
+.. code-block:: text
+
+   pm check: PASS tt 25 nA with C_det 2 pF, probe 65.80 deg at 18.35 kHz, broken loop 66.41 deg at 18.52 kHz, difference -0.61 deg, band 3 deg
+
+``make static-check`` (``scripts/static_check.py``) checks ``vin_static_mv``
+and ``gain_db`` against a hand calculation from the operating point at the
+typical corner. It runs ``bdi_dc`` and then an operating point at the points
+of the least and greatest gate voltage and of the least gain, where it reads
+g_m, g_ds and g_mb of XM2, XM4, XM6, XM9 and XM10. The gain by hand is the
+input g_m times the output resistances of the two cascoded branches in
+parallel. The PMOS branch is r_o6 + R_f + (g_m6 + g_mb6) r_o6 R_f, where R_f is
+r_o4 in parallel with r_o2, and the NMOS branch is
+r_o10 + r_o9 + (g_m10 + g_mb10) r_o10 r_o9. The static movement by hand is the
+gate swing times the mean of the reciprocal gains at its two ends. The check
+passes when both bench figures lie within 0.70 to 1.30 of the hand values. The
+run of ``make static-check`` at commit b73b15a printed the line below.
+
+.. code-block:: text
+
+   static check: PASS tt vin_static 23.69 uV, hand 23.35 uV from a gate swing of 427.8 mV over gains of 18256 and 18382, ratio 1.014; gain 85.07 dB, hand 85.23 dB, ratio 0.982; band 0.70 to 1.30
+
+The line fit of ``bdi_int`` and the figures of all three benches are held to
+hand values in ``tests/test_inl.py`` and ``tests/test_bdi_figures.py``.
+
+7. Layout and figures after extraction
+--------------------------------------
+
+**This section belongs to the layout of** ``bdi_amp`` **and** ``bdi`` **and
+is filled in when the layouts are drawn.** It will give the parts of each
+layout and their calls, the cell areas, and the figures of the three benches
+on the extracted cells at the corners of the specification table, from
+``signoff run signoff/pixel_slice.toml``.
+
+Until then both cells are listed in the sign-off configuration with
+``layout = ""`` and are simulated from their xschem schematics. Each row of
+section 5 stands open in the project's pending list, because its cell has no
+layout, with its figure on the schematic.
+
+Note that ``bdi_loop`` holds ``bdi_amp`` alone as a cell. Its common-gate
+device and switches are schematic devices of the bench, so after extraction
+the well and source capacitance of XMCG will not load the input node in that
+bench. The range of C_det from 0.5 pF to 2 pF is meant to cover it.

@@ -19,8 +19,10 @@ The library is being proved on the analog slice of a per-pixel floating-point
 dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 `capbank` and `ring`, the layout check, the netlisting step and the sizing
 study are built. The discharge source and the integration capacitor are drawn,
-each with its xschem schematic, and the `dis_dc` bench is written. The other
-sub-blocks and benches are not built yet. Everything still open is listed in
+each with its xschem schematic, and the `dis_dc` bench is written. The BDI
+op-amp and input have their xschem schematics and the `bdi_loop`, `bdi_dc` and
+`bdi_int` benches, and their layouts are not drawn yet. The other sub-blocks
+and benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
@@ -43,8 +45,8 @@ make test
 `make test` ends with a line `N passed, N failed` for the unit tests. The cell
 library and its options are described in `doc/ophlay.rst`, the flow and its run
 times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
-capacitor and swing chosen for it in `doc/sizing.rst` and the
-discharge source in `doc/dis_source.rst`.
+capacitor and swing chosen for it in `doc/sizing.rst`, the
+discharge source in `doc/dis_source.rst` and the BDI input in `doc/bdi.rst`.
 
 ## Sign-off
 
@@ -66,14 +68,14 @@ The project uses these tools of the machine, and installs nothing of its own:
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, and the layout check |
 | xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
-| ngspice | the benches, the capacitance check of an extracted bank, the output resistance check and the operating point of the sizing study |
+| ngspice | the benches, the capacitance check of an extracted bank, the output resistance, phase margin and static movement checks and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
-| pytest | tests of the layout check, the pair wiring, the capacitance check, the netlisting step and the output resistance check |
+| pytest | tests of the layout check, the pair wiring, the capacitance check, the netlisting step, the bench figures and the second opinions |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
-because only the `dis_dc` bench exists and it cannot run on an extracted cell
-yet.
+because only the `dis_dc` and BDI benches exist and the BDI cells have no
+layout to extract yet.
 
 ## Layout
 
@@ -82,8 +84,8 @@ yet.
 | `ophlay/` | the Tcl package |
 | `cells/` | one script a cell |
 | `xschem/` | cell schematics, their symbols and the project's xschem rc file |
-| `benches/` | bench schematics and the parameter file that every bench reads |
-| `scripts/` | the build, the netlisting step, the layout, capacitance and output resistance checks, the sizing study and the test tally |
+| `benches/` | bench schematics, the parameter file that every bench reads, and the figures of the BDI benches with the mantissa line fit |
+| `scripts/` | the build, the netlisting step, the layout and capacitance checks, the second opinions of bench figures, the sizing study and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
