@@ -128,9 +128,10 @@ def test_dc_bad_data(case, expected):
 # One LSB of charge is 6.1 pF x 0.5 V / 256 = 11.914 fC, so 1 mV on 2 pF
 # is 0.16787 LSB. The bowed exponent carries 28 c / 3 = 0.2 LSB of bend,
 # the other a straight 1 mV ramp. The 25 nA run falls by 10 mV, 1.6787 LSB,
-# and the ends of the runs span 1.79 V to 1.8 V + 1 mV + 16 c.
+# and the ends of the runs span 1.79 V to 1.8 V + 1 mV + 16 c. The reversed
+# file puts the 25 nA run first.
 
-@pytest.mark.parametrize("case", ["int_bow_k0", "int_bow_k1"])
+@pytest.mark.parametrize("case", ["int_bow_k0", "int_bow_k1", "int_bow_k1_reversed"])
 def test_injection_against_hand(case):
     status, lines, figures = run("bdi_int", case)
     assert status == 0, lines
@@ -138,7 +139,7 @@ def test_injection_against_hand(case):
     assert figures["inj_lsb"] == [pytest.approx(0.2, rel=1e-6)]
     assert figures["inj_total_lsb"] == [pytest.approx(1.67869, rel=1e-5)]
     assert figures["vin_move_mv"] == [pytest.approx((0.011 + 16 * curvature) * 1e3, rel=1e-6)]
-    bowed = 0 if case.endswith("k0") else 1
+    bowed = 0 if "k0" in case else 1
     assert f"exponent {bowed}: 9 points" in lines[bowed] and lines[bowed].endswith("bend 0.2000 LSB")
     assert lines[1 - bowed].endswith("bend 0.0000 LSB")
 
