@@ -235,8 +235,8 @@ bdi_injection         ``bdi_int.inj_lsb``       at most 0.3 LSB  ``bdi``
 The figures of this section were printed at commit b73b15a by
 ``signoff sim signoff/pixel_slice.toml BENCH --schematic`` for each of the
 three benches, at the corners of the specification table (tt at 2.5 V and
-27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with the
-MIM at bcs). Every row is met on the schematics at every corner.
+27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with
+the MIM at bcs). Every row is met on the schematics at every corner.
 
 The phase margins and unity-gain frequencies of ``bdi_loop`` are listed below.
 
@@ -260,10 +260,10 @@ ff      0.0184 mV      85.29 dB  0.955 V to 1.297 V   50 uA, VINT at 1.0 V
 ======  =============  ========  ===================  ========================
 
 The gate is highest at 25 nA and lowest at 50 uA, and over that whole range
-the op-amp's gain stays above 82 dB. The figures of
-``bdi_int`` are listed below, with the count span that the nine points of
-k = 0 cover out of the span it can reach. In k = 1 they cover 266.2 to 501.8
-of 256 to 512 counts at every corner.
+the op-amp's gain stays above 82 dB. The figures of ``bdi_int`` are listed
+below, with the count span that the nine points of k = 0 cover out of the span
+it can reach. In k = 1 they cover 266.2 to 501.8 of 256 to 512 counts at every
+corner.
 
 ======  ============  ===========  ===========  ===========  =============  ======================
 Corner  vin_move      bend, k = 0  bend, k = 1  inj_lsb      inj_total      k = 0 counts
@@ -284,15 +284,15 @@ at ss in k = 1.
 
 ``make pm-check`` (``scripts/pm_check.py``) checks the probe against a loop
 broken the classical way, at 25 nA with C_det = 2 pF at the typical corner. It
-runs ``bdi_loop`` itself with the kit's tt models, 2.5 V and 27 C, and takes the
-probe's margin for that case. It then replaces the probe by a 1 TH inductor
-from A to G and a 1 kF capacitor from G to a 1 V AC source. The inductor keeps
-the operating point, and from the 1 Hz start of the sweep upward its impedance
-stays far above the op-amp's output resistance. A plain AC run gives
-T = -v(A) / v(G) and the margin of the broken loop. The check passes when the
-two margins lie within 3 deg. The broken loop leaves the gate's load off the
-op-amp output, which the probe keeps, so the two differ a little. The run of ``make pm-check`` at commit b73b15a printed the line
-below.
+runs ``bdi_loop`` itself with the kit's tt models, 2.5 V and 27 C, and takes
+the probe's margin for that case. It then replaces the probe by a 1 TH
+inductor from A to G and a 1 kF capacitor from G to a 1 V AC source. The
+inductor keeps the operating point, and from the 1 Hz start of the sweep
+upward its impedance stays far above the op-amp's output resistance. A plain
+AC run gives T = -v(A) / v(G) and the margin of the broken loop. The check
+passes when the two margins lie within 3 deg. The broken loop leaves the
+gate's load off the op-amp output, which the probe keeps, so the two differ a
+little. The run of ``make pm-check`` at commit b73b15a printed the line below.
 
 .. code-block:: text
 
