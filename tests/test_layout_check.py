@@ -378,9 +378,10 @@ def test_dummy_gate_floating(tmp_path, build, side):
 
 # ---- blocks --------------------------------------------------------------
 
+# The discharge source places its mirrors directly in its block, so its
+# first two parts carry dummies.
 def block_cell(build):
-    return pick(build, lambda manifest: manifest["primitive"] == "ring"
-                and manifest.get("inner", {}).get("primitive") == "block", "a ring around a block")
+    return pick(build, lambda manifest: manifest["cell"] == "dis_source", "the discharge source")
 
 
 # A dummy of a cell placed in the block, in the block's coordinates.
