@@ -236,52 +236,49 @@ bdi_frozen_move       ``bdi_int.vin_move_mv``   at most 15 mV    ``bdi``
 bdi_injection         ``bdi_int.inj_lsb``       at most 0.3 LSB  ``bdi``
 ====================  ========================  ===============  ====================
 
-The figures of this section were printed at commit b73b15a by
-``signoff sim signoff/pixel_slice.toml BENCH --schematic`` for each of the
-three benches, at the corners of the specification table (tt at 2.5 V and
-27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with
-the MIM at bcs). Every row is met on the schematics at every corner.
+The figures of this section were printed at commit fd08ab0 by
+``signoff sim signoff/pixel_slice.toml BENCH --schematic --corner C`` for each
+of the three benches and the corners of the specification table (tt at 2.5 V
+and 27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with
+the MIM at bcs). Every row is met on the schematics at every corner. The
+figures after extraction are in section 7.
 
-The phase margins and unity-gain frequencies of ``bdi_loop`` are listed below.
+The phase margins and unity-gain frequencies of ``bdi_loop`` over its four
+cases (25 nA with C_det of 0.5, 1 and 2 pF, and 50 uA with 1 pF) are listed
+below. The least margin is the 25 nA case with 2 pF at every corner.
 
-======  ===============  =============  =============  ==============  ===============
-Corner  25 nA, 0.5 pF    25 nA, 1 pF    25 nA, 2 pF    50 uA, 1 pF     Unity gain
-======  ===============  =============  =============  ==============  ===============
-tt      80.47 deg        75.04 deg      65.80 deg      86.69 deg       18.4 to 19.8 kHz
-ss      81.26 deg        76.17 deg      67.35 deg      87.06 deg       14.0 to 14.9 kHz
-ff      79.31 deg        73.49 deg      63.82 deg      86.02 deg       26.2 to 28.6 kHz
-======  ===============  =============  =============  ==============  ===============
+======  =====================  ===================
+Corner  Phase margin           Unity gain
+======  =====================  ===================
+tt      66.31 to 86.78 deg     17.9 to 19.3 kHz
+ss      67.72 to 87.05 deg     13.6 to 14.5 kHz
+ff      64.53 to 86.36 deg     25.7 to 27.9 kHz
+======  =====================  ===================
 
-The least margin, 63.82 deg at ff with 2 pF, is 18.8 deg above the row. The
-figures of ``bdi_dc`` are listed below.
+The figures of ``bdi_dc`` are listed below.
 
-======  =============  ========  ===================  ========================
-Corner  vin_static     gain      gate range           least gain at
-======  =============  ========  ===================  ========================
-tt      0.0237 mV      85.07 dB  0.941 V to 1.369 V   50 uA, VINT at 1.5 V
-ss      0.0360 mV      82.78 dB  0.929 V to 1.442 V   25 nA, VINT at 1.0 V
-ff      0.0184 mV      85.29 dB  0.955 V to 1.297 V   50 uA, VINT at 1.0 V
-======  =============  ========  ===================  ========================
+======  =============  ========  ===================
+Corner  vin_static     gain      gate range
+======  =============  ========  ===================
+tt      0.0512 mV      78.38 dB  0.941 V to 1.369 V
+ss      0.0716 mV      76.74 dB  0.929 V to 1.442 V
+ff      0.0387 mV      78.85 dB  0.955 V to 1.297 V
+======  =============  ========  ===================
 
 The gate is highest at 25 nA and lowest at 50 uA, and over that whole range
-the op-amp's gain stays above 82 dB. The figures of ``bdi_int`` are listed
-below, with the count span that the nine points of k = 0 cover out of the span
-it can reach. In k = 1 they cover 266.2 to 501.8 of 256 to 512 counts at every
-corner.
+the op-amp's gain stays above 76 dB. The figures of ``bdi_int`` are listed
+below.
 
-======  ============  ===========  ===========  ===========  =============  ======================
-Corner  vin_move      bend, k = 0  bend, k = 1  inj_lsb      inj_total      k = 0 counts
-======  ============  ===========  ===========  ===========  =============  ======================
-tt      3.59 mV       0.0149 LSB   0.0075 LSB   0.0149 LSB   0.599 LSB      266.2 to 419.7 of 419.7
-ss      4.10 mV       0.0122 LSB   0.0464 LSB   0.0464 LSB   0.579 LSB      266.2 to 381.5 of 381.5
-ff      4.27 mV       0.0158 LSB   0.0059 LSB   0.0158 LSB   0.677 LSB      266.2 to 466.3 of 466.3
-======  ============  ===========  ===========  ===========  =============  ======================
+======  ============  ===========  =============
+Corner  vin_move      inj_lsb      inj_total
+======  ============  ===========  =============
+tt      3.42 mV       0.0302 LSB   0.598 LSB
+ss      3.87 mV       0.0382 LSB   0.613 LSB
+ff      3.31 mV       0.0158 LSB   0.641 LSB
+======  ============  ===========  =============
 
-The input node moves by at most 4.27 mV at the end of integration, against the
-15 mV of bdi_frozen_move and the 20 mV of the specification's input_movement.
-The total charge left on C_det reaches 0.68 LSB, but it grows almost linearly
-with the current, and its bend after the best-fit line is at most 0.046 LSB,
-at ss in k = 1.
+The total charge left on C_det grows almost linearly with the current, so its
+bend after the best-fit line stays under 0.04 LSB.
 
 6. Second opinions
 ------------------
@@ -296,11 +293,11 @@ upward its impedance stays far above the op-amp's output resistance. A plain
 AC run gives T = -v(A) / v(G) and the margin of the broken loop. The check
 passes when the two margins lie within 3 deg. The broken loop leaves the
 gate's load off the op-amp output, which the probe keeps, so the two differ a
-little. The run of ``make pm-check`` at commit b73b15a printed the line below.
+little. The run of ``make pm-check`` at commit fd08ab0 printed the line below.
 
 .. code-block:: text
 
-   pm check: PASS tt 25 nA with C_det 2 pF, probe 65.80 deg at 18.35 kHz, broken loop 66.41 deg at 18.52 kHz, difference -0.61 deg, band 3 deg
+   pm check: PASS tt 25 nA with C_det 2 pF, probe 66.31 deg at 17.94 kHz, broken loop 66.92 deg at 18.09 kHz, difference -0.60 deg, band 3 deg
 
 ``make static-check`` (``scripts/static_check.py``) checks ``vin_static_mv``
 and ``gain_db`` against a hand calculation from the operating point at the
@@ -313,11 +310,11 @@ r_o4 in parallel with r_o2, and the NMOS branch is
 r_o10 + r_o9 + (g_m10 + g_mb10) r_o10 r_o9. The static movement by hand is the
 gate swing times the mean of the reciprocal gains at its two ends. The check
 passes when both bench figures lie within 0.70 to 1.30 of the hand values. The
-run of ``make static-check`` at commit b73b15a printed the line below.
+run of ``make static-check`` at commit fd08ab0 printed the line below.
 
 .. code-block:: text
 
-   static check: PASS tt vin_static 23.69 uV, hand 23.35 uV from a gate swing of 427.8 mV over gains of 18256 and 18382, ratio 1.014; gain 85.07 dB, hand 85.23 dB, ratio 0.982; band 0.70 to 1.30
+   static check: PASS tt vin_static 51.20 uV, hand 48.74 uV from a gate swing of 427.8 mV over gains of 8809 and 8744, ratio 1.051; gain 78.38 dB, hand 78.83 dB, ratio 0.949; band 0.70 to 1.30
 
 The line fit of ``bdi_int`` and the figures of all three benches are held to
 hand values in ``tests/test_inl.py`` and ``tests/test_bdi_figures.py``.
@@ -325,18 +322,65 @@ hand values in ``tests/test_inl.py`` and ``tests/test_bdi_figures.py``.
 7. Layout and figures after extraction
 --------------------------------------
 
-**This section belongs to the layout of** ``bdi_amp`` **and** ``bdi`` **and
-is filled in when the layouts are drawn.** It will give the parts of each
-layout and their calls, the cell areas, and the figures of the three benches
-on the extracted cells at the corners of the specification table, from
-``signoff run signoff/pixel_slice.toml``.
+Both cells are drawn by cell scripts as blocks of ophlay cells, each inside
+one psub ring that is the VSS net. The parts of ``bdi_amp``, stacked in one
+column from the bottom, are listed below.
 
-Until then both cells are listed in the sign-off configuration with
-``layout = ""`` and are simulated from their xschem schematics. Each row of
-section 5 stands open in the project's pending list, because its cell has no
-layout, with its figure on the schematic.
+================  =============================================================
+Part              Call
+================  =============================================================
+``nbias``         ``ophlay::mirror -dev sg13_hv_nmos -w 1 -l 5 -ratio 1:1:1``
+                  ``-dummies 1`` (XMB1, XMT, XMB2)
+``pair``          ``ophlay::pair -dev sg13_hv_nmos -w 4 -l 2 -pattern ABBA``
+                  ``-dummies 1`` (XM1, XM2), its body strip on VSS
+``nlow``          ``ophlay::mirror -dev sg13_hv_nmos -w 1 -l 5 -ratio 1:1``
+                  ``-diode 0 -dummies 1`` (XM7, XM9)
+``ncas_l/r``      ``ophlay::mirror -dev sg13_hv_nmos -w 10 -l 2 -ratio 2:2``
+                  ``-diode 0 -dummies 1``, placed twice (XM8, XM10)
+``pbias``         ``ophlay::mirror -dev sg13_hv_pmos -w 1 -l 5 -ratio 2:3:3``
+                  ``-dummies 1`` (XMPB, XM3, XM4)
+``pcas_l/r``      ``ophlay::mirror -dev sg13_hv_pmos -w 10 -l 2 -ratio 2:2``
+                  ``-diode 0 -dummies 1``, placed twice (XM5, XM6)
+``cap``           ``ophlay::capbank -dev cap_cmim -w 20 -l 20 -units 4`` (XCC)
+================  =============================================================
+
+The PMOS parts share one n-well, tied to VDD by a strip below and one above
+them. The compensation capacitor lies over the PMOS parts, its common plate
+leaving on a Metal5 tab to the VSS bus and its top plates on TopMetal1 to the
+OUT bus. Every net runs on Metal3 from its pins to one Metal4 bus right of the
+parts. ``bdi`` places ``bdi_amp``, the eight 8/1 units of XMCG as
+``ophlay::mirror -dev sg13_hv_pmos -w 8 -l 1 -ratio 4:4 -diode 0 -dummies 1``
+in an ntap ring on IIN, and the six switch and inverter units above it, the
+PMOS ones in an n-well of their own tied to VDD. The cells are 8504 um2
+(``bdi_amp``) and 15361 um2 (``bdi``), signoff's ``area_um2``. No compaction
+was tried.
+
+The figures below come from ``signoff run signoff/pixel_slice.toml`` at commit
+fd08ab0 on the extracted cells. LVS held both cells to their xschem
+schematics, and the kit's KLayout LVS deck passed both. Every own row is met
+at every corner.
+
+======  =====================  ==========  ============  ===========  ============
+Corner  Phase margin           gain        vin_static    vin_move     inj_lsb
+======  =====================  ==========  ============  ===========  ============
+tt      65.04 to 85.35 deg     78.38 dB    0.0513 mV     3.08 mV      0.0282 LSB
+ss      66.44 to 85.71 deg     76.73 dB    0.0715 mV     3.56 mV      0.0323 LSB
+ff      63.18 to 84.80 deg     78.84 dB    0.0387 mV     2.76 mV      0.0148 LSB
+======  =====================  ==========  ============  ===========  ============
+
+The rows and their limits are bdi_phase_margin (at least 45 deg),
+bdi_gain (at least 50 dB), bdi_static_move (at most 5 mV), bdi_frozen_move (at
+most 15 mV) and bdi_injection (at most 0.3 LSB). The least margin is 18.2 deg
+above its row and the greatest movement 11.4 mV below its row.
+
+The fall of INT at the end of integration kicks the input node through the
+switches. The ``bdi_int`` deck of that run, rerun in ngspice on its extracted
+cells at ff and 25 nA with a 50 ns step around the edge, read 1.80002 V where the fall begins, 1.79958 V halfway down
+it and 1.79145 V when it ends, a kick of 8.6 mV that the loop restores before
+the next frame. The bench reads the node where the fall begins, as section 4.3
+says.
 
 Note that ``bdi_loop`` holds ``bdi_amp`` alone as a cell. Its common-gate
-device and switches are schematic devices of the bench, so after extraction
-the well and source capacitance of XMCG will not load the input node in that
-bench. The range of C_det from 0.5 pF to 2 pF is meant to cover it.
+device and switches are schematic devices of the bench, so the extracted well
+and source capacitance of XMCG does not load the input node in that bench. The
+range of C_det from 0.5 pF to 2 pF is meant to cover it.

@@ -48,11 +48,12 @@ The eight findings are listed below with the fix now in the plan.
        injection loss in row 1 are budgeted on the frozen-gate case at ss
        (the project plan, sections 4.6 to 4.8).
      - The transfer bench at ss with k = 0 and k = 1 swept in full, not
-       built yet, and the BDI benches. On the schematics at commit b73b15a,
-       with eight 8/1 units, ``bdi_loop`` read at least 63.82 deg of phase
-       margin at 25 nA with C_det of 0.5 pF to 2 pF, and ``bdi_int`` moved
-       the input node by at most 4.27 mV at the end of integration and bent
-       k = 0 and k = 1 by at most 0.046 LSB (BDI input, section 5).
+       built yet, and the BDI benches. On the extracted cells, in
+       ``signoff run`` at commit fd08ab0, with eight 8/1 units, ``bdi_loop``
+       read at least 63.18 deg of phase margin at 25 nA with C_det of 0.5 pF
+       to 2 pF, and ``bdi_int`` moved the input node by at most 3.56 mV at
+       the end of integration and bent k = 0 and k = 1 by at most 0.032 LSB,
+       at every corner (BDI input, section 7).
    * - 2
      - With the discharge cascode at L = 2 um, the source's output resistance
        is 15 to 43 GOhm and the INL 0.003 to 0.007 LSB. With the cascode cut
@@ -231,7 +232,74 @@ in the project's pending list under the key shown.
        one recorded unit and place a MIM outside the ring.
      - none
 
-3. Findings of the primitive work
+3. Findings of the second round
+===============================
+
+The second round of the review of the plan reported the five findings below,
+numbered as there. The fixes are in the plan, and each names the run that
+covers it or stands in the project's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 9
+     - The offset bench's second opinion compared a search on a slow ramp
+       with a DC sweep, which differ by the comparator's lag (6.6 mV at tt,
+       2.25 V), against a 0.2 mV tolerance.
+     - Medium
+     - Both methods are compared on one mismatch sample minus the nominal
+       run, and the lag is printed as its own figure.
+     - The offset bench, not built yet (unbuilt:offset).
+   * - 10
+     - With only the top and bottom current of an exponent, the injection
+       bend read against a line through two points is always 0 LSB. Read as
+       the total charge instead, four 8/1 units at ss moved the input node
+       by 2.78 mV at the top of k = 1, 0.43 LSB, although the bend after a
+       best-fit line over nine currents is 0.10 LSB.
+     - Medium
+     - ``bdi_int`` sweeps nine currents in each of k = 0 and k = 1 from
+       V_mid + 2% to V_high - 2%, with the op-amp settled and the drain on
+       VDUMP, and holds the bend after the best-fit line with the transfer
+       INL's rules in the row bdi_injection. The total charge is printed
+       without a limit.
+     - ``bdi_int`` on the extracted ``bdi`` in ``signoff run`` at commit
+       fd08ab0: inj_lsb at most 0.032 LSB against 0.3, and inj_total_lsb
+       0.53 to 0.56 LSB, at every corner (BDI input, section 7).
+   * - 11
+     - A follower offset of 1.2 mV sigma with both pairs on is at least
+       1.7 mV near a rail, where one pair works alone, and 80 draws near the
+       two rails then fail 5 mV together with a probability of 23% or more.
+     - Medium
+     - Offset sigma at most 1.1 mV at each rail with one pair and its loads,
+       and at most 1 mV of nominal error at 0.2 V from each rail.
+     - ``follower_dc`` with mismatch samples, not built yet
+       (unbuilt:follower_dc).
+   * - 12
+     - A latch high by e does not stop a sample at V_mid + d when d is below
+       e, so the sample reads V_high + 2d at the next strobe. A 2/0.45
+       NMOS latch has 10.4 mV of offset sigma, so one sigma reads up to
+       about 523 counts, which a 9-bit counter wraps.
+     - Medium
+     - An exponent comparator offset budget of 3 mV sigma with a 40-sample
+       row of its own, and a counter range of about 250 to 524 counts.
+     - The ``exp_offset`` bench, not built yet (unbuilt:exp_comp).
+   * - 13
+     - No cell held the power-up reset switch from the integration node to
+       VLOW, so a frame started where leakage left the node, and a start
+       20 mV low cut the coverage of k = 1 and k = 10 to 81%.
+     - Low
+     - The reset switch is part of ``mant_comp``, and the transfer bench
+       starts from it.
+     - The transfer bench, not built yet (unbuilt:mant_comp,
+       unbuilt:transfer).
+
+4. Findings of the primitive work
 =================================
 
 The cases below were found in extraction runs of the built primitives. Each
@@ -277,11 +345,12 @@ figure is the total of the extracted wiring capacitors on a net, from
      - Two cells at 0.4 um in sign-off, ``mirror_p_w1_l0p4_r1_1_d1_ntap``
        and ``pair_p_w1_l0p4_ABBA_d1``, which pass DRC and LVS.
 
-4. Status
+5. Status
 =========
 
-The runs and tests named for findings 2 and 8 of the first review, for case 4
-of the second review and in section 3 exist and have been run. The BDI
+The runs and tests named for findings 1, 2 and 8 of the first review, for case
+4 of the second review, for finding 10 of the second round and in section 4
+exist and have been run, the transfer bench of finding 1 excepted. The BDI
 benches named for finding 1 run on the schematics only. None of the other
 tests or runs in the tables exists yet. Each stays in the project's
 pending list until its part is built and its figure is met.
