@@ -269,12 +269,12 @@ search steps.
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the netlisting
 step and the sizing study are built. The sizing study chose C = 6.1 pF and
-V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``
-and ``cint`` are drawn, and ``bdi_amp`` and ``bdi`` have their schematics.
-The benches ``dis_dc`` (the Discharge source datasheet), ``bdi_loop``,
-``bdi_dc`` and ``bdi_int`` (the BDI input datasheet) are written. The capacitor, swing and derived currents in this
-description (31.2 uA, about 90 nA) still follow the plan's example of 6 pF and
-1.0 V, and no figure in it was measured.
+V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
+``cint``, ``bdi_amp`` and ``bdi`` are drawn. The benches ``dis_dc`` (the
+Discharge source datasheet), ``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the
+BDI input datasheet) are written. The capacitor, swing and derived currents in
+this description (31.2 uA, about 90 nA) still follow the plan's example of
+6 pF and 1.0 V, and no figure in it was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``

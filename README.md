@@ -18,11 +18,10 @@ ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
 The library is being proved on the analog slice of a per-pixel floating-point
 dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 `capbank` and `ring`, the layout check, the netlisting step and the sizing
-study are built. The discharge source and the integration capacitor are drawn,
-each with its xschem schematic, and the `dis_dc` bench is written. The BDI
-op-amp and input have their xschem schematics and the `bdi_loop`, `bdi_dc` and
-`bdi_int` benches, and their layouts are not drawn yet. The other sub-blocks
-and benches are not built yet. Everything still open is listed in
+study are built. The discharge source, the integration capacitor, the BDI
+op-amp and the BDI input are drawn, each with its xschem schematic, and the
+`dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written. The
+comparators, the follower, the slice and their benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
 ## Use
