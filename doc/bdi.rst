@@ -27,12 +27,12 @@ feeds the folding sources XM3 and XM4 at 30 nA each. These ratios draw about
 100 nA from VDD in all, against the plan's budget of 1 uA at tt. A plain
 ngspice operating point of the op-amp's cell netlist at tt, 2.5 V and 27 C,
 with both inputs at 1.8 V and the output held at 1.2 V, read 101.7 nA from
-VDD, IB_BDI included (cells of commit a719e43). No bench holds this figure. The folding sources and their cascodes XM5 and XM6
-share BP as a self-cascode. The wide, short cascodes need a much smaller
-gate-source voltage than the long sources below them, which leaves those
-sources a small drain voltage. The NMOS output mirror XM7 to XM10 is a
-self-cascode on X in the same way. XCC, four 20/20 MIM units at the output,
-sets the dominant pole.
+VDD, IB_BDI included (cells of commit a719e43). No bench holds this figure.
+The folding sources and their cascodes XM5 and XM6 share BP as a self-cascode.
+The wide, short cascodes need a much smaller gate-source voltage than the long
+sources below them, which leaves those sources a small drain voltage. The NMOS
+output mirror XM7 to XM10 is a self-cascode on X in the same way. XCC, four
+20/20 MIM units at the output, sets the dominant pole.
 
 The common-gate device puts a pole of g_m / C_det on the input node, about
 120 kHz at 25 nA with 1 pF and far higher at 50 uA (the project plan, section
