@@ -79,6 +79,28 @@ test ring-net-default {without -net the ring adds port B} -setup {
 } -result {D1 D2 S B}
 
 
+# ---- units in rows -------------------------------------------------------
+
+test unit-rows-type {a device of a type that ophlay does not draw} -setup {
+    set dir [scratch]
+    ophlay::block_begin rows_bad
+} -body {
+    list [catch {ophlay::unit_rows {{M1 nokit 1 0.5 D G S}} 0 0 VDD} message] \
+        [string match "ophlay: *" $message]
+} -result {1 1}
+
+test unit-rows-lines {an inverter of two units: a tap for each net, two for the output} -setup {
+    set dir [scratch]
+    ophlay::block_begin rows_pair
+} -body {
+    set rows [ophlay::unit_rows {
+        {MN nmos 1 0.5 OUT IN VSS} {MP pmos 2 0.5 OUT IN VDD}
+    } 0 0 VDD]
+    list [lsort [dict keys [dict get $rows taps]]] [llength [dict get $rows lines]] \
+        [llength [dict get $rows taps OUT]]
+} -result {{IN OUT VDD VSS} 2 2}
+
+
 # ---- GDS time stamps ---------------------------------------------------
 
 # A record longer than the file, and a file cut before its end of library
