@@ -13,8 +13,9 @@ namespace eval ophlay {}
 # of the other. The source and drain nets of the NMOS units get Metal3
 # lines below their row, those of the PMOS units lines above theirs, and
 # the gate nets lines between the rows, each line running from left to
-# right of the rows. The PMOS units share one n-well, tied by a strip above
-# their lines to the net well. Returns a dict: taps (net to the right ends
+# right of the rows. A strip below the NMOS lines ties the substrate to
+# VSS. The PMOS units share one n-well, tied by a strip above their lines
+# to the net well. Returns a dict: taps (net to the right ends
 # of its lines, on Metal3), box and lines (the block netlist's lines).
 proc ophlay::unit_rows {devices x y well {instance_prefix unit}} {
     set nmos {}
@@ -78,7 +79,8 @@ proc ophlay::unit_rows {devices x y well {instance_prefix unit}} {
         lappend p_nets $well
     }
 
-    set n_y [ophlay::snap [expr {$y + 0.65 + 0.6 * ([llength $n_nets] - 1) + 0.65 + $n_body}]]
+    # A VSS strip at the bottom ties the substrate under the NMOS units.
+    set n_y [ophlay::snap [expr {$y + 1.0 + 0.6 * ([llength $n_nets] - 1) + 0.65 + $n_body}]]
     set lines {}
     set line_y [expr {$n_y - $n_body - 0.65}]
     foreach net $n_nets {
@@ -140,6 +142,12 @@ proc ophlay::unit_rows {devices x y well {instance_prefix unit}} {
             dict lappend taps $net [list $right $line_y]
         }
     }
+
+    # substrate tie
+    ophlay::block_tie psub VSS $left $y $right [expr {$y + 0.36}]
+    set tie_x [expr {$right - 0.3}]
+    ophlay::via_stack m1 m3 $tie_x [expr {$y + 0.18}]
+    dict lappend taps VSS [list $tie_x [expr {$y + 0.18}]]
 
     # n-well and its tie
     if {[llength $pmos] > 0} {

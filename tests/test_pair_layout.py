@@ -19,9 +19,14 @@ GRID_AREA = 0.005 * 0.005
 
 # ---- helpers -----------------------------------------------------------
 
+# A pair cell is a pair, alone or in its ring; a block that holds a pair
+# among other parts is not one.
 def pair_cells(build):
-    cells = [manifest for _, manifest in build[1]
-             if [level.get("primitive") for level in layout_check.levels(manifest)][-1] == "pair"]
+    cells = []
+    for _, manifest in build[1]:
+        primitives = [level.get("primitive") for level in layout_check.levels(manifest)]
+        if primitives[-1] == "pair" and "block" not in primitives:
+            cells.append(manifest)
     if not cells:
         pytest.fail("no built pair cell")
     return cells

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------
+# exp_comp.tcl   Exponent comparator: strobed latch, stop and SR latch
+# ----------------------------------------------------------------------
+
+set core exp_comp_core
+
+# ---- parts -------------------------------------------------------------
+
+set pair [ophlay::pair -dev sg13_hv_nmos -w 8 -l 1 -pattern ABBAABBA -dummies 1 \
+    -name exp_comp_pair]
+
+# Single units in two sets of rows: the latch with its output inverters,
+# then the strobe gate, the delay chain, the stop gate and the SR latch.
+# name, type, W, L, drain, gate, source
+set latch_units {
+    MT   nmos 4 0.45 TS    CLKG  VSS
+    M3   nmos 2 1    ON    OP    P
+    M4   nmos 2 1    OP    ON    Q
+    MO2  nmos 1 0.45 DEC   ON    VSS
+    MO4  nmos 1 0.45 DECQ  OP    VSS
+    MO6  nmos 1 0.45 DECB  DEC   VSS
+    M5   pmos 2 1    ON    OP    VDD
+    M6   pmos 2 1    OP    ON    VDD
+    M7   pmos 1 0.4  ON    CLKG  VDD
+    M8   pmos 1 0.4  OP    CLKG  VDD
+    M9   pmos 1 0.4  P     CLKG  VDD
+    M10  pmos 1 0.4  Q     CLKG  VDD
+    MO1  pmos 1 0.4  DEC   ON    VDD
+    MO3  pmos 1 0.4  DECQ  OP    VDD
+    MO5  pmos 1 0.4  DECB  DEC   VDD
+}
+set logic_units {
+    MC2  nmos 1 0.45 CLKB  CLK_EXP   VSS
+    MG3  nmos 1 0.45 CLKG  CLKB      VSS
+    MG4  nmos 1 0.45 CLKG  INTB      VSS
+    MD2  nmos 1 2    D1    CLKG      VSS
+    MD4  nmos 1 2    D2    D1        VSS
+    MD6  nmos 1 2    D3    D2        VSS
+    MD8  nmos 1 2    D4    D3        VSS
+    MD10 nmos 1 0.45 CLKDB D4        VSS
+    MS3  nmos 1 0.45 STOP  DECB      VSS
+    MS4  nmos 1 0.45 STOP  CLKDB     VSS
+    ML4  nmos 1 0.45 INT   STOP      VSS
+    ML5  nmos 1 0.45 INT   RESET     VSS
+    ML6  nmos 1 0.45 INT   INTB      VSS
+    ML9  nmos 1 0.45 INTB  BEGIN_EXP VSS
+    ML10 nmos 1 0.45 INTB  INT       VSS
+    MC1  pmos 1 0.4  CLKB  CLK_EXP   VDD
+    MG1  pmos 2 0.4  G1    CLKB      VDD
+    MG2  pmos 2 0.4  CLKG  INTB      G1
+    MD1  pmos 1 2    D1    CLKG      VDD
+    MD3  pmos 1 2    D2    D1        VDD
+    MD5  pmos 1 2    D3    D2        VDD
+    MD7  pmos 1 2    D4    D3        VDD
+    MD9  pmos 1 0.4  CLKDB D4        VDD
+    MS1  pmos 2 0.4  S1    DECB      VDD
+    MS2  pmos 2 0.4  STOP  CLKDB     S1
+    ML1  pmos 2 0.4  L1    STOP      VDD
+    ML2  pmos 2 0.4  L2    RESET     L1
+    ML3  pmos 2 0.4  INT   INTB      L2
+    ML7  pmos 2 0.4  L3    BEGIN_EXP VDD
+    ML8  pmos 2 0.4  INTB  INT       L3
+}
+proc device_list {units} {
+    set devices {}
+    foreach {name type w l drain gate source} $units {
+        lappend devices [list $name $type $w $l $drain $gate $source]
+    }
+    return $devices
+}
+
+# ---- placement ---------------------------------------------------------
+# The input pair at the bottom, the latch's rows above it and the logic's
+# rows at the top, each set of rows with its own n-well and ties.
+
+ophlay::block_begin $core
+lassign [ophlay::cell_box $pair] x0 y0 x1 y1
+set pair_pins [ophlay::block_place $pair pair 0 0]
+set top $y1
+set right $x1
+set lines {}
+set taps {}
+foreach {name units} [list latch $latch_units logic $logic_units] {
+    set rows [ophlay::unit_rows [device_list $units] 1.0 [expr {$top + 1.5}] VDD $name]
+    lassign [dict get $rows box] rows_x0 rows_y0 rows_x1 rows_y1
+    set top $rows_y1
+    set right [expr {max($right, $rows_x1)}]
+    lappend lines {*}[dict get $rows lines]
+    dict for {net points} [dict get $rows taps] {
+        foreach point $points {
+            dict lappend taps $net $point
+        }
+    }
+}
+
+proc at {pins name} {
+    return [lrange [dict get $pins $name] 1 2]
+}
+
+# ---- buses -------------------------------------------------------------
+# One Metal4 bus a net right of everything, fed by Metal3 from each pin
+# and from the right end of each line of the units.
+
+lassign [at $pair_pins B] body_x body_y
+ophlay::via_stack m1 m3 $body_x $body_y
+foreach {net pin} {P DA Q DB VINT GA VMID GB TS S} {
+    dict lappend taps $net [at $pair_pins $pin]
+}
+dict lappend taps VSS [list $body_x $body_y]
+
+set ports {VINT VMID INT CLK_EXP BEGIN_EXP RESET VDD VSS}
+set bus_x [expr {$right + 2.5}]
+foreach net [dict keys $taps] {
+    if {[llength [dict get $taps $net]] > 1 || $net in $ports} {
+        dict set bus $net $bus_x
+        set bus_x [expr {$bus_x + 0.8}]
+    } else {
+        dict unset taps $net
+    }
+}
+set ports_x [expr {$bus_x + 0.6}]
+
+# VSS reaches the bottom edge on Metal1, where the ring joins it.
+set edge_y [expr {$y0 - 0.4}]
+ophlay::via_stack m1 m4 [dict get $bus VSS] $edge_y
+set spans [ophlay::bus_route $taps $bus [dict create VSS [list $edge_y]]]
+
+# ---- ports -------------------------------------------------------------
+
+set pins {}
+foreach net [lrange $ports 0 end-1] {
+    set y [lindex [dict get $spans $net] 1]
+    ophlay::wire m3 [dict get $bus $net] $y $ports_x $y
+    lappend pins [list $net m3 [expr {$ports_x - 0.05}] $y]
+}
+lappend pins [list VSS m1 [dict get $bus VSS] $edge_y]
+
+# ---- netlist -----------------------------------------------------------
+
+foreach line {
+    "XM1 P VINT TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4"
+    "XM2 Q VMID TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4"
+    "XMD TS TS TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=2"
+} {
+    ophlay::block_device $line
+}
+foreach line $lines {
+    ophlay::block_device $line
+}
+ophlay::block_end $ports $pins "cells/exp_comp.tcl"
+
+# ---- ring --------------------------------------------------------------
+
+ophlay::ring -type psub -around $core -net VSS -name exp_comp
