@@ -6,22 +6,21 @@ set core mant_comp_core
 
 # ---- parts -------------------------------------------------------------
 
-set nbias [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 5 -ratio 1:1 -dummies 1 \
+set nbias [ophlay::mirror -dev sg13_hv_nmos -w 2 -l 10 -ratio 2:2 -dummies 1 \
     -name mant_comp_nbias]
-set loads [ophlay::mirror -dev sg13_hv_nmos -w 2 -l 8 -ratio 1:1 -dummies 1 \
+set loads [ophlay::mirror -dev sg13_hv_nmos -w 2 -l 8 -ratio 2:2 -dummies 1 \
     -name mant_comp_loads]
-set pbias [ophlay::mirror -dev sg13_hv_pmos -w 1 -l 5 -ratio 1:2:1 -dummies 1 \
+set pbias [ophlay::mirror -dev sg13_hv_pmos -w 1 -l 5 -ratio 2:8:2 -dummies 1 \
     -name mant_comp_pbias]
 set pair  [ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1 \
     -name mant_comp_pair]
 
 # Single units: the second stage, the switches that turn the bias off,
-# the inverter, the NOR gates of the begin logic and the reset switch.
+# the inverters, the NOR gates of the begin logic and the reset switch.
 # name, type, W, L, drain, gate, source
 set units {
-    MEN  nmos 1 0.45 NS         DIS        VSS
-    MN2A nmos 2 8    X2         O1         VSS
-    MN2B nmos 2 8    X2         O1         VSS
+    MEN  nmos 1 0.45 NS         EN         VSS
+    MN2  nmos 1 2    X2         O1         VSS
     MI2  nmos 1 0.45 TRIP       X2         VSS
     MR4  nmos 1 0.45 DIS        TRIP       VSS
     MR5  nmos 1 0.45 DIS        RESET      VSS
@@ -29,15 +28,17 @@ set units {
     MS3  nmos 1 0.45 DISB       BEGIN_MANT VSS
     MS4  nmos 1 0.45 DISB       DIS        VSS
     MRS  nmos 1 1    VINT       RESET      VLOW
-    MCL  pmos 1 0.4  IB         DIS        VDD
-    MPU  pmos 1 0.4  BP         DIS        VDD
-    MPX  pmos 1 0.4  X2         DIS        VDD
+    ME2  nmos 1 0.45 EN         DISB       VSS
+    MCL  pmos 1 0.4  IB         EN         VDD
+    MPU  pmos 1 0.4  BP         EN         VDD
+    MPX  pmos 1 0.4  X2         EN         VDD
     MI1  pmos 1 0.4  TRIP       X2         VDD
     MR1  pmos 2 0.4  N1         TRIP       VDD
     MR2  pmos 2 0.4  N2         RESET      N1
     MR3  pmos 2 0.4  DIS        DISB       N2
     MS1  pmos 2 0.4  N3         BEGIN_MANT VDD
     MS2  pmos 2 0.4  DISB       DIS        N3
+    ME1  pmos 1 0.4  EN         DISB       VDD
 }
 set devices {}
 foreach {name type w l drain gate source} $units {
@@ -150,16 +151,16 @@ lappend pins [list VSS m1 [dict get $bus VSS] $edge_y]
 # ---- netlist -----------------------------------------------------------
 
 foreach line {
-    "XMB1 IB IB NS VSS sg13_hv_nmos w=1u l=5u ng=1 m=2"
-    "XMB2 BP IB NS VSS sg13_hv_nmos w=1u l=5u ng=1 m=2"
-    "XMBD NS NS NS VSS sg13_hv_nmos w=1u l=5u ng=1 m=4"
+    "XMB1 IB IB NS VSS sg13_hv_nmos w=2u l=10u ng=1 m=2"
+    "XMB2 BP IB NS VSS sg13_hv_nmos w=2u l=10u ng=1 m=2"
+    "XMBD NS NS NS VSS sg13_hv_nmos w=2u l=10u ng=1 m=2"
     "XML1 OL OL VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=2"
     "XML2 O1 OL VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=2"
-    "XMLD VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=4"
+    "XMLD VSS VSS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 m=2"
     "XMPB BP BP VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=2"
-    "XMT TAIL BP VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=4"
+    "XMT TAIL BP VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=8"
     "XMP2 X2 BP VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=2"
-    "XMPD VDD VDD VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=4"
+    "XMPD VDD VDD VDD VDD sg13_hv_pmos w=1u l=5u ng=1 m=2"
     "XMA O1 VINT TAIL VDD sg13_hv_pmos w=8u l=1u ng=1 m=2"
     "XMB OL VLOW TAIL VDD sg13_hv_pmos w=8u l=1u ng=1 m=2"
     "XMAD TAIL TAIL TAIL VDD sg13_hv_pmos w=8u l=1u ng=1 m=2"
