@@ -135,6 +135,9 @@ def test_choice_and_params(tmp_path):
     # detector bias, dump node at V_mid and the op-amp's bias current
     assert values["vdet"] == "1.8" and values["vdump"] == values["vmid"] and values["ibdi"] == "20n"
 
+    # mantissa comparator bias
+    assert values["ibcmp"] == "250n"
+
     gamma = 1.6443e-26 / (4 * KB * 300.15 * 1.23347e-6)
     assert f"gamma = {gamma:.3f}" in last_line(output)
 

@@ -233,7 +233,19 @@ C {lab_pin.sym} 300 720 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 260 750 0 0 {name=l70 lab=EN}
 C {lab_pin.sym} 300 780 0 1 {name=l71 lab=X2}
 C {lab_pin.sym} 300 750 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 750 0 0 {name=MRS
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 750 0 0 {name=MOD
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 720 0 1 {name=l73 lab=O1}
+C {lab_pin.sym} 480 750 0 0 {name=l74 lab=DISB}
+C {lab_pin.sym} 520 780 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 520 750 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 750 0 0 {name=MRS
 l=1u
 w=1u
 ng=1
@@ -241,10 +253,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 720 0 1 {name=l73 lab=VINT}
-C {lab_pin.sym} 480 750 0 0 {name=l74 lab=RESET}
-C {lab_pin.sym} 520 780 0 1 {name=l75 lab=VLOW}
-C {lab_pin.sym} 520 750 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 740 720 0 1 {name=l77 lab=VINT}
+C {lab_pin.sym} 700 750 0 0 {name=l78 lab=RESET}
+C {lab_pin.sym} 740 780 0 1 {name=l79 lab=VLOW}
+C {lab_pin.sym} 740 750 0 1 {name=l80 lab=VSS}
 T {Output inverter and discharge latch, single units} -600 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 1100 0 0 {name=MI1
 l=0.4u
@@ -254,10 +266,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -580 1070 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} -620 1100 0 0 {name=l78 lab=X2}
-C {lab_pin.sym} -580 1130 0 1 {name=l79 lab=TRIP}
-C {lab_pin.sym} -580 1100 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} -580 1070 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} -620 1100 0 0 {name=l82 lab=X2}
+C {lab_pin.sym} -580 1130 0 1 {name=l83 lab=TRIP}
+C {lab_pin.sym} -580 1100 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 1100 0 0 {name=MI2
 l=0.45u
 w=1u
@@ -266,10 +278,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -360 1070 0 1 {name=l81 lab=TRIP}
-C {lab_pin.sym} -400 1100 0 0 {name=l82 lab=X2}
-C {lab_pin.sym} -360 1130 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} -360 1100 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} -360 1070 0 1 {name=l85 lab=TRIP}
+C {lab_pin.sym} -400 1100 0 0 {name=l86 lab=X2}
+C {lab_pin.sym} -360 1130 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} -360 1100 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 1100 0 0 {name=MR1
 l=0.4u
 w=2u
@@ -278,10 +290,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -140 1070 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} -180 1100 0 0 {name=l86 lab=TRIP}
-C {lab_pin.sym} -140 1130 0 1 {name=l87 lab=R1}
-C {lab_pin.sym} -140 1100 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} -140 1070 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} -180 1100 0 0 {name=l90 lab=TRIP}
+C {lab_pin.sym} -140 1130 0 1 {name=l91 lab=R1}
+C {lab_pin.sym} -140 1100 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 1100 0 0 {name=MR2
 l=0.4u
 w=2u
@@ -290,10 +302,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 1070 0 1 {name=l89 lab=R1}
-C {lab_pin.sym} 40 1100 0 0 {name=l90 lab=RESET}
-C {lab_pin.sym} 80 1130 0 1 {name=l91 lab=R2}
-C {lab_pin.sym} 80 1100 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 80 1070 0 1 {name=l93 lab=R1}
+C {lab_pin.sym} 40 1100 0 0 {name=l94 lab=RESET}
+C {lab_pin.sym} 80 1130 0 1 {name=l95 lab=R2}
+C {lab_pin.sym} 80 1100 0 1 {name=l96 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 1100 0 0 {name=MR3
 l=0.4u
 w=2u
@@ -302,10 +314,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 300 1070 0 1 {name=l93 lab=R2}
-C {lab_pin.sym} 260 1100 0 0 {name=l94 lab=DISB}
-C {lab_pin.sym} 300 1130 0 1 {name=l95 lab=DIS}
-C {lab_pin.sym} 300 1100 0 1 {name=l96 lab=VDD}
+C {lab_pin.sym} 300 1070 0 1 {name=l97 lab=R2}
+C {lab_pin.sym} 260 1100 0 0 {name=l98 lab=DISB}
+C {lab_pin.sym} 300 1130 0 1 {name=l99 lab=DIS}
+C {lab_pin.sym} 300 1100 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1100 0 0 {name=MR4
 l=0.45u
 w=1u
@@ -314,10 +326,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 1070 0 1 {name=l97 lab=DIS}
-C {lab_pin.sym} 480 1100 0 0 {name=l98 lab=TRIP}
-C {lab_pin.sym} 520 1130 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 520 1100 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 520 1070 0 1 {name=l101 lab=DIS}
+C {lab_pin.sym} 480 1100 0 0 {name=l102 lab=TRIP}
+C {lab_pin.sym} 520 1130 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 520 1100 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1100 0 0 {name=MR5
 l=0.45u
 w=1u
@@ -326,10 +338,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 1070 0 1 {name=l101 lab=DIS}
-C {lab_pin.sym} 700 1100 0 0 {name=l102 lab=RESET}
-C {lab_pin.sym} 740 1130 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 740 1100 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 740 1070 0 1 {name=l105 lab=DIS}
+C {lab_pin.sym} 700 1100 0 0 {name=l106 lab=RESET}
+C {lab_pin.sym} 740 1130 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 740 1100 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 1100 0 0 {name=MR6
 l=0.45u
 w=1u
@@ -338,10 +350,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 960 1070 0 1 {name=l105 lab=DIS}
-C {lab_pin.sym} 920 1100 0 0 {name=l106 lab=DISB}
-C {lab_pin.sym} 960 1130 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 960 1100 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 960 1070 0 1 {name=l109 lab=DIS}
+C {lab_pin.sym} 920 1100 0 0 {name=l110 lab=DISB}
+C {lab_pin.sym} 960 1130 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 960 1100 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 1300 0 0 {name=MS1
 l=0.4u
 w=2u
@@ -350,10 +362,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -580 1270 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} -620 1300 0 0 {name=l110 lab=BEGIN_MANT}
-C {lab_pin.sym} -580 1330 0 1 {name=l111 lab=S1}
-C {lab_pin.sym} -580 1300 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} -580 1270 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} -620 1300 0 0 {name=l114 lab=BEGIN_MANT}
+C {lab_pin.sym} -580 1330 0 1 {name=l115 lab=S1}
+C {lab_pin.sym} -580 1300 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} -380 1300 0 0 {name=MS2
 l=0.4u
 w=2u
@@ -362,10 +374,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -360 1270 0 1 {name=l113 lab=S1}
-C {lab_pin.sym} -400 1300 0 0 {name=l114 lab=DIS}
-C {lab_pin.sym} -360 1330 0 1 {name=l115 lab=DISB}
-C {lab_pin.sym} -360 1300 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} -360 1270 0 1 {name=l117 lab=S1}
+C {lab_pin.sym} -400 1300 0 0 {name=l118 lab=DIS}
+C {lab_pin.sym} -360 1330 0 1 {name=l119 lab=DISB}
+C {lab_pin.sym} -360 1300 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -160 1300 0 0 {name=MS3
 l=0.45u
 w=1u
@@ -374,10 +386,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -140 1270 0 1 {name=l117 lab=DISB}
-C {lab_pin.sym} -180 1300 0 0 {name=l118 lab=BEGIN_MANT}
-C {lab_pin.sym} -140 1330 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} -140 1300 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} -140 1270 0 1 {name=l121 lab=DISB}
+C {lab_pin.sym} -180 1300 0 0 {name=l122 lab=BEGIN_MANT}
+C {lab_pin.sym} -140 1330 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} -140 1300 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 1300 0 0 {name=MS4
 l=0.45u
 w=1u
@@ -386,10 +398,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 1270 0 1 {name=l121 lab=DISB}
-C {lab_pin.sym} 40 1300 0 0 {name=l122 lab=DIS}
-C {lab_pin.sym} 80 1330 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 80 1300 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 80 1270 0 1 {name=l125 lab=DISB}
+C {lab_pin.sym} 40 1300 0 0 {name=l126 lab=DIS}
+C {lab_pin.sym} 80 1330 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 80 1300 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 1300 0 0 {name=ME1
 l=0.4u
 w=1u
@@ -398,10 +410,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 300 1270 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 260 1300 0 0 {name=l126 lab=DISB}
-C {lab_pin.sym} 300 1330 0 1 {name=l127 lab=EN}
-C {lab_pin.sym} 300 1300 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 300 1270 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 260 1300 0 0 {name=l130 lab=DISB}
+C {lab_pin.sym} 300 1330 0 1 {name=l131 lab=EN}
+C {lab_pin.sym} 300 1300 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1300 0 0 {name=ME2
 l=0.45u
 w=1u
@@ -410,7 +422,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 1270 0 1 {name=l129 lab=EN}
-C {lab_pin.sym} 480 1300 0 0 {name=l130 lab=DISB}
-C {lab_pin.sym} 520 1330 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 520 1300 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 520 1270 0 1 {name=l133 lab=EN}
+C {lab_pin.sym} 480 1300 0 0 {name=l134 lab=DISB}
+C {lab_pin.sym} 520 1330 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 520 1300 0 1 {name=l136 lab=VSS}
