@@ -27,6 +27,7 @@ set units {
     MR6  nmos 1 0.45 DIS        DISB       VSS
     MS3  nmos 1 0.45 DISB       BEGIN_MANT VSS
     MS4  nmos 1 0.45 DISB       DIS        VSS
+    MOD  nmos 1 0.45 O1         DISB       VSS
     MRS  nmos 1 1    VINT       RESET      VLOW
     ME2  nmos 1 0.45 EN         DISB       VSS
     MCL  pmos 1 0.4  IB         EN         VDD
