@@ -9,57 +9,70 @@ set core exp_comp_core
 set pair [ophlay::pair -dev sg13_hv_nmos -w 8 -l 1 -pattern ABBAABBA -dummies 1 \
     -name exp_comp_pair]
 
-# Single units in two sets of rows: the latch with its output inverters,
-# then the strobe gate, the delay chain, the stop gate and the SR latch.
+# Single units in three sets of rows of about one width: the latch with
+# its output inverters; the strobe gate and the delay chain; the stop gate
+# and the SR latch. Each gate's units stand in neighbouring columns so
+# that its nets stay short.
 # name, type, W, L, drain, gate, source
+# The latch's columns are a mirror image about the tail device MT, and
+# its lines are ordered so that ON and OP, P and Q, and DEC and DECQ have
+# neighbours of the same kind: wiring of one side against the other
+# would be an offset.
 set latch_units {
-    MT   nmos 4 0.45 TS    CLKG  VSS
-    M3   nmos 2 1    ON    OP    P
-    M4   nmos 2 1    OP    ON    Q
-    MO2  nmos 1 0.45 DEC   ON    VSS
-    MO4  nmos 1 0.45 DECQ  OP    VSS
-    MO6  nmos 1 0.45 DECB  DEC   VSS
-    M5   pmos 2 1    ON    OP    VDD
-    M6   pmos 2 1    OP    ON    VDD
-    M7   pmos 1 0.4  ON    CLKG  VDD
-    M8   pmos 1 0.4  OP    CLKG  VDD
-    M9   pmos 1 0.4  P     CLKG  VDD
-    M10  pmos 1 0.4  Q     CLKG  VDD
     MO1  pmos 1 0.4  DEC   ON    VDD
+    MO2  nmos 1 0.45 DEC   ON    VSS
+    M9   pmos 1 0.4  P     CLKG  VDD
+    M7   pmos 1 0.4  ON    CLKG  VDD
+    M3   nmos 2 1    ON    OP    P
+    M5   pmos 2 1    ON    OP    VDD
+    MT   nmos 4 0.45 TS    CLKG  VSS
+    M6   pmos 2 1    OP    ON    VDD
+    M4   nmos 2 1    OP    ON    Q
+    M8   pmos 1 0.4  OP    CLKG  VDD
+    M10  pmos 1 0.4  Q     CLKG  VDD
+    MO4  nmos 1 0.45 DECQ  OP    VSS
     MO3  pmos 1 0.4  DECQ  OP    VDD
-    MO5  pmos 1 0.4  DECB  DEC   VDD
 }
-set logic_units {
+set latch_order {
+    n {VSS DEC P ON TS OP Q DECQ}
+    g {ON CLKG OP}
+    p {DEC P ON OP Q DECQ}
+}
+set strobe_units {
     MC2  nmos 1 0.45 CLKB  CLK_EXP   VSS
-    MG3  nmos 1 0.45 CLKG  CLKB      VSS
-    MG4  nmos 1 0.45 CLKG  INTB      VSS
-    MD2  nmos 1 2    D1    CLKG      VSS
-    MD4  nmos 1 2    D2    D1        VSS
-    MD6  nmos 1 2    D3    D2        VSS
-    MD8  nmos 1 2    D4    D3        VSS
-    MD10 nmos 1 0.45 CLKDB D4        VSS
-    MS3  nmos 1 0.45 STOP  DECB      VSS
-    MS4  nmos 1 0.45 STOP  CLKDB     VSS
-    ML4  nmos 1 0.45 INT   STOP      VSS
-    ML5  nmos 1 0.45 INT   RESET     VSS
-    ML6  nmos 1 0.45 INT   INTB      VSS
-    ML9  nmos 1 0.45 INTB  BEGIN_EXP VSS
-    ML10 nmos 1 0.45 INTB  INT       VSS
     MC1  pmos 1 0.4  CLKB  CLK_EXP   VDD
     MG1  pmos 2 0.4  G1    CLKB      VDD
     MG2  pmos 2 0.4  CLKG  INTB      G1
+    MG3  nmos 1 0.45 CLKG  CLKB      VSS
+    MG4  nmos 1 0.45 CLKG  INTB      VSS
+    MD2  nmos 1 2    D1    CLKG      VSS
     MD1  pmos 1 2    D1    CLKG      VDD
+    MD4  nmos 1 2    D2    D1        VSS
     MD3  pmos 1 2    D2    D1        VDD
+    MD6  nmos 1 2    D3    D2        VSS
     MD5  pmos 1 2    D3    D2        VDD
+    MD8  nmos 1 2    D4    D3        VSS
     MD7  pmos 1 2    D4    D3        VDD
+    MD10 nmos 1 0.45 CLKDB D4        VSS
     MD9  pmos 1 0.4  CLKDB D4        VDD
+}
+set stop_units {
+    MO6  nmos 1 0.45 DECB  DEC       VSS
+    MO5  pmos 1 0.4  DECB  DEC       VDD
     MS1  pmos 2 0.4  S1    DECB      VDD
     MS2  pmos 2 0.4  STOP  CLKDB     S1
+    MS3  nmos 1 0.45 STOP  DECB      VSS
+    MS4  nmos 1 0.45 STOP  CLKDB     VSS
     ML1  pmos 2 0.4  L1    STOP      VDD
     ML2  pmos 2 0.4  L2    RESET     L1
     ML3  pmos 2 0.4  INT   INTB      L2
+    ML4  nmos 1 0.45 INT   STOP      VSS
+    ML5  nmos 1 0.45 INT   RESET     VSS
+    ML6  nmos 1 0.45 INT   INTB      VSS
     ML7  pmos 2 0.4  L3    BEGIN_EXP VDD
     ML8  pmos 2 0.4  INTB  INT       L3
+    ML9  nmos 1 0.45 INTB  BEGIN_EXP VSS
+    ML10 nmos 1 0.45 INTB  INT       VSS
 }
 proc device_list {units} {
     set devices {}
@@ -70,8 +83,9 @@ proc device_list {units} {
 }
 
 # ---- placement ---------------------------------------------------------
-# The input pair at the bottom, the latch's rows above it and the logic's
-# rows at the top, each set of rows with its own n-well and ties.
+# The input pair at the bottom, the latch's rows above it and the rows of
+# the strobe and stop logic at the top, each set of rows with its own
+# n-well and ties.
 
 ophlay::block_begin $core
 lassign [ophlay::cell_box $pair] x0 y0 x1 y1
@@ -80,8 +94,17 @@ set top $y1
 set right $x1
 set lines {}
 set taps {}
-foreach {name units} [list latch $latch_units logic $logic_units] {
-    set rows [ophlay::unit_rows [device_list $units] 1.0 [expr {$top + 1.5}] VDD $name]
+# Nets of one set of rows alone stay inside it.
+set latch_external {P Q TS CLKG DEC}
+set latch_full {P Q ON OP TS DEC DECQ}
+set strobe_external {CLKG CLK_EXP INTB CLKDB}
+set strobe_full {}
+set stop_external {DEC CLKDB INTB RESET BEGIN_EXP INT}
+set stop_full {}
+foreach {name units order} [list latch $latch_units $latch_order strobe $strobe_units {} \
+        stop $stop_units {}] {
+    set rows [ophlay::unit_rows [device_list $units] 1.0 [expr {$top + 1.5}] -prefix $name \
+        -order $order -external [set ${name}_external] -full [set ${name}_full]]
     lassign [dict get $rows box] rows_x0 rows_y0 rows_x1 rows_y1
     set top $rows_y1
     set right [expr {max($right, $rows_x1)}]
@@ -106,11 +129,23 @@ ophlay::via_stack m1 m3 $body_x $body_y
 foreach {net pin} {P DA Q DB VINT GA VMID GB TS S} {
     dict lappend taps $net [at $pair_pins $pin]
 }
+# The pair's second source track, below DB, leaves it too, so that the
+# lines of DA and DB to their buses have a TS line beside each.
+lassign [at $pair_pins S] source_x source_y
+dict lappend taps TS [list $source_x [expr {$source_y - 1.8}]]
 dict lappend taps VSS [list $body_x $body_y]
 
+# The buses of the latch come first, in mirror image about TS between
+# two static buses, and the lines of their nets run the full width of the
+# latch's rows, so that the two sides carry the same wiring.
 set ports {VINT VMID INT CLK_EXP BEGIN_EXP RESET VDD VSS}
 set bus_x [expr {$right + 2.5}]
-foreach net [dict keys $taps] {
+set bus {}
+set first {VSS DEC P ON TS OP Q DECQ VDD}
+foreach net [concat $first [lsort [dict keys $taps]]] {
+    if {[dict exists $bus $net]} {
+        continue
+    }
     if {[llength [dict get $taps $net]] > 1 || $net in $ports} {
         dict set bus $net $bus_x
         set bus_x [expr {$bus_x + 0.8}]

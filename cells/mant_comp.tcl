@@ -15,31 +15,32 @@ set pbias [ophlay::mirror -dev sg13_hv_pmos -w 1 -l 5 -ratio 2:8:2 -dummies 1 \
 set pair  [ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1 \
     -name mant_comp_pair]
 
-# Single units: the second stage, the switches that turn the bias off,
-# the inverters, the NOR gates of the begin logic and the reset switch.
+# Single units: the switches that turn the bias off, the second stage,
+# the inverters, the NOR gates of the begin logic and the reset switch,
+# each gate's units in neighbouring columns so that its nets stay short.
 # name, type, W, L, drain, gate, source
 set units {
     MEN  nmos 1 0.45 NS         EN         VSS
-    MN2  nmos 1 2    X2         O1         VSS
-    MI2  nmos 1 0.45 TRIP       X2         VSS
-    MR4  nmos 1 0.45 DIS        TRIP       VSS
-    MR5  nmos 1 0.45 DIS        RESET      VSS
-    MR6  nmos 1 0.45 DIS        DISB       VSS
-    MS3  nmos 1 0.45 DISB       BEGIN_MANT VSS
-    MS4  nmos 1 0.45 DISB       DIS        VSS
-    MOD  nmos 1 0.45 O1         DISB       VSS
-    MRS  nmos 1 1    VINT       RESET      VLOW
-    ME2  nmos 1 0.45 EN         DISB       VSS
     MCL  pmos 1 0.4  IB         EN         VDD
     MPU  pmos 1 0.4  BP         EN         VDD
     MPX  pmos 1 0.4  X2         EN         VDD
+    ME2  nmos 1 0.45 EN         DISB       VSS
+    ME1  pmos 1 0.4  EN         DISB       VDD
+    MN2  nmos 1 2    X2         O1         VSS
+    MOD  nmos 1 0.45 O1         DISB       VSS
+    MI2  nmos 1 0.45 TRIP       X2         VSS
     MI1  pmos 1 0.4  TRIP       X2         VDD
     MR1  pmos 2 0.4  N1         TRIP       VDD
     MR2  pmos 2 0.4  N2         RESET      N1
     MR3  pmos 2 0.4  DIS        DISB       N2
+    MR4  nmos 1 0.45 DIS        TRIP       VSS
+    MR5  nmos 1 0.45 DIS        RESET      VSS
+    MR6  nmos 1 0.45 DIS        DISB       VSS
     MS1  pmos 2 0.4  N3         BEGIN_MANT VDD
     MS2  pmos 2 0.4  DISB       DIS        N3
-    ME1  pmos 1 0.4  EN         DISB       VDD
+    MS3  nmos 1 0.45 DISB       BEGIN_MANT VSS
+    MS4  nmos 1 0.45 DISB       DIS        VSS
+    MRS  nmos 1 1    VINT       RESET      VLOW
 }
 set devices {}
 foreach {name type w l drain gate source} $units {
@@ -64,7 +65,10 @@ foreach {instance cell gap} [list nbias $nbias 0 loads $loads 1.2] {
     set top [expr {$y + $y1}]
 }
 
-set rows [ophlay::unit_rows $devices 1.0 [expr {$top + 1.2}] VDD]
+# Nets of the units alone stay inside their rows.
+set rows [ophlay::unit_rows $devices 1.0 [expr {$top + 1.2}] -well VDD -external {
+    NS IB BP X2 O1 VINT VLOW DIS RESET BEGIN_MANT
+}]
 lassign [dict get $rows box] rows_x0 rows_y0 rows_x1 rows_y1
 set top $rows_y1
 

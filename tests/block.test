@@ -85,7 +85,7 @@ test unit-rows-type {a device of a type that ophlay does not draw} -setup {
     set dir [scratch]
     ophlay::block_begin rows_bad
 } -body {
-    list [catch {ophlay::unit_rows {{M1 nokit 1 0.5 D G S}} 0 0 VDD} message] \
+    list [catch {ophlay::unit_rows {{M1 nokit 1 0.5 D G S}} 0 0} message] \
         [string match "ophlay: *" $message]
 } -result {1 1}
 
@@ -95,11 +95,29 @@ test unit-rows-lines {an inverter of two units: a tap for each net, two for the 
 } -body {
     set rows [ophlay::unit_rows {
         {MN nmos 1 0.5 OUT IN VSS} {MP pmos 2 0.5 OUT IN VDD}
-    } 0 0 VDD]
+    } 0 0]
     list [lsort [dict keys [dict get $rows taps]]] [llength [dict get $rows lines]] \
         [llength [dict get $rows taps OUT]]
 } -result {{IN OUT VDD VSS} 2 2}
 
+test unit-rows-local {a net that no other part meets stays inside the rows} -setup {
+    set dir [scratch]
+    ophlay::block_begin rows_chain
+} -body {
+    set rows [ophlay::unit_rows {
+        {MN1 nmos 1 0.45 MID IN VSS} {MP1 pmos 1 0.4 MID IN VDD}
+        {MN2 nmos 1 0.45 OUT MID VSS} {MP2 pmos 1 0.4 OUT MID VDD}
+    } 0 0 -external {IN OUT}]
+    lsort [dict keys [dict get $rows taps]]
+} -result {IN OUT VDD VSS}
+
+test unit-rows-option {an option that unit rows does not know} -setup {
+    set dir [scratch]
+    ophlay::block_begin rows_option
+} -body {
+    list [catch {ophlay::unit_rows {{MN nmos 1 0.5 OUT IN VSS}} 0 0 -nokit 1} message] \
+        [string match "ophlay: *" $message]
+} -result {1 1}
 
 # ---- GDS time stamps ---------------------------------------------------
 
