@@ -107,6 +107,7 @@ foreach {name units order} [list latch $latch_units $latch_order strobe $strobe_
         -order $order -external [set ${name}_external] -full [set ${name}_full]]
     lassign [dict get $rows box] rows_x0 rows_y0 rows_x1 rows_y1
     set top $rows_y1
+    dict set row_top $name $rows_y1
     set right [expr {max($right, $rows_x1)}]
     lappend lines {*}[dict get $rows lines]
     dict for {net points} [dict get $rows taps] {
@@ -159,6 +160,19 @@ set ports_x [expr {$bus_x + 0.6}]
 set edge_y [expr {$y0 - 0.4}]
 ophlay::via_stack m1 m4 [dict get $bus VSS] $edge_y
 set spans [ophlay::bus_route $taps $bus [dict create VSS [list $edge_y]]]
+
+# Every Metal3 line of the latch's nets runs on past its bus to the last
+# of them, so that lines of the two sides run beside each other for the
+# same length, whichever bus is nearer.
+set end_x [dict get $bus DECQ]
+foreach net {DEC P ON TS OP Q DECQ} {
+    foreach point [dict get $taps $net] {
+        lassign $point tap_x tap_y
+        if {$tap_y < [dict get $row_top latch]} {
+            ophlay::wire m3 [dict get $bus $net] $tap_y $end_x $tap_y
+        }
+    }
+}
 
 # ---- ports -------------------------------------------------------------
 
