@@ -22,13 +22,13 @@ C {lab_pin.sym} -400 430 0 1 {name=l12 lab=0}
 C {vsource.sym} -300 400 0 0 {name=Vmid value=\{vmid\} savecurrent=false}
 C {lab_pin.sym} -300 370 0 1 {name=l13 lab=VMID}
 C {lab_pin.sym} -300 430 0 1 {name=l14 lab=VSS}
-C {vsource.sym} -200 400 0 0 {name=Vreset value="pulse(\{vdd\} 0 2n 0.2n 0.2n 1 2)" savecurrent=false}
+C {vsource.sym} -200 400 0 0 {name=Vreset value="pulse(\{vdd\} 0 1n 0.2n 0.2n 1 2)" savecurrent=false}
 C {lab_pin.sym} -200 370 0 1 {name=l15 lab=RESET}
 C {lab_pin.sym} -200 430 0 1 {name=l16 lab=VSS}
-C {vsource.sym} -100 400 0 0 {name=Vbegin value="pulse(0 \{vdd\} 10n 0.2n 0.2n 5n 1)" savecurrent=false}
+C {vsource.sym} -100 400 0 0 {name=Vbegin value="pulse(0 \{vdd\} 2n 0.2n 0.2n 3n 1)" savecurrent=false}
 C {lab_pin.sym} -100 370 0 1 {name=l17 lab=BEGIN_EXP}
 C {lab_pin.sym} -100 430 0 1 {name=l18 lab=VSS}
-C {vsource.sym} 0 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 40n 0.1n 0.1n 20n 1)" savecurrent=false}
+C {vsource.sym} 0 400 0 0 {name=Vclk value="pulse(0 \{vdd\} 8n 0.1n 0.1n 20n 1)" savecurrent=false}
 C {lab_pin.sym} 0 370 0 1 {name=l19 lab=CLK_EXP}
 C {lab_pin.sym} 0 430 0 1 {name=l20 lab=VSS}
 C {vsource.sym} 100 400 0 0 {name=Vint value=\{level\} savecurrent=false}
@@ -59,14 +59,15 @@ let v_dd = supply
 wrdata exp_offset_setup.dat v_mid v_dd
 
 * ---- search
-* Each trial holds VINT at a level and strobes once. INT has fallen by the
-* end exactly when the latch decided that VINT lies above VMID. The two ends
+* Each trial holds VINT at a level and strobes once at 8 ns. INT has fallen
+* by the end, 10 ns later, exactly when the latch decided that VINT lies
+* above VMID. The two ends
 * of the bracket come first, then bisection.
 set curplot = new
 set trials = $curplot
-let trial = vector(15)
+let trial = vector(13)
 let count = length(trial)
-let span = 0.03
+let span = 0.025
 let level = vector(count) * 0
 let above = vector(count) * 0
 let low = reference - span
@@ -82,7 +83,7 @@ while index < count
   end
   alterparam level = $&try
   reset
-  tran 20p 70n 0 20p
+  tran 20p 18n 0 20p
   set run = $curplot
   setplot $trials
   let last = length(\{$run\}.v(int)) - 1

@@ -31,7 +31,7 @@ C {lab_pin.sym} -100 430 0 1 {name=l18 lab=VSS}
 C {vsource.sym} 0 400 0 0 {name=Vbegin value="pulse(0 \{vdd\} 400n 1n 1n 100n 1)" savecurrent=false}
 C {lab_pin.sym} 0 370 0 1 {name=l19 lab=BEGIN_MANT}
 C {lab_pin.sym} 0 430 0 1 {name=l20 lab=VSS}
-C {vsource.sym} 100 400 0 0 {name=Vint value="pwl(0 \{start\} \{tramp\} \{start\} \{tramp + (start - level) / slope\} \{level\})" savecurrent=false}
+C {vsource.sym} 100 400 0 0 {name=Vint value="pwl(0 \{start\} \{tramp\} \{start\} \{tramp + (start - ramp_end) / slope\} \{ramp_end\})" savecurrent=false}
 C {lab_pin.sym} 100 370 0 1 {name=l21 lab=VINT}
 C {lab_pin.sym} 100 430 0 1 {name=l22 lab=VSS}
 C {res.sym} 200 400 0 0 {name=Rforce value=1e15 footprint=1206 device=resistor m=1}
@@ -46,7 +46,7 @@ value="
 * idis / cint. Its trip point is the same as from V_mid, and a start within
 * about 100 mV of VLOW can trip the comparator as it is enabled.
 .param start = \{vlow + 0.2\}
-.param level = \{vlow\}
+.param ramp_end = \{vlow - 0.05\}
 .param tramp = 2u
 .param slope = \{idis / cint\}
 
@@ -71,9 +71,11 @@ let v_dd = supply
 wrdata offset_setup.dat v_low slope v_dd
 
 * ---- search
-* Each trial ramps VINT down to a level and ends there. DIS has fallen by
-* then exactly when the ramp's trip point lies at or above the level. The
-* two ends of the bracket come first, then bisection.
+* Each trial runs the same ramp and ends where it passes a level. DIS has
+* fallen by then exactly when the ramp's trip point lies at or above the
+* level. The ramp runs on below the bracket, so that no corner of the
+* source meets a trial's end. The two ends of the bracket come first, then
+* bisection.
 set curplot = new
 set trials = $curplot
 let trial = vector(13)
@@ -92,8 +94,6 @@ while index < count
   if index = 1
     let try = high
   end
-  alterparam level = $&try
-  reset
   let stop = ramp_start + (ramp_top - try) / ramp_slope
   tran 5n $&stop 0 5n
   set run = $curplot
