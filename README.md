@@ -21,8 +21,10 @@ dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 study are built. The discharge source, the integration capacitor, the BDI
 op-amp and the BDI input are drawn, each with its xschem schematic, and the
 `dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written. The
-comparators, the follower, the slice and their benches are not built yet. Everything still open is listed in
-`signoff/pending`, which CI prints.
+mantissa and exponent comparators have their xschem schematics and the
+`offset`, `exp_delay`, `exp_offset` and `comp_iq` benches, but no layouts
+yet. The follower, the slice and their benches are not built yet. Everything
+still open is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -41,11 +43,19 @@ extracted capacitor bank against its hand value, and run the sign-off:
 make test
 ```
 
-`make test` ends with a line `N passed, N failed` for the unit tests. The cell
+`make test` ends with a line `N passed, N failed` for the unit tests. The
+mantissa comparator's offset over N fixed-seed mismatch samples at 2.25 V,
+with its histogram and a short report under `doc/`, comes from:
+
+```sh
+make mc BLOCK=pixel_slice N=200
+```
+ The cell
 library and its options are described in `doc/ophlay.rst`, the flow and its run
 times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
 capacitor and swing chosen for it in `doc/sizing.rst`, the
-discharge source in `doc/dis_source.rst` and the BDI input in `doc/bdi.rst`.
+discharge source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst` and
+the comparators in `doc/comparators.rst`.
 
 ## Sign-off
 
@@ -67,14 +77,17 @@ The project uses these tools of the machine, and installs nothing of its own:
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, the kit's LVS deck run by `make klayout-lvs`, and the layout check |
 | xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
-| ngspice | the benches, the capacitance check of an extracted bank, the output resistance, phase margin and static movement checks and the operating point of the sizing study |
+| ngspice | the benches, `make mc`, the capacitance check of an extracted bank, the output resistance, phase margin, static movement and offset checks and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
-| pytest | tests of the layout check, the KLayout LVS check, the pair wiring, the capacitance check, the netlisting step, the bench figures and the second opinions |
+| pytest | tests of the layout check, the KLayout LVS check, the pair wiring, the capacitance check, the netlisting step, the bench figures, the mismatch statistics and the second opinions |
+| matplotlib | the offset histogram of `make mc` |
 
 CACE is planned for the characterisation datasheets and is not installed yet,
-because only the `dis_dc` and BDI benches exist and the BDI cells have no
-layout to extract yet.
+so `make cace` exits non-zero. `make mc` runs the offset bench through the
+project's own path instead: ngspice with the kit's `.spiceinit` and the
+`mos_tt_mismatch` section of `cornerMOShv.lib`, one thread and one folder a
+sample.
 
 ## Layout
 
@@ -83,8 +96,8 @@ layout to extract yet.
 | `ophlay/` | the Tcl package |
 | `cells/` | one script a cell |
 | `xschem/` | cell schematics, their symbols and the project's xschem rc file |
-| `benches/` | bench schematics, the parameter file that every bench reads, and the figures of the BDI benches with the mantissa line fit |
-| `scripts/` | the build, the netlisting step, the layout, KLayout LVS and capacitance checks, the second opinions of bench figures, the sizing study and the test tally |
+| `benches/` | bench schematics, the parameter file that every bench reads, the figures of the BDI and comparator benches and the mantissa line fit |
+| `scripts/` | the build, the netlisting step, the layout, KLayout LVS and capacitance checks, the second opinions of bench figures, `make mc`, the sizing study and the test tally |
 | `signoff/` | the sign-off configuration, the locked table and `pending` |
 | `tests/` | package tests, layout-check tests, cases and fault patches |
 | `doc/` | datasheets, the flow report and the design review table |
