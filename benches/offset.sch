@@ -71,10 +71,11 @@ let v_dd = supply
 wrdata offset_setup.dat v_low slope v_dd
 
 * ---- search
-* Each trial runs the same ramp and ends where it passes a level. DIS has
-* fallen by then exactly when the ramp's trip point lies at or above the
-* level. The ramp runs on below the bracket, so that no corner of the
-* source meets a trial's end. The two ends of the bracket come first, then
+* Each trial runs the same ramp and reads DIS where the ramp passes a level.
+* DIS has fallen by then exactly when the ramp's trip point lies at or above
+* the level. The ramp runs on below the bracket and each trial 200 ns past
+* its level, because a run that ended as DIS fell stopped ngspice with a
+* time step too small. The two ends of the bracket come first, then
 * bisection.
 set curplot = new
 set trials = $curplot
@@ -95,11 +96,13 @@ while index < count
     let try = high
   end
   let stop = ramp_start + (ramp_top - try) / ramp_slope
-  tran 5n $&stop 0 5n
+  let finish = stop + 200n
+  set stop_time = $&stop
+  tran 5n $&finish 0 5n
+  meas tran dis_level find v(dis) at=$stop_time
   set run = $curplot
   setplot $trials
-  let last = length(\{$run\}.v(dis)) - 1
-  let fell = \{$run\}.v(dis)[last] lt supply / 2
+  let fell = \{$run\}.dis_level lt supply / 2
   let level[index] = try
   let tripped[index] = fell
   if index > 1
