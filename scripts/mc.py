@@ -111,11 +111,14 @@ def sample_deck(seed, library, temp, vdd, params_path, cell_path, body):
 
 
 # ---- samples -----------------------------------------------------------
+# While RESET holds the comparator off, the sources of its bias devices and
+# its tail float, and ngspice finds the first operating point of a trial by
+# source stepping after gmin stepping has failed. Such runs are accepted.
 
 def run_sample(job):
     seed, lines, folder = job
     try:
-        spice_run.simulate(lines, folder, "offset")
+        spice_run.simulate(lines, folder, "offset", stepping=True)
         figures = comparator_figures.offset_figures(pathlib.Path(folder))
     except (Failure, bdi_figures.Failure) as failure:
         return seed, None, str(failure)

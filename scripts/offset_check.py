@@ -142,13 +142,14 @@ def check(config, deck_path, params_path, run_folder, seed=SEED):
         top = mc.sample_deck(number, models, temp, vdd, params_path, cell_path, [])
         top[0] = f"* offset_check {run} search"
         folder = run_folder / f"{run}_search"
-        spice_run.simulate(top + body, folder, "search")
+        spice_run.simulate(top + body, folder, "search", stepping=True)
         figures = comparator_figures.offset_figures(folder)
         search[run], own[run] = figures["vos_mv"], figures["dc_vos_mv"]
 
         top[0] = f"* offset_check {run} DC sweep"
         reads_gm = run == "nominal" and kind == "schematic"
-        output = spice_run.simulate(top + plain_sweep(body, reads_gm), run_folder / f"{run}_sweep", "sweep")
+        output = spice_run.simulate(top + plain_sweep(body, reads_gm), run_folder / f"{run}_sweep", "sweep",
+                                     stepping=True)
         if reads_gm:
             gm = (f"; nominal g_m {spice_run.printed(output, 'gm_pair_us'):.3f} uS of the pair side and "
                   f"{spice_run.printed(output, 'gm_load_us'):.3f} uS of the load")
@@ -165,7 +166,8 @@ def check(config, deck_path, params_path, run_folder, seed=SEED):
     for index, (name, start) in enumerate(STARTS.items()):
         top = mc.sample_deck(1, library.replace("_mismatch", ""), temp, vdd, params_path, cell_path, [])
         top[0] = f"* offset_check ramp from {name}"
-        output = spice_run.simulate(top + recovery_ramp(body, start), run_folder / f"ramp_{index}", "ramp")
+        output = spice_run.simulate(top + recovery_ramp(body, start), run_folder / f"ramp_{index}", "ramp",
+                                     stepping=True)
         trips[name] = spice_run.printed(output, "trip_v")
         lsb = spice_run.printed(output, "lsb_v")
     recovered, text = recovery_judge(trips, lsb)

@@ -82,7 +82,17 @@ def element(lines, name):
 
 # ---- simulation --------------------------------------------------------
 
-def simulate(lines, folder, name):
+def check_output(output, log, stepping=False):
+    """Refuse an error or a failed operating point. With stepping, an
+    operating point that gmin stepping missed and source stepping found is
+    accepted, as ngspice itself accepts it."""
+    failed = r"(?i)\berror\b|source stepping failed" + ("" if stepping else "|gmin stepping failed")
+    for line in output.splitlines():
+        if re.search(failed, line):
+            raise Failure(f"ngspice reported: {line.strip()}, see {log}")
+
+
+def simulate(lines, folder, name, stepping=False):
     """ngspice's output of the deck, run single-threaded in its own folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -105,9 +115,7 @@ def simulate(lines, folder, name):
     log.write_text(output)
     if done.returncode != 0:
         raise Failure(f"ngspice exited with {done.returncode}, see {log}")
-    for line in output.splitlines():
-        if re.search(r"(?i)\berror\b|gmin stepping failed|source stepping failed", line):
-            raise Failure(f"ngspice reported: {line.strip()}, see {log}")
+    check_output(output, log, stepping)
     return output
 
 

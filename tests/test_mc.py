@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases" / "mc"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import mc  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import Failure  # noqa: E402
 
 
@@ -130,3 +131,20 @@ def test_missing_deck(tmp_path, netlists):
                              "--run", str(tmp_path / "run"), "--doc", str(tmp_path / "doc")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and "mc: FAIL offset deck missing" in result.stdout, result.stdout
+
+
+# ---- operating points ----------------------------------------------------
+
+GMIN = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+
+
+def test_source_stepping_accepted_only_where_asked():
+    spice_run.check_output(GMIN, "run.log", stepping=True)
+    with pytest.raises(Failure, match="gmin stepping failed"):
+        spice_run.check_output(GMIN, "run.log")
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Error: no such vector dis"])
+def test_failed_runs_refused_with_stepping(line):
+    with pytest.raises(Failure, match="ngspice reported"):
+        spice_run.check_output(GMIN + line + "\n", "run.log", stepping=True)
