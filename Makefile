@@ -121,7 +121,7 @@ test:
 # ---- not built yet -----------------------------------------------------
 
 cace:
-	@echo "make cace BLOCK=$(BLOCK) CORNERS=$(CORNERS): not built yet (no benches exist yet)"; exit 1
+	@echo "make cace BLOCK=$(BLOCK) CORNERS=$(CORNERS): not built yet (CACE is not installed and no CACE datasheets exist)"; exit 1
 
 # ---- characterisation --------------------------------------------------
 

@@ -55,7 +55,10 @@ value="
 .csparam ramp_top = \{vlow + 0.2\}
 .csparam ramp_start = 2u
 .csparam ramp_slope = \{idis / cint\}
-.option reltol=1e-4
+
+* Gear integration, because the trapezoidal rule stopped some mismatch
+* samples with a time step too small on O1 as DIS fell.
+.option reltol=1e-4 method=gear
 
 .control
 set numdgt = 12

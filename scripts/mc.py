@@ -9,6 +9,7 @@ import multiprocessing
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -117,6 +118,7 @@ def sample_deck(seed, library, temp, vdd, params_path, cell_path, body):
 
 def run_sample(job):
     seed, lines, folder = job
+    shutil.rmtree(folder, ignore_errors=True)
     try:
         spice_run.simulate(lines, folder, "offset", stepping=True)
         figures = comparator_figures.offset_figures(pathlib.Path(folder))
