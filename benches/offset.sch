@@ -56,9 +56,10 @@ value="
 .csparam ramp_start = 2u
 .csparam ramp_slope = \{idis / cint\}
 
-* Gear integration, because the trapezoidal rule stopped some mismatch
-* samples with a time step too small on O1 as DIS fell.
-.option reltol=1e-4 method=gear
+* Gear integration and a 1 TOhm shunt on every node, because without them
+* a few mismatch samples in a hundred stopped with a time step too small on
+* O1 as DIS fell. The shunts draw picoamperes.
+.option reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set numdgt = 12
