@@ -56,10 +56,11 @@ value="
 .csparam ramp_start = 2u
 .csparam ramp_slope = \{idis / cint\}
 
-* Gear integration and a 1 TOhm shunt on every node, because without them
-* a few mismatch samples in a hundred stopped with a time step too small on
-* O1 as DIS fell. The shunts draw picoamperes.
-.option reltol=1e-4 method=gear rshunt=1e12
+* Gear integration, a 1 TOhm shunt on every node and a current tolerance of
+* 0.1 pA, because without them about one mismatch sample in a hundred
+* stopped with a time step too small on O1 as X2 fell. The shunts draw
+* picoamperes.
+.option reltol=1e-4 abstol=1e-13 method=gear rshunt=1e12
 
 .control
 set numdgt = 12

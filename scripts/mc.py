@@ -151,8 +151,8 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def histogram(values, path, title):
-    os.environ.setdefault("MPLCONFIGDIR", str(path.parent))
+def histogram(values, path, title, cache):
+    os.environ.setdefault("MPLCONFIGDIR", str(cache))
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -257,7 +257,7 @@ def main():
     image = doc / f"mc_{block}.png"
     mean, sigma, least, most = rows[0][1]
     histogram([figures["vos_mv"] for figures in good], image,
-              f"{CELL} offset, {len(good)} samples, {temp} C, {vdd} V: sigma {sigma:.3f} mV")
+              f"{CELL} offset, {len(good)} samples, {temp} C, {vdd} V: sigma {sigma:.3f} mV", run)
     report(doc / f"mc_{block}.rst", image, block, arguments.samples, library, temp, vdd, netlist, kind,
            rows, failed, command)
 
