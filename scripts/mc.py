@@ -50,14 +50,14 @@ def condition(limits_path):
     return f"{process}_mismatch", temp, supply
 
 
-def cell_netlist(config_path, build):
+def cell_netlist(config_path, build, schematic=False):
     """(path, kind) of the netlist to characterise: the extracted cell once
-    it has a layout, else its schematic."""
+    it has a layout, else its schematic, or the schematic when asked."""
     config = load(config_path, "configuration")
     cells = [cell for cell in config.get("cell", []) if cell.get("name") == CELL]
     if len(cells) != 1:
         raise Failure(f"{config_path} lists {len(cells)} cells {CELL}, not one")
-    if cells[0].get("layout", None) == "":
+    if schematic or cells[0].get("layout", None) == "":
         path = ROOT / cells[0].get("schematic", "")
         return path, "schematic"
     extracted = ROOT / build / "extracted" / f"{CELL}.spice"

@@ -129,9 +129,9 @@ def judge(search, sweep):
         f"{sweep['nominal']:.3f} mV ({sweep_shift:+.3f} mV), difference {difference:+.3f} mV, band {BAND_MV:g} mV")
 
 
-def check(config, deck_path, params_path, run_folder, seed=SEED):
+def check(config, deck_path, params_path, run_folder, seed=SEED, schematic=False):
     library, temp, vdd = mc.condition(config.with_suffix(".limits.toml"))
-    netlist, kind = mc.cell_netlist(config, "build")
+    netlist, kind = mc.cell_netlist(config, "build", schematic)
     spice_run.read(params_path, "parameters")
     run_folder.mkdir(parents=True, exist_ok=True)
     cell_path = run_folder / f"{mc.CELL}.spice"
@@ -183,10 +183,12 @@ def main():
     parser.add_argument("--params", default=str(ROOT / "benches/params.spice"))
     parser.add_argument("--run", default=str(ROOT / "build/offset_check"))
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--schematic", action="store_true",
+                        help="run the schematic netlist, which also reads the g_m of the pair and loads")
     arguments = parser.parse_args()
     try:
         passed, line = check(pathlib.Path(arguments.config), arguments.deck, arguments.params,
-                             pathlib.Path(arguments.run), arguments.seed)
+                             pathlib.Path(arguments.run), arguments.seed, arguments.schematic)
     except (Failure, bdi_figures.Failure) as failure:
         print(f"offset check: FAIL {failure}")
         return 1

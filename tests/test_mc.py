@@ -133,6 +133,22 @@ def test_missing_deck(tmp_path, netlists):
     assert result.returncode == 1 and "mc: FAIL offset deck missing" in result.stdout, result.stdout
 
 
+# ---- netlist -------------------------------------------------------------
+
+def test_schematic_when_asked(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[cell]]\nname = "mant_comp"\nschematic = "build/xschem/mant_comp.spice"\n')
+    path, kind = mc.cell_netlist(config, "build", schematic=True)
+    assert kind == "schematic" and path == ROOT / "build" / "xschem" / "mant_comp.spice"
+
+
+def test_netlist_of_a_missing_cell(tmp_path):
+    config = tmp_path / "block.toml"
+    config.write_text('[[cell]]\nname = "exp_comp"\n')
+    with pytest.raises(Failure, match="lists 0 cells mant_comp"):
+        mc.cell_netlist(config, "build", schematic=True)
+
+
 # ---- operating points ----------------------------------------------------
 
 GMIN = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
