@@ -36,20 +36,20 @@ own and must pass DRC and LVS alone before the slice does.
 ===============  =============================================  ====================  =============
 Cell             Function                                       Built from            Status
 ===============  =============================================  ====================  =============
-``bdi_amp``      BDI op-amp holding the input node at V_det,    pair, mirror, ring    schematic only
+``bdi_amp``      BDI op-amp holding the input node at V_det,    pair, mirror, ring    drawn
                  compensated at its output
-``bdi``          common-gate PMOS of four to ten 8/1 units in   the above             schematic only
+``bdi``          common-gate PMOS of four to ten 8/1 units in   the above             drawn
                  an n-well tied to its source, shutter
                  switches that steer the current to the
                  capacitor or to VDUMP, and ``bdi_amp``
-``cint``         integration capacitor                          capbank               schematic only
-``dis_source``   cascoded NMOS discharge current source with    mirror, ring          schematic only
+``cint``         integration capacitor                          capbank               drawn
+``dis_source``   cascoded NMOS discharge current source with    mirror, ring          drawn
                  complementary switches and bias decoupling
-``exp_comp``     clocked regenerative latch against VMID, SR    pair, hand-placed     not built yet
-                 latch and the gating that stops the            devices
+``exp_comp``     clocked regenerative latch against VMID, SR    pair, unit rows,      drawn
+                 latch and the gating that stops the            ring
                  integration once per frame
-``mant_comp``    continuous-time comparator against VLOW with   pair, mirror, ring    not built yet
-                 a PMOS input pair, enabled in the discharge
+``mant_comp``    continuous-time comparator against VLOW with   pair, mirror, unit    drawn
+                 a PMOS input pair, enabled in the discharge    rows, ring
                  phase, and the latch that ends the discharge
 ``follower``     rail-to-rail class-AB op-amp with              pair, mirror,         not built yet
                  complementary input pairs and Miller           capbank, ring
@@ -156,25 +156,25 @@ with the specification row that each figure is held to.
      - output current of the extracted ``dis_source`` from V_low to V_high
      - ``rout_gohm`` (discharge_rout)
      - one sweep a corner
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``bdi_loop``
      - loop gain of ``bdi_amp`` and the common-gate device by a probe at the
        op-amp output, 25 nA with C_det of 0.5, 1 and 2 pF and 50 uA with 1 pF
      - ``pm_deg`` (bdi_phase_margin)
      - one run a corner
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``bdi_dc``
      - input node and op-amp gain of ``bdi`` from 25 nA to 50 uA, VINT at
        V_low, V_mid and V_high
      - ``gain_db`` (bdi_gain), ``vin_static_mv`` (bdi_static_move)
      - one sweep a corner
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``bdi_int``
      - integration through the shutter switch, nine currents in each of
        k = 0 and k = 1 and 25 nA over 204.8 us, C_det = 2 pF
      - ``vin_move_mv`` (bdi_frozen_move), ``inj_lsb`` (bdi_injection)
      - one set of runs a corner
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``noise``
      - ``.noise`` on the held integrator over the discharge window
      - ``swing_over_noise`` (swing_over_noise)
@@ -185,7 +185,24 @@ with the specification row that each figure is held to.
        mismatch sample a run
      - ``vos_mv`` (mantissa_offset)
      - 40 samples at 2.25 V
-     - not built yet
+     - runs on the extracted cell
+   * - ``exp_delay``
+     - ``exp_comp`` strobed with VINT ramping at the slopes of the bottom and
+       top of k = 0, from 20 mV to V_high - V_mid of overdrive
+     - ``spread_ps`` (exp_stop_spread)
+     - fourteen runs a corner
+     - runs on the extracted cell
+   * - ``exp_offset``
+     - ``exp_comp`` trip point against VMID by a search on the strobed
+       decision, one mismatch sample a run
+     - ``vos_mv`` (exp_comp_offset)
+     - 40 samples at 2.25 V
+     - runs on the extracted cell
+   * - ``comp_iq``
+     - supply current of both comparators, enabled and disabled
+     - ``mant_on_ua`` (mant_comp_current)
+     - one run at tt
+     - runs on the extracted cells
    * - ``follower_dc``
      - follower input swept from 0.2 V to VDD - 0.2 V into 10 kOhm to VDD/2,
        nominal and with mismatch
@@ -206,8 +223,8 @@ with the specification row that each figure is held to.
      - one run a corner
      - not built yet
 
-The rows of the BDI benches are the project's own, added after the locked
-table (BDI input, section 5).
+The rows of the BDI and comparator benches are the project's own, added
+after the locked table (BDI input, section 5, and Comparators, section 5).
 
 6.1 Transfer
 ------------
@@ -270,9 +287,11 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the netlisting
 step and the sizing study are built. The sizing study chose C = 6.1 pF and
 V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
-``cint``, ``bdi_amp`` and ``bdi`` are drawn. The benches ``dis_dc`` (the
-Discharge source datasheet), ``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the
-BDI input datasheet) are written. The capacitor, swing and derived currents in
+``cint``, ``bdi_amp``, ``bdi``, ``mant_comp`` and ``exp_comp`` are drawn and
+signed off alone. The benches ``dis_dc`` (the Discharge source datasheet),
+``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the BDI input datasheet),
+``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the Comparators
+datasheet) are written and run on the extracted cells. The capacitor, swing and derived currents in
 this description (31.2 uA, about 90 nA) still follow the plan's example of
 6 pF and 1.0 V, and no figure in it was measured.
 
