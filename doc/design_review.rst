@@ -12,11 +12,11 @@ eased.
 
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the sizing study
-and the netlisting step are built, with the sub-blocks ``dis_source`` and
-``cint`` and the ``dis_dc`` bench, and the schematics of ``bdi_amp`` and
-``bdi`` with their benches. The other sub-blocks and benches are not built
-yet. A finding whose part is not
-built yet names the test or run that will cover it.
+and the netlisting step are built. The sub-blocks ``dis_source``, ``cint``,
+``bdi_amp``, ``bdi``, ``mant_comp`` and ``exp_comp`` are drawn and signed off
+alone, with their benches. The follower, the slice and the transfer, noise
+and frame benches are not built yet. A finding whose part is not built yet
+names the test or run that will cover it.
 
 1. Findings of the first review
 ===============================
@@ -139,8 +139,10 @@ The eight findings are listed below with the fix now in the plan.
      - Medium
      - Long NMOS loads such as 2/8 refer about 1.0 mV, for about 2 mV in
        total (the project plan, section 4.8).
-     - The offset bench at 40 samples in CI and ``make mc`` with N = 200, not
-       built yet.
+     - The offset bench on the extracted ``mant_comp`` with 2/8 loads, in
+       ``signoff run`` at commit dd6c654: 1.447 mV of sigma over 40 samples
+       against 4 mV. ``make mc`` with N = 200 at commit dd6c654:
+       1.769 mV (Comparators, sections 7 and 8).
    * - 8
      - xschem in batch mode exits 0 when a symbol is missing and writes the
        instance as a comment. In a batch run with an empty HOME and no rc
@@ -255,7 +257,10 @@ covers it or stands in the project's pending list.
      - Medium
      - Both methods are compared on one mismatch sample minus the nominal
        run, and the lag is printed as its own figure.
-     - The offset bench, not built yet (unbuilt:offset).
+     - ``make offset-check`` on the extracted ``mant_comp`` at commit
+       dd6c654: the search and a DC sweep, each taken as seed 1 minus the nominal run,
+       differ by +0.147 mV against 0.2 mV, and the lag is printed as
+       ``lag_mv`` (Comparators, section 8).
    * - 10
      - With only the top and bottom current of an exponent, the injection
        bend read against a line through two points is always 0 LSB. Read as
@@ -288,7 +293,9 @@ covers it or stands in the project's pending list.
      - Medium
      - An exponent comparator offset budget of 3 mV sigma with a 40-sample
        row of its own, and a counter range of about 250 to 524 counts.
-     - The ``exp_offset`` bench, not built yet (unbuilt:exp_comp).
+     - ``exp_offset`` on the extracted ``exp_comp`` in ``signoff run`` at
+       commit dd6c654: 2.359 mV of sigma over 40 samples against 3 mV. The
+       counter range stands in the pending row unbuilt:transfer.
    * - 13
      - No cell held the power-up reset switch from the integration node to
        VLOW, so a frame started where leakage left the node, and a start
@@ -296,8 +303,9 @@ covers it or stands in the project's pending list.
      - Low
      - The reset switch is part of ``mant_comp``, and the transfer bench
        starts from it.
-     - The transfer bench, not built yet (unbuilt:mant_comp,
-       unbuilt:transfer).
+     - The reset switch XMRS is drawn in ``mant_comp``, which passes DRC
+       and LVS in ``signoff run`` at commit dd6c654. The transfer bench that
+       starts from it is not built yet (unbuilt:transfer).
 
 4. Findings of the primitive work
 =================================
@@ -333,6 +341,19 @@ figure is the total of the extracted wiring capacitors on a net, from
        section 8, so that a block that needs an exact ratio can choose larger
        units. The integration capacitor is one group and has no channels.
      - Not covered by a test.
+   * - The first drawing of ``exp_comp`` ran the latch's Metal3 lines only
+       as far as their vias, so ON and OP saw up to 22 fF of coupling that
+       the other side did not, in about 950 fF of wiring. Extracted, the
+       latch decided wrongly at 20 mV of overdrive and INT never fell, so
+       ``exp_delay`` failed. The drawn offset was -4.55 mV.
+     - High
+     - ``ophlay::unit_rows`` orders each zone's lines as the cell asks, runs
+       the lines of the latch nets from edge to edge and joins local nets
+       by Metal4 straps, and the latch rows are mirrored about the tail.
+       The wiring fell to 395 fF, with 61.4 fF on P and 61.6 fF on Q, and
+       the drawn offset to -0.80 mV (Comparators, section 6).
+     - ``exp_delay`` and ``exp_offset`` on the extracted ``exp_comp`` in
+       ``signoff run`` at commit dd6c654.
    * - A PMOS unit of the least length, 0.4 um, left every source and drain
        stub of a mirror or pair unconnected, and its dummies untied. The
        kit's generator draws the Metal2 over its contacts 0.105 um shorter
@@ -348,9 +369,9 @@ figure is the total of the extracted wiring capacitors on a net, from
 5. Status
 =========
 
-The runs and tests named for findings 1, 2 and 8 of the first review, for case
-4 of the second review, for finding 10 of the second round and in section 4
-exist and have been run, the transfer bench of finding 1 excepted. The BDI
-benches named for finding 1 run on the schematics only. None of the other
-tests or runs in the tables exists yet. Each stays in the project's
+The runs and tests named for findings 1, 2, 7 and 8 of the first review, for
+case 4 of the second review, for findings 9, 10 and 12 of the second round and
+in section 4 exist and have been run, the transfer bench of finding 1
+excepted. The other tests and runs in the tables, among them the transfer
+bench of findings 1 and 13, do not exist yet. Each stays in the project's
 pending list until its part is built and its figure is met.

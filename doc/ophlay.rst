@@ -273,6 +273,11 @@ Proc                                                   Does
 ``block_device LINE``                                  adds one line, in the block's net names, to
                                                        the netlist it writes
 ``block_end PORTS PINS TEXT``                          labels the pins and writes the files
+``unit_rows DEVICES X Y [OPTIONS]``                    places single unit devices in an NMOS row and
+                                                       a PMOS row, one column each, with their nets
+                                                       on Metal3 lines, and returns the lines' taps
+``bus_route TAPS BUSES [EXTRA]``                       one Metal4 bus a net, fed by a Metal3 line
+                                                       from each tap
 ``wire LAYER X0 Y0 X1 Y1 [WIDTH]``                     a straight wire between two centre points
 ``via_stack FROM TO X Y``                              cuts and pads from one metal to another
 ``cell_box CELL``                                      the bounding box of a built cell

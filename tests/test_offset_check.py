@@ -2,6 +2,8 @@
 # test_offset_check.py   Offset search against the plain DC sweep
 # ----------------------------------------------------------------------
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -99,3 +101,18 @@ def test_recovery_worst_in_either_order():
 def test_recovery_refuses(trips, lsb, reason):
     with pytest.raises(Failure, match=reason):
         offset_check.recovery_judge(trips, lsb)
+
+
+# ---- extracted cell ------------------------------------------------------
+# On the extracted cell the lag varies between mismatch samples with a sigma
+# of about 0.19 mV, so the 0.2 mV band fails some samples on which both
+# methods are right. Seed 6 is one (listed in tests/MISSES.rst).
+
+@pytest.mark.xfail(strict=True, reason="the extracted lag of seed 6 moves 0.23 mV from the nominal run")
+def test_extracted_seed_6(tmp_path):
+    result = subprocess.run(
+        ["python3", str(ROOT / "scripts" / "offset_check.py"), str(ROOT / "signoff" / "pixel_slice.toml"),
+         "--deck", str(ROOT / "build" / "benches" / "offset.spice"), "--run", str(tmp_path / "run"),
+         "--seed", "6"],
+        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert "offset check: PASS" in result.stdout, result.stdout + result.stderr

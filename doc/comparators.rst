@@ -1,0 +1,509 @@
+Comparators
+===========
+
+1. Design
+---------
+
+1.1 Mantissa comparator
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``mant_comp`` ends the discharge phase. It compares the integration node VINT
+with VLOW while DIS is high and pulls DIS low once VINT has fallen through
+VLOW. The discharge time is the mantissa. Its offset is stored on the
+capacitor, because the slice has no reset between frames (section 4.2.2 of
+Per-Pixel Floating-Point A/D Conversion for High-Dynamic Range, High-Frame
+Rate Infrared Focal Plane Imaging), so what must hold from frame to frame is
+its delay and not its offset.
+
+The first stage is a PMOS pair, XMA on VINT and XMB on VLOW, each two 8/1
+units drawn as an ABBA pair, with 2/8 NMOS mirror loads XML1 and XML2. Its
+inputs sit near 0.5 V, where a PMOS pair has headroom. The tail source XMT
+gives 1 uA, four times the IB_CMP current of 250 nA. The second stage XMN2
+with its source XMP2 (250 nA) and the inverter XMI1 and XMI2 drive TRIP, which
+rises when VINT passes below VLOW. A discharge starts between V_mid and
+V_high, far above VLOW, and the comparator must then trip at the same level
+as from a start near VLOW, so no stage may stay overloaded from the start
+(section 7.2).
+
+A set-reset latch of two NOR gates holds DIS. BEGIN_MANT sets it and starts
+the discharge, and TRIP or RESET clears it. DISB, the latch's other output,
+drives the enable inverter. While DISB is high the comparator is disabled.
+XMEN opens the bias diode's source, XMCL, XMPU and XMPX pull IB, BP and X2 to
+VDD, and XMOD holds O1 low, so no branch conducts and the supply current is
+leakage. The power-up reset switch XMRS connects VINT to VLOW while RESET is
+asserted, so the first frame starts at V_low and not where leakage left the
+node (Design review, finding 13).
+
+1.2 Exponent comparator
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``exp_comp`` ends the integration. It is strobed by CLK_EXP at the
+exponentially spaced times of the frame and pulls INT low at the first strobe
+at which VINT lies above VMID. Each strobe is gated by INT, so once INT is low
+the latch is strobed no more in that frame.
+
+The decision is made by a regenerative latch of the StrongARM kind. The NMOS
+input pair XM1 (VINT) and XM2 (VMID), each four 8/1 units drawn as an
+ABBAABBA pair, sits on a clocked tail XMT. The cross-coupled devices XM3 to
+XM6 regenerate, and XM7 to XM10 precharge P, Q, ON and OP high while the gated
+strobe CLKG is low. VMID drives only the gate of XM2, so the reference carries
+no current. The pair's area sets most of the offset. With the kit's
+7 mV um of V_T mismatch, four 8/1 units a side give 1.75 mV of sigma, against
+a budget of 3 mV (Design review, finding 12).
+
+The time from the strobe edge to the fall of INT must not depend on the
+overdrive, because at the top of exponent k = 0 the ramp moves 8.3 mV in each
+nanosecond. The latch's own delay grows as the overdrive shrinks, so INT is
+not stopped by the decision directly. A chain of four 1/2 inverters and one
+short inverter delays the strobe to CLKDB, and the stop gate passes that
+delayed edge only where the decision DEC has risen. The stop time
+is then the chain's delay whatever the overdrive, provided the latch decides
+before the delayed strobe arrives. The bench prints that margin.
+
+A set-reset latch of NOR gates holds INT. BEGIN_EXP sets it and starts the
+integration, and STOP or RESET clears it. ON and OP each drive one inverter
+(XMO1 and XMO2 on ON, XMO3 and XMO4 on OP) so that both latch nodes see the
+same load. The latch draws current only while it is strobed.
+
+The levels and currents below are read from the parameter file that
+``make sizing`` writes.
+
+==========  =========  ======================================================
+Parameter   Value      Function
+==========  =========  ======================================================
+``vlow``    0.5 V      mantissa comparator reference on VLOW
+``vmid``    1.0 V      exponent comparator reference on VMID
+``vhigh``   1.5 V      top of the swing
+``ibcmp``   250 nA     mantissa comparator bias on IB, drawn from VDD
+``idis``    95.3 nA    discharge current, which sets the offset bench's ramp
+``cint``    6.1 pF     integration capacitor
+==========  =========  ======================================================
+
+2. Pins
+-------
+
+The pins of ``mant_comp`` are listed below in the order of the symbol and the
+``.subckt`` line.
+
+==========  =========  =======================================================
+Pin         Direction  Function
+==========  =========  =======================================================
+VINT        inout      integration node, the comparator input and the reset
+                       switch's drain
+VLOW        in         reference, 0.5 V, and the reset level
+DIS         out        high during the discharge
+BEGIN_MANT  in         a high pulse starts the discharge
+RESET       in         high clears DIS and connects VINT to VLOW
+IB          in         bias current, 250 nA from VDD
+VDD         supply     2.5 V nominal
+VSS         supply     ground and bulk of the NMOS devices
+==========  =========  =======================================================
+
+The pins of ``exp_comp`` are listed below in the same order.
+
+==========  =========  =======================================================
+Pin         Direction  Function
+==========  =========  =======================================================
+VINT        in         integration node
+VMID        in         reference, 1.0 V, gate only
+INT         out        high during the integration, drives the shutter of
+                       ``bdi``
+CLK_EXP     in         strobe, active on its rising edge
+BEGIN_EXP   in         a high pulse starts the integration
+RESET       in         high clears INT
+VDD         supply     2.5 V nominal
+VSS         supply     ground and bulk of the NMOS devices
+==========  =========  =======================================================
+
+3. Devices
+----------
+
+The devices of ``mant_comp`` are listed below. All are thick-oxide devices of
+the kit with one finger, and m counts unit devices. The bulk of every NMOS
+device is VSS and that of every PMOS device VDD. The dummies are listed as the
+layout draws them, because LVS compares shorted devices too. The internal nets
+are labelled in the schematic.
+
+======  ============  ======  ======  ===  =====  ==========  ======  ============================
+Device  Type          W (um)  L (um)  m    Drain  Gate        Source  Function
+======  ============  ======  ======  ===  =====  ==========  ======  ============================
+XMA     sg13_hv_pmos  8       1       2    O1     VINT        TAIL    input device
+XMB     sg13_hv_pmos  8       1       2    OL     VLOW        TAIL    input device
+XMDP    sg13_hv_pmos  8       1       2    TAIL   TAIL        TAIL    pair dummies
+XML1    sg13_hv_nmos  2       8       2    OL     OL          VSS     load, diode side
+XML2    sg13_hv_nmos  2       8       2    O1     OL          VSS     load, output side
+XMDL    sg13_hv_nmos  2       8       2    VSS    VSS         VSS     load dummies
+XMB1    sg13_hv_nmos  2       10      2    IB     IB          NS      bias diode
+XMB2    sg13_hv_nmos  2       10      2    BP     IB          NS      bias of BP
+XMDB    sg13_hv_nmos  2       10      2    NS     NS          NS      bias dummies
+XMPB    sg13_hv_pmos  1       5       2    BP     BP          VDD     PMOS bias diode
+XMT     sg13_hv_pmos  1       5       8    TAIL   BP          VDD     tail source, 1 uA
+XMP2    sg13_hv_pmos  1       5       2    X2     BP          VDD     second-stage source
+XMDT    sg13_hv_pmos  1       5       2    VDD    VDD         VDD     bias dummies
+XMN2    sg13_hv_nmos  1       2       1    X2     O1          VSS     second stage
+XMEN    sg13_hv_nmos  1       0.45    1    NS     EN          VSS     bias enable
+XMCL    sg13_hv_pmos  1       0.4     1    IB     EN          VDD     IB pull-up while disabled
+XMPU    sg13_hv_pmos  1       0.4     1    BP     EN          VDD     BP pull-up while disabled
+XMPX    sg13_hv_pmos  1       0.4     1    X2     EN          VDD     X2 pull-up while disabled
+XMOD    sg13_hv_nmos  1       0.45    1    O1     DISB        VSS     O1 pull-down while disabled
+XMRS    sg13_hv_nmos  1       1       1    VINT   RESET       VLOW    power-up reset switch
+XMI1    sg13_hv_pmos  1       0.4     1    TRIP   X2          VDD     output inverter
+XMI2    sg13_hv_nmos  1       0.45    1    TRIP   X2          VSS     output inverter
+XMR1    sg13_hv_pmos  2       0.4     1    R1     TRIP        VDD     NOR of TRIP, RESET, DISB
+XMR2    sg13_hv_pmos  2       0.4     1    R2     RESET       R1      NOR of TRIP, RESET, DISB
+XMR3    sg13_hv_pmos  2       0.4     1    DIS    DISB        R2      NOR of TRIP, RESET, DISB
+XMR4    sg13_hv_nmos  1       0.45    1    DIS    TRIP        VSS     NOR of TRIP, RESET, DISB
+XMR5    sg13_hv_nmos  1       0.45    1    DIS    RESET       VSS     NOR of TRIP, RESET, DISB
+XMR6    sg13_hv_nmos  1       0.45    1    DIS    DISB        VSS     NOR of TRIP, RESET, DISB
+XMS1    sg13_hv_pmos  2       0.4     1    S1     BEGIN_MANT  VDD     NOR of BEGIN_MANT, DIS
+XMS2    sg13_hv_pmos  2       0.4     1    DISB   DIS         S1      NOR of BEGIN_MANT, DIS
+XMS3    sg13_hv_nmos  1       0.45    1    DISB   BEGIN_MANT  VSS     NOR of BEGIN_MANT, DIS
+XMS4    sg13_hv_nmos  1       0.45    1    DISB   DIS         VSS     NOR of BEGIN_MANT, DIS
+XME1    sg13_hv_pmos  1       0.4     1    EN     DISB        VDD     enable inverter
+XME2    sg13_hv_nmos  1       0.45    1    EN     DISB        VSS     enable inverter
+======  ============  ======  ======  ===  =====  ==========  ======  ============================
+
+The devices of ``exp_comp`` are listed below in the same way.
+
+======  ============  ======  ======  ===  =====  =========  ======  =============================
+Device  Type          W (um)  L (um)  m    Drain  Gate       Source  Function
+======  ============  ======  ======  ===  =====  =========  ======  =============================
+XM1     sg13_hv_nmos  8       1       4    P      VINT       TS      input device
+XM2     sg13_hv_nmos  8       1       4    Q      VMID       TS      input device
+XMDP    sg13_hv_nmos  8       1       2    TS     TS         TS      pair dummies
+XMT     sg13_hv_nmos  4       0.45    1    TS     CLKG       VSS     clocked tail
+XM3     sg13_hv_nmos  2       1       1    ON     OP         P       latch
+XM4     sg13_hv_nmos  2       1       1    OP     ON         Q       latch
+XM5     sg13_hv_pmos  2       1       1    ON     OP         VDD     latch
+XM6     sg13_hv_pmos  2       1       1    OP     ON         VDD     latch
+XM7     sg13_hv_pmos  1       0.4     1    ON     CLKG       VDD     precharge
+XM8     sg13_hv_pmos  1       0.4     1    OP     CLKG       VDD     precharge
+XM9     sg13_hv_pmos  1       0.4     1    P      CLKG       VDD     precharge
+XM10    sg13_hv_pmos  1       0.4     1    Q      CLKG       VDD     precharge
+XMC1    sg13_hv_pmos  1       0.4     1    CLKB   CLK_EXP    VDD     strobe inverter
+XMC2    sg13_hv_nmos  1       0.45    1    CLKB   CLK_EXP    VSS     strobe inverter
+XMG1    sg13_hv_pmos  2       0.4     1    G1     CLKB       VDD     NOR of CLKB, INTB
+XMG2    sg13_hv_pmos  2       0.4     1    CLKG   INTB       G1      NOR of CLKB, INTB
+XMG3    sg13_hv_nmos  1       0.45    1    CLKG   CLKB       VSS     NOR of CLKB, INTB
+XMG4    sg13_hv_nmos  1       0.45    1    CLKG   INTB       VSS     NOR of CLKB, INTB
+XMO1    sg13_hv_pmos  1       0.4     1    DEC    ON         VDD     decision inverter
+XMO2    sg13_hv_nmos  1       0.45    1    DEC    ON         VSS     decision inverter
+XMO3    sg13_hv_pmos  1       0.4     1    DECQ   OP         VDD     load of OP, matching XMO1
+XMO4    sg13_hv_nmos  1       0.45    1    DECQ   OP         VSS     load of OP, matching XMO2
+XMO5    sg13_hv_pmos  1       0.4     1    DECB   DEC        VDD     inverter
+XMO6    sg13_hv_nmos  1       0.45    1    DECB   DEC        VSS     inverter
+XMD1    sg13_hv_pmos  1       2       1    D1     CLKG       VDD     delay chain
+XMD2    sg13_hv_nmos  1       2       1    D1     CLKG       VSS     delay chain
+XMD3    sg13_hv_pmos  1       2       1    D2     D1         VDD     delay chain
+XMD4    sg13_hv_nmos  1       2       1    D2     D1         VSS     delay chain
+XMD5    sg13_hv_pmos  1       2       1    D3     D2         VDD     delay chain
+XMD6    sg13_hv_nmos  1       2       1    D3     D2         VSS     delay chain
+XMD7    sg13_hv_pmos  1       2       1    D4     D3         VDD     delay chain
+XMD8    sg13_hv_nmos  1       2       1    D4     D3         VSS     delay chain
+XMD9    sg13_hv_pmos  1       0.4     1    CLKDB  D4         VDD     delayed strobe, inverted
+XMD10   sg13_hv_nmos  1       0.45    1    CLKDB  D4         VSS     delayed strobe, inverted
+XMS1    sg13_hv_pmos  2       0.4     1    S1     DECB       VDD     NOR of DECB, CLKDB
+XMS2    sg13_hv_pmos  2       0.4     1    STOP   CLKDB      S1      NOR of DECB, CLKDB
+XMS3    sg13_hv_nmos  1       0.45    1    STOP   DECB       VSS     NOR of DECB, CLKDB
+XMS4    sg13_hv_nmos  1       0.45    1    STOP   CLKDB      VSS     NOR of DECB, CLKDB
+XML1    sg13_hv_pmos  2       0.4     1    L1     STOP       VDD     NOR of STOP, RESET, INTB
+XML2    sg13_hv_pmos  2       0.4     1    L2     RESET      L1      NOR of STOP, RESET, INTB
+XML3    sg13_hv_pmos  2       0.4     1    INT    INTB       L2      NOR of STOP, RESET, INTB
+XML4    sg13_hv_nmos  1       0.45    1    INT    STOP       VSS     NOR of STOP, RESET, INTB
+XML5    sg13_hv_nmos  1       0.45    1    INT    RESET      VSS     NOR of STOP, RESET, INTB
+XML6    sg13_hv_nmos  1       0.45    1    INT    INTB       VSS     NOR of STOP, RESET, INTB
+XML7    sg13_hv_pmos  2       0.4     1    L3     BEGIN_EXP  VDD     NOR of BEGIN_EXP, INT
+XML8    sg13_hv_pmos  2       0.4     1    INTB   INT        L3      NOR of BEGIN_EXP, INT
+XML9    sg13_hv_nmos  1       0.45    1    INTB   BEGIN_EXP  VSS     NOR of BEGIN_EXP, INT
+XML10   sg13_hv_nmos  1       0.45    1    INTB   INT        VSS     NOR of BEGIN_EXP, INT
+======  ============  ======  ======  ===  =====  =========  ======  =============================
+
+The netlists as written by ``make netlists`` and the drawing call of every
+part are kept in ``doc/comparators_netlists.txt``.
+
+4. Benches
+----------
+
+Each bench is an xschem schematic in ``benches/`` netlisted into a plain
+ngspice deck. Every source is returned to VDD or VSS, and IB_CMP is drawn from
+VDD. The decks write their data to the run folder, and
+``benches/comparator_figures.py`` reads it after the run (signoff's ``post``)
+and prints the figures.
+
+4.1 Offset
+~~~~~~~~~~
+
+``offset`` holds ``mant_comp`` with VLOW at 0.5 V. RESET is released at
+200 ns and BEGIN_MANT starts the discharge at 400 ns. VINT starts 200 mV above
+VLOW and falls from 2 us at the discharge slope, ``idis`` over ``cint``
+(15.6 mV/us). Each trial runs the same ramp and reads DIS where the ramp
+passes a trial level, so DIS has fallen exactly when the trip point lies at or
+above that level. The first two trials are the ends of the bracket, VLOW
+minus and plus 30 mV, and eleven bisection steps follow, 13 trials in all,
+which leave a bracket of 29 uV. The search fails when the trip point lies
+outside the bracket, when the trials do not split at one level or when the
+final bracket is wider than 50 uV.
+
+After the search the deck lowers Rforce from 1 POhm to 1 Ohm, which holds
+DIS high, and sweeps VINT in DC over the same bracket in 20 uV steps. The
+crossing of TRIP through half the supply gives the static trip point. The figures are listed below.
+
+=============  ===============================================================  ====
+Figure         Value                                                            Unit
+=============  ===============================================================  ====
+``vos_mv``     ramp trip point minus VLOW, the middle of the final bracket      mV
+``lag_mv``     ramp trip point minus the static trip point                      mV
+``dc_vos_mv``  static trip point minus VLOW                                     mV
+=============  ===============================================================  ====
+
+The ramp trip point includes the comparator's lag, which is the same at every
+discharge, so it is stored on the capacitor with the offset. Gear
+integration, a 1 TOhm shunt on every node and a current tolerance of 0.1 pA
+are set in the deck, because without them about one mismatch sample in a
+hundred stopped ngspice with a time step too small.
+
+4.2 Exponent stop delay
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``exp_delay`` holds ``exp_comp`` with 60 fF on INT, the gates of the shutter
+switches and inverter in ``bdi``. The integration is begun at 10 ns and the
+latch is strobed at 40 ns with VINT ramping through VMID. Fourteen runs cover
+the overdrives 20, 50, 100, 200, 300 and 400 mV and V_high minus V_mid at the
+strobe edge, each at the two slopes of exponent k = 0, V_mid reached in
+100 ns at its bottom (5 mV/ns) and 50 uA on the capacitor at its top
+(8.2 mV/ns at the corner's MIM). The figures are listed below.
+
+=============  ===============================================================  ====
+Figure         Value                                                            Unit
+=============  ===============================================================  ====
+``spread_ps``  greatest minus least time from the strobe edge to the fall of    ps
+               INT over the 14 runs
+``delay_ns``   greatest of those times                                          ns
+``margin_ns``  least time from the rise of DEC to the fall of CLKDB             ns
+=============  ===============================================================  ====
+
+A run in which INT does not fall, or DEC does not rise, fails the bench.
+
+4.3 Exponent offset
+~~~~~~~~~~~~~~~~~~~
+
+``exp_offset`` holds VINT at a trial level, begins the integration and strobes
+the latch once at 8 ns. INT has fallen 10 ns later exactly when the latch
+decided that VINT lies above VMID. The search runs over VMID plus and minus
+25 mV in 13 trials as in section 4.1 and prints ``vos_mv``, the trip point
+minus VMID.
+
+4.4 Supply current
+~~~~~~~~~~~~~~~~~~
+
+``comp_iq`` holds both comparators on supplies of their own, measured through
+zero-volt sources. Both are reset and left alone from 10 us to 15 us, where
+the disabled currents are averaged. BEGIN_EXP then starts an integration and
+BEGIN_MANT enables the mantissa comparator with VINT above VLOW, and the
+currents are averaged again from 25 us to 30 us. CLK_EXP stays low. The
+figures are ``mant_on_ua`` (IB_CMP included), ``mant_off_na`` and
+``exp_off_na``, the greater of the exponent comparator's currents while reset
+and while waiting for a strobe.
+
+5. Own rows
+-----------
+
+The rows below are the project's own, after the locked table of the sign-off
+configuration. Each names its cell. The mantissa comparator's offset is the
+specification's row mantissa_offset, row 4 (at most 4 mV of sigma over 40
+samples at tt and 2.25 V).
+
+===================  ========================  ================  ============
+Row                  Figure                    Limit             Corners
+===================  ========================  ================  ============
+exp_stop_spread      ``exp_delay.spread_ps``   at most 250 ps    tt, ss, ff
+exp_comp_offset      ``exp_offset.vos_mv``     sigma at most     tt, 2.25 V,
+                                               3 mV              40 samples
+mant_comp_current    ``comp_iq.mant_on_ua``    at most 2 uA      tt
+===================  ========================  ================  ============
+
+6. Layout
+---------
+
+Both cells are drawn by cell scripts as blocks of ophlay cells inside one
+psub ring on VSS. The matched devices come from the primitives and every other
+device is a single unit of the kit's generator, placed by ``ophlay::unit_rows``
+in rows with their local nets on Metal3 lines (ophlay layout primitives,
+section 6). Every net runs on Metal3 to one Metal4 bus beside the parts, and the ports
+leave on Metal3.
+
+The parts of ``mant_comp`` are listed below, stacked from the bottom.
+
+=========  =================================================================
+Part       Call
+=========  =================================================================
+``nbias``  ``ophlay::mirror -dev sg13_hv_nmos -w 2 -l 10 -ratio 2:2``
+           ``-dummies 1`` (XMB1, XMB2)
+``loads``  ``ophlay::mirror -dev sg13_hv_nmos -w 2 -l 8 -ratio 2:2``
+           ``-dummies 1`` (XML1, XML2)
+``pbias``  ``ophlay::mirror -dev sg13_hv_pmos -w 1 -l 5 -ratio 2:8:2``
+           ``-dummies 1`` (XMPB, XMT, XMP2)
+``pair``   ``ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA``
+           ``-dummies 1`` (XMA, XMB)
+rows       21 single units in one NMOS and one PMOS row, the PMOS row in the
+           n-well of the PMOS parts
+=========  =================================================================
+
+``exp_comp`` places its input pair (``ophlay::pair -dev sg13_hv_nmos -w 8 -l 1
+-pattern ABBAABBA -dummies 1``) at the bottom with a shield track beside it,
+tapped as the tail TS. Above it lie three sets of unit rows: the latch, the
+strobe gate with the delay chain, and the stop gate with the INT latch. The
+latch rows are drawn as mirror images about their middle, so that P and Q, ON
+and OP see the same wiring. Their lines run in the order VSS, DEC, P, ON, TS,
+OP, Q and DECQ, and each line runs on to the bus past its last via, so both
+sides of the latch carry the same length of Metal3.
+
+The first drawing of ``exp_comp`` ran the latch's lines only as far as their
+vias and left ON and OP with 22 fF of coupling between them and to their
+neighbours that the other side did not see, about 950 fF of wiring in all.
+Extracted, it decided wrongly at 20 mV of overdrive and INT never fell, so
+``exp_delay`` failed. The symmetric rows brought the wiring to 395 fF, with
+61.4 fF on P and 61.6 fF on Q, and the nominal offset from -4.55 mV to
+-0.80 mV (Design review, section 4).
+
+The cells are 6719 um2 (``mant_comp``) and 5410 um2
+(``exp_comp``), signoff's ``area_um2``. No compaction was tried.
+
+7. Figures after extraction
+---------------------------
+
+The figures below come from ``signoff run signoff/pixel_slice.toml`` at
+commit dd6c654 on the extracted cells. LVS held both cells to their xschem
+schematics, and the kit's KLayout LVS deck passed both. Every row is met.
+
+The exponent comparator's figures at each corner are listed below. The
+least delay fell at 20 mV of overdrive on the bottom slope at every corner,
+and the greatest at 500 mV on the top slope.
+
+======  ===========  ==========  ==========  =========
+Corner  spread_ps    least       delay_ns    margin_ns
+======  ===========  ==========  ==========  =========
+tt      39.96 ps     6.933 ns    6.973 ns    2.688 ns
+ss      48.83 ps     10.413 ns   10.462 ns   4.140 ns
+ff      21.11 ps     4.522 ns    4.543 ns    1.569 ns
+======  ===========  ==========  ==========  =========
+
+The greatest spread is 48.83 ps against 250 ps, 0.21 LSB of bend at the top
+of k = 0. The decision comes at least 1.57 ns before the delayed strobe.
+
+The mismatch rows ran 40 samples each at tt and 2.25 V with the kit's
+``mos_tt_mismatch`` models, seeds 1 to 40. Their statistics are listed below.
+
+=======================  ==========  ==========  ==========  ==========
+Figure                   Mean (mV)   Sigma (mV)  Least (mV)  Most (mV)
+=======================  ==========  ==========  ==========  ==========
+``offset.vos_mv``        -17.763     1.447       -22.075     -15.659
+``offset.lag_mv``        -17.653     0.153       -18.003     -17.389
+``offset.dc_vos_mv``     -0.110      1.454       -4.349      2.030
+``exp_offset.vos_mv``    -0.986      2.359       -5.603      5.139
+=======================  ==========  ==========  ==========  ==========
+
+mantissa_offset reads 1.447 mV against 4 mV and exp_comp_offset 2.359 mV
+against 3 mV. The mantissa comparator's ramp trip point lies 17.7 mV below
+VLOW, almost all of it lag, which is the same in every sample to within
+0.15 mV of sigma and is stored on the capacitor with the offset. The
+exponent comparator's four sigma are 9.4 mV. The behavioural counter of the
+transfer bench must read about 250 to 524 counts, the range that four sigma
+at the budget of 3 mV give, which covers the measured spread too.
+
+``comp_iq`` at tt read 1.517 uA for the enabled mantissa comparator, IB_CMP
+included, against 2 uA. Disabled, it drew 0.385 nA, and the exponent
+comparator 0.334 nA while reset or waiting, both leakage.
+
+7.1 Offset over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mc BLOCK=pixel_slice N=200`` ran the offset bench on the extracted
+``mant_comp`` with seeds 1 to 200 at tt, 27 C and 2.25 V, one ngspice run and
+one folder a sample over the machine's eight cores, on the design of commit
+dd6c654 (the uncommitted changes that its report names were documents). All
+200 samples ran. Its report is ``doc/mc_pixel_slice.rst`` and the histogram
+is below.
+
+=============  ==========  ==========  ==========  ==========
+Figure         Mean (mV)   Sigma (mV)  Least (mV)  Most (mV)
+=============  ==========  ==========  ==========  ==========
+``vos_mv``     -17.530     1.769       -22.222     -13.491
+``lag_mv``     -17.654     0.187       -18.245     -17.128
+=============  ==========  ==========  ==========  ==========
+
+.. image:: mc_pixel_slice.png
+
+The sigma over 200 samples is 1.769 mV against 4 mV, 2.3 times under the
+limit.
+
+7.2 Recovery
+~~~~~~~~~~~~
+
+``make offset-check`` also runs the offset bench's nominal ramp from three
+starts, 200 mV above VLOW (the bench's own), V_mid and V_high plus 24 mV, and
+holds the three trip points within one LSB of each other (1.95 mV). A
+comparator that stayed overloaded from the start of a discharge would trip
+later from the higher starts. The run of section 8.3 read 482.475 mV from all
+three starts, 17.5 mV below VLOW, the lag of section 7.
+
+8. Second opinions
+------------------
+
+8.1 Sigma over 40 and 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 40 samples of the row read 1.447 mV and the 200 samples of ``make mc``
+1.769 mV, on the same extracted netlist. The sigma of 40 samples scatters by
+1 / sqrt(2 x 39), 11% of one sigma, so 22% at two. The 40-sample figure lies
+18% under the 200-sample one, inside that spread. Seeds 1 to 40 are the same
+draws in both runs, and the 160 further samples widened the tails.
+
+8.2 Hand estimate from the areas
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch models draw each unit's threshold shift with a sigma of
+4.5 mV um over the root of its gate area for the thick-oxide PMOS and 7 mV um
+for the NMOS, and its mobility factor with 0.4% um and 0.5% um, with 3 nm of
+sigma on W and L. A side of the pair is two 8/1 units (16 um2), so the
+pair's threshold difference has a sigma of sqrt(2) x 4.5 / sqrt(16) =
+1.591 mV. A load side is two 2/8 units (32 um2), for sqrt(2) x 7 / sqrt(32)
+= 1.750 mV, which reaches the input scaled by the ratio of the loads' g_m to
+the pair's. ``python3 scripts/offset_check.py --schematic`` at commit c43018e
+read 11.091 uS for the pair side and 5.290 uS for the load at the trip point
+at tt and 2.25 V, a ratio of 0.477, so the loads refer 0.835 mV. The current
+mismatch of the pair (0.14% from mobility and 0.30% from the 3 nm on L) and
+of the loads (0.13%) refers through I_D / g_m of 45 mV, 0.5 uA over
+11.09 uS, for 0.15 mV and 0.06 mV. Their root sum of squares is 1.80 mV
+against 1.769 mV from ``make mc``, 2% apart. Twice the PMOS coefficient
+would give 3.29 mV, twice the NMOS one 2.31 mV and the g_m ratio upside down
+4.00 mV, each more than 30% away.
+
+8.3 Search against a DC sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make offset-check`` (``scripts/offset_check.py``) runs the offset bench on
+the extracted ``mant_comp`` at the nominal tt models and at mismatch seed 1.
+It then replaces the search by a plain DC sweep of VINT with DIS held high,
+in 10 uV steps over VLOW plus and minus 30 mV, and reads where TRIP crosses
+half the supply. Each method is taken as the sample minus the nominal run,
+which removes the lag. The check passes when the two shifts lie within
+0.2 mV, and also fails when the plain sweep does not find the bench's own DC
+trip point to within 0.01 mV, which would mean that the two runs held
+different devices. The run at commit dd6c654 printed the lines below.
+
+.. code-block:: text
+
+   offset check: PASS tt 2.25 V seed 1 on the extracted netlist, search -16.978 mV against nominal -17.534 mV (+0.557 mV), DC sweep 0.535 mV against 0.125 mV (+0.410 mV), difference +0.147 mV, band 0.2 mV
+   recovery check: PASS tt 2.25 V, ramp trip 482.475 mV from bench, 482.475 mV from V_mid, 482.475 mV from V_high + 24 mV, largest difference 0.000 mV, band one LSB (1.953 mV)
+
+The difference of 0.147 mV lies inside the band but uses three quarters of
+it. The difference is the change of the lag from the nominal run to the
+sample, and on the extracted cell the lag varies between samples with a
+sigma of 0.187 mV over 200 samples (section 7.1). The band therefore holds
+about one sigma of that variation, and another seed can fail the check
+although both methods are right. The check is kept at seed 1, and the
+weakness is listed in ``tests/MISSES.rst``. The schematic, with less wiring to charge, gave
++0.008 mV, a search shift of -1.582 mV against a sweep shift of -1.590 mV, at
+commit c43018e (``--schematic``). The nominal DC trip point is 0.125 mV on
+both netlists, because extraction adds only capacitance.

@@ -21,9 +21,9 @@ dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 study are built. The discharge source, the integration capacitor, the BDI
 op-amp and the BDI input are drawn, each with its xschem schematic, and the
 `dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written. The
-mantissa and exponent comparators have their xschem schematics and the
-`offset`, `exp_delay`, `exp_offset` and `comp_iq` benches, but no layouts
-yet. The follower, the slice and their benches are not built yet. Everything
+mantissa and exponent comparators are drawn with their xschem schematics and
+the `offset`, `exp_delay`, `exp_offset` and `comp_iq` benches. The follower,
+the slice and their benches are not built yet. Everything
 still open is listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -50,12 +50,12 @@ with its histogram and a short report under `doc/`, comes from:
 ```sh
 make mc BLOCK=pixel_slice N=200
 ```
- The cell
-library and its options are described in `doc/ophlay.rst`, the flow and its run
-times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
-capacitor and swing chosen for it in `doc/sizing.rst`, the
-discharge source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst` and
-the comparators in `doc/comparators.rst`.
+
+The cell library and its options are described in `doc/ophlay.rst`, the flow
+and its run times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`,
+the capacitor and swing chosen for it in `doc/sizing.rst`, the discharge
+source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst` and the
+comparators in `doc/comparators.rst`.
 
 ## Sign-off
 
