@@ -39,6 +39,10 @@ set i_bdi      20e-9
 # it is enabled.
 set i_cmp      250e-9
 
+# ---- follower ------------------------------------------------------------
+# IB_FOL, drawn from VDD_FOL into the follower's IB pin.
+set i_fol      1e-6
+
 # ---- integration capacitor units ---------------------------------------
 set cint_units       16
 set area_ff_per_um2  1.5
@@ -97,7 +101,9 @@ proc farads {text} {
 
 proc spice_value {value} {
     foreach {scale suffix} {1e-12 p 1e-9 n 1e-6 u 1e-3 m} {
-        if {abs($value) < $scale * 1000} {
+        # A value such as 1e-6 must not read as 1000n, since 1e-9 * 1000
+        # lies a rounding step above 1e-6.
+        if {abs($value) < $scale * 999.9999} {
             return "[format %.6g [expr {$value / $scale}]]$suffix"
         }
     }
@@ -538,7 +544,8 @@ set values [list \
     vdet        $v_det \
     vdump       $v_mid \
     ibdi        [spice_value $i_bdi] \
-    ibcmp       [spice_value $i_cmp]]
+    ibcmp       [spice_value $i_cmp] \
+    ibfol       [spice_value $i_fol]]
 set params_path [dict get $options --params]
 file mkdir [file dirname $params_path]
 set channel [open $params_path w]
@@ -569,6 +576,9 @@ foreach name {vdet vdump ibdi} {
 puts $channel ""
 puts $channel "* ---- comparators"
 puts $channel [format ".param %-11s = %s" ibcmp [dict get $values ibcmp]]
+puts $channel ""
+puts $channel "* ---- follower"
+puts $channel [format ".param %-11s = %s" ibfol [dict get $values ibfol]]
 close $channel
 
 puts ""

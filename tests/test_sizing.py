@@ -138,6 +138,9 @@ def test_choice_and_params(tmp_path):
     # mantissa comparator bias
     assert values["ibcmp"] == "250n"
 
+    # follower bias, written as 1u and not as 1000n
+    assert values["ibfol"] == "1u"
+
     gamma = 1.6443e-26 / (4 * KB * 300.15 * 1.23347e-6)
     assert f"gamma = {gamma:.3f}" in last_line(output)
 
