@@ -29,7 +29,7 @@ SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 def farads(text):
     match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpnum]?)f?\s*", text, re.IGNORECASE)
     if not match:
-        raise Failure(f"SIGNOFF_CLOAD = {text!r} is not a capacitance")
+        raise Failure(f"SIGNOFF_CLOAD of {text!r} is not a capacitance")
     return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
