@@ -173,7 +173,7 @@ C {lab_pin.sym} -1220 -120 0 0 {name=l50 lab=CP}
 C {lab_pin.sym} -1180 -90 0 1 {name=l51 lab=CP}
 C {lab_pin.sym} -1180 -120 0 1 {name=l52 lab=VDD_FOL}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1200 200 0 0 {name=MN1
-l=2u
+l=3u
 w=10u
 ng=1
 m=8
@@ -185,7 +185,7 @@ C {lab_pin.sym} -1220 200 0 0 {name=l54 lab=VINP}
 C {lab_pin.sym} -1180 230 0 1 {name=l55 lab=TN}
 C {lab_pin.sym} -1180 200 0 1 {name=l56 lab=VSS_FOL}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1000 200 0 0 {name=MN2
-l=2u
+l=3u
 w=10u
 ng=1
 m=8
@@ -197,7 +197,7 @@ C {lab_pin.sym} -1020 200 0 0 {name=l58 lab=VINN}
 C {lab_pin.sym} -980 230 0 1 {name=l59 lab=TN}
 C {lab_pin.sym} -980 200 0 1 {name=l60 lab=VSS_FOL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -800 200 0 0 {name=MP1
-l=1u
+l=1.5u
 w=10u
 ng=1
 m=8
@@ -209,7 +209,7 @@ C {lab_pin.sym} -820 200 0 0 {name=l62 lab=VINP}
 C {lab_pin.sym} -780 230 0 1 {name=l63 lab=C2}
 C {lab_pin.sym} -780 200 0 1 {name=l64 lab=VDD_FOL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 200 0 0 {name=MP2
-l=1u
+l=1.5u
 w=10u
 ng=1
 m=8
