@@ -51,7 +51,7 @@ Cell             Function                                       Built from      
 ``mant_comp``    continuous-time comparator against VLOW with   pair, mirror, ring    not built yet
                  a PMOS input pair, enabled in the discharge
                  phase, and the latch that ends the discharge
-``follower``     rail-to-rail class-AB op-amp with              pair, mirror,         not built yet
+``follower``     rail-to-rail class-AB op-amp with              pair, mirror,         schematic only
                  complementary input pairs and Miller           capbank, ring
                  compensation, its inverting input on a pin
 ``pixel_slice``  all of the above, with the follower placed     the above             not built yet
@@ -60,7 +60,8 @@ Cell             Function                                       Built from      
 
 The follower loop is closed in ``pixel_slice`` so that a bench can break it
 with a probe on the extracted ``follower``. The input offset of the follower
-is budgeted at 1.2 mV sigma for both input pairs and their loads together. The
+is budgeted at 1.1 mV sigma at each rail, where one input pair works alone
+with its loads referred to it (Follower, section 1). The
 BDI loop must keep at least 45 degrees of phase margin at 25 nA for C_det from
 0.5 pF to 2 pF (the project plan, section 4.7).
 
@@ -192,13 +193,13 @@ with the specification row that each figure is held to.
      - ``track_err_mv`` (follower_tracking)
      - one sweep a corner, and fixed-seed mismatch samples at 0.2 V, VDD/2
        and VDD - 0.2 V
-     - not built yet
+     - runs on the schematic only
    * - ``follower_ac``
      - loop gain by a probe between VMON and the inverting input with 20 pF
        of load, and the follower supply current
      - ``pm_deg`` (follower_phase_margin), ``iq_ua`` (follower_quiescent)
      - one run a corner
-     - not built yet
+     - runs on the schematic only
    * - ``frame``
      - full frames at 3000 frames per second at 25 nA and 50 uA, pixel supply
        current over a frame
