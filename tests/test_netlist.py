@@ -329,3 +329,57 @@ def test_bdi_benches_hold_bdi(project, bench):
     assert re.search(r"(?m)^xdut IIN VDET VINT VDUMP INT IB VDD VSS bdi$", deck), deck
     assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
     assert re.search(r"(?m)^Iin VSS IIN ", deck), deck
+
+# The follower must netlist to this circuit, device names aside.
+
+FOLLOWER = sorted([
+    "IB IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "TN IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=6",
+    "C1 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=5",
+    "C2 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=5",
+    "PB IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "ABP IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "CP IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "CN CN VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=1",
+    "PB PB VDD_FOL VDD_FOL sg13_hv_pmos w=4u l=2u ng=1 m=2",
+    "TP PB VDD_FOL VDD_FOL sg13_hv_pmos w=4u l=2u ng=1 m=6",
+    "ABN PB VDD_FOL VDD_FOL sg13_hv_pmos w=4u l=2u ng=1 m=2",
+    "CN PB VDD_FOL VDD_FOL sg13_hv_pmos w=4u l=2u ng=1 m=2",
+    "CP CP VDD_FOL VDD_FOL sg13_hv_pmos w=2u l=10u ng=1 m=1",
+    "A2 VINP TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=8",
+    "A1 VINN TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=8",
+    "C2 VINP TP VDD_FOL sg13_hv_pmos w=10u l=1.5u ng=1 m=8",
+    "C1 VINN TP VDD_FOL sg13_hv_pmos w=10u l=1.5u ng=1 m=8",
+    "A1 B1 VDD_FOL VDD_FOL sg13_hv_pmos w=2u l=10u ng=1 m=8",
+    "A2 B1 VDD_FOL VDD_FOL sg13_hv_pmos w=2u l=10u ng=1 m=8",
+    "B1 CP A1 VDD_FOL sg13_hv_pmos w=8u l=1u ng=1 m=1",
+    "B2 CP A2 VDD_FOL sg13_hv_pmos w=8u l=1u ng=1 m=1",
+    "D1 CN C1 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
+    "D2 CN C2 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
+    "D1 ABP B1 VDD_FOL sg13_hv_pmos w=4u l=1u ng=1 m=1",
+    "B1 ABN D1 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
+    "D2 ABP B2 VDD_FOL sg13_hv_pmos w=4u l=1u ng=1 m=1",
+    "B2 ABN D2 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
+    "PR PR VDD_FOL VDD_FOL sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1",
+    "ABP ABP PR VDD_FOL sg13_hv_pmos w=4u l=1u ng=1 m=2",
+    "ABN ABN NR VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=2",
+    "NR NR VSS_FOL VSS_FOL sg13_hv_nmos w=0.3u l=1.2u ng=1 m=1",
+    "VOUT B2 VDD_FOL VDD_FOL sg13_hv_pmos w=0.3u l=0.4u ng=1 m=20",
+    "VOUT D2 VSS_FOL VSS_FOL sg13_hv_nmos w=0.3u l=1.2u ng=1 m=20",
+    "VOUT A2 cap_cmim w=20u l=20u m=5",
+    "VOUT C2 cap_cmim w=20u l=20u m=5",
+])
+
+
+def test_follower_circuit(project):
+    circuits = subcircuits((project / "xschem" / "follower.spice").read_text())
+    assert circuits["follower"][0] == "VINP VINN VOUT IB VDD_FOL VSS_FOL".split()
+    assert devices(circuits["follower"][1]) == FOLLOWER
+
+
+@pytest.mark.parametrize("bench", ["follower_dc", "follower_ac"])
+def test_follower_benches_close_the_loop_outside_the_cell(project, bench):
+    deck = (project / "benches" / f"{bench}.spice").read_text()
+    inverting = "OUT" if bench == "follower_dc" else "FB"
+    assert re.search(rf"(?m)^xdut VIN {inverting} OUT IB VDD_FOL VSS_FOL follower$", deck), deck
+    assert re.search(r"(?m)^Ibias VDD_FOL IB \{ibfol\}$", deck), deck
