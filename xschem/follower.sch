@@ -44,7 +44,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -800 -600 0 0 {name=MN3
 l=10u
 w=1u
 ng=1
-m=5
+m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -56,7 +56,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -600 -600 0 0 {name=MN4
 l=10u
 w=1u
 ng=1
-m=5
+m=10
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -342,7 +342,7 @@ C {lab_pin.sym} 420 230 0 1 {name=l107 lab=D2}
 C {lab_pin.sym} 420 200 0 1 {name=l108 lab=VSS_FOL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 360 0 0 {name=MPR1
 l=0.4u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -378,7 +378,7 @@ C {lab_pin.sym} 220 390 0 1 {name=l119 lab=NR}
 C {lab_pin.sym} 220 360 0 1 {name=l120 lab=VSS_FOL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 360 0 0 {name=MNR1
 l=1.2u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -390,7 +390,7 @@ C {lab_pin.sym} 420 390 0 1 {name=l123 lab=VSS_FOL}
 C {lab_pin.sym} 420 360 0 1 {name=l124 lab=VSS_FOL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=MPO
 l=0.4u
-w=0.3u
+w=0.6u
 ng=1
 m=20
 model=sg13_hv_pmos
@@ -402,7 +402,7 @@ C {lab_pin.sym} 820 -570 0 1 {name=l127 lab=VOUT}
 C {lab_pin.sym} 820 -600 0 1 {name=l128 lab=VDD_FOL}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -600 0 0 {name=MNO
 l=1.2u
-w=0.3u
+w=0.6u
 ng=1
 m=20
 model=sg13_hv_nmos
@@ -419,8 +419,8 @@ l=20u
 m=5
 spiceprefix=X
 }
-C {lab_pin.sym} 800 -430 0 1 {name=l133 lab=VOUT}
-C {lab_pin.sym} 800 -370 0 1 {name=l134 lab=A2}
+C {lab_pin.sym} 800 -430 0 1 {name=l133 lab=A2}
+C {lab_pin.sym} 800 -370 0 1 {name=l134 lab=VOUT}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=CC2
 model=cap_cmim
 w=20u
@@ -428,5 +428,102 @@ l=20u
 m=5
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 -430 0 1 {name=l135 lab=VOUT}
-C {lab_pin.sym} 1000 -370 0 1 {name=l136 lab=C2}
+C {lab_pin.sym} 1000 -430 0 1 {name=l135 lab=C2}
+C {lab_pin.sym} 1000 -370 0 1 {name=l136 lab=VOUT}
+T {Dummies as the primitives draw them, each shorted on its row's source} 750 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MDB
+l=10u
+w=1u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 1 {name=l137 lab=VSS_FOL}
+C {lab_pin.sym} 780 200 0 0 {name=l138 lab=VSS_FOL}
+C {lab_pin.sym} 820 230 0 1 {name=l139 lab=VSS_FOL}
+C {lab_pin.sym} 820 200 0 1 {name=l140 lab=VSS_FOL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDF
+l=10u
+w=1u
+ng=1
+m=4
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 170 0 1 {name=l141 lab=VSS_FOL}
+C {lab_pin.sym} 980 200 0 0 {name=l142 lab=VSS_FOL}
+C {lab_pin.sym} 1020 230 0 1 {name=l143 lab=VSS_FOL}
+C {lab_pin.sym} 1020 200 0 1 {name=l144 lab=VSS_FOL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MDN
+l=3u
+w=10u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 170 0 1 {name=l145 lab=TN}
+C {lab_pin.sym} 1180 200 0 0 {name=l146 lab=TN}
+C {lab_pin.sym} 1220 230 0 1 {name=l147 lab=TN}
+C {lab_pin.sym} 1220 200 0 1 {name=l148 lab=VSS_FOL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 200 0 0 {name=MDNO
+l=1.2u
+w=0.6u
+ng=1
+m=2
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 170 0 1 {name=l149 lab=VSS_FOL}
+C {lab_pin.sym} 1380 200 0 0 {name=l150 lab=VSS_FOL}
+C {lab_pin.sym} 1420 230 0 1 {name=l151 lab=VSS_FOL}
+C {lab_pin.sym} 1420 200 0 1 {name=l152 lab=VSS_FOL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 360 0 0 {name=MDPO
+l=0.4u
+w=0.6u
+ng=1
+m=2
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 330 0 1 {name=l153 lab=VDD_FOL}
+C {lab_pin.sym} 780 360 0 0 {name=l154 lab=VDD_FOL}
+C {lab_pin.sym} 820 390 0 1 {name=l155 lab=VDD_FOL}
+C {lab_pin.sym} 820 360 0 1 {name=l156 lab=VDD_FOL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 360 0 0 {name=MDP
+l=1.5u
+w=10u
+ng=1
+m=2
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 330 0 1 {name=l157 lab=TP}
+C {lab_pin.sym} 980 360 0 0 {name=l158 lab=TP}
+C {lab_pin.sym} 1020 390 0 1 {name=l159 lab=TP}
+C {lab_pin.sym} 1020 360 0 1 {name=l160 lab=VDD_FOL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 360 0 0 {name=MDPB
+l=2u
+w=4u
+ng=1
+m=2
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 330 0 1 {name=l161 lab=VDD_FOL}
+C {lab_pin.sym} 1180 360 0 0 {name=l162 lab=VDD_FOL}
+C {lab_pin.sym} 1220 390 0 1 {name=l163 lab=VDD_FOL}
+C {lab_pin.sym} 1220 360 0 1 {name=l164 lab=VDD_FOL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 360 0 0 {name=MDL
+l=10u
+w=2u
+ng=1
+m=2
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 330 0 1 {name=l165 lab=VDD_FOL}
+C {lab_pin.sym} 1380 360 0 0 {name=l166 lab=VDD_FOL}
+C {lab_pin.sym} 1420 390 0 1 {name=l167 lab=VDD_FOL}
+C {lab_pin.sym} 1420 360 0 1 {name=l168 lab=VDD_FOL}
