@@ -8,7 +8,9 @@ set core follower_core
 
 set nbias [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 10 -ratio 2:6:2:2:2 -dummies 1 \
     -name follower_nbias]
-set nfold [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 10 -ratio 5:5 -diode 0 -dummies 1 \
+# The folding sources are a pair with both gates on IB, because a mirror
+# of 5:5 doubles its units into two rows and so their current.
+set nfold [ophlay::pair -dev sg13_hv_nmos -w 1 -l 10 -pattern ABBABAABBA -dummies 1 \
     -name follower_nfold]
 set npair [ophlay::pair -dev sg13_hv_nmos -w 10 -l 3 -pattern ABBAABBAABBAABBA -dummies 1 \
     -name follower_npair]
@@ -139,24 +141,24 @@ set cap_pins [ophlay::block_place $cap cap $cap_x $cap_y]
 # One Metal4 bus a net right of the parts, fed by Metal3 from each pin
 # and from the right end of each line of the units.
 
-foreach instance {npair ppair} {
+foreach instance {nfold npair ppair} {
     lassign [at $placed $instance B] body_x body_y
     ophlay::via_stack m1 m3 $body_x $body_y
 }
 
 # The gate strips of the mirrors without a diode are taken at their right
-# ends, next to the buses, past the ties between the two rows of nfold.
+# ends, next to the buses.
 set gate_taps {}
-foreach {instance net} {nfold IB nout D2 pout B2 pload B1} {
+foreach {instance net} {nout D2 pout B2 pload B1} {
     lassign [at $placed $instance S] source_x source_y
     lassign [at $placed $instance G] gate_x gate_y
-    ophlay::wire m3 [expr {$source_x - 2.5}] $gate_y $source_x $gate_y
+    ophlay::wire m3 [expr {$source_x - 0.9}] $gate_y $source_x $gate_y
     dict lappend gate_taps $net [list $source_x $gate_y]
 }
 
 set taps [dict create \
-    VSS  [list [at $placed nbias S] [at $placed nfold S] [at $placed nout S] \
-               [at $placed npair B]] \
+    VSS  [list [at $placed nbias S] [at $placed nfold S] [at $placed nfold B] \
+               [at $placed nout S] [at $placed npair B]] \
     VDD  [list [at $placed pout S] [at $placed pbias S] [at $placed pload S] \
                [at $placed ppair B] [list $tie_x [expr {$strip_low + 0.18}]] \
                [list $tie_x [expr {$strip_high + 0.18}]]] \
@@ -164,11 +166,11 @@ set taps [dict create \
                [at $placed pout D2]] \
     A1   [list [at $placed npair DB] [at $placed pload D1]] \
     A2   [list [at $placed npair DA] [at $placed pload D2]] \
-    C1   [list [at $placed nfold D1] [at $placed ppair DB]] \
-    C2   [list [at $placed nfold D2] [at $placed ppair DA]] \
+    C1   [list [at $placed nfold DA] [at $placed ppair DB]] \
+    C2   [list [at $placed nfold DB] [at $placed ppair DA]] \
     TN   [list [at $placed nbias D2] [at $placed npair S]] \
     TP   [list [at $placed pbias D2] [at $placed ppair S]] \
-    IB   [list [at $placed nbias D1]] \
+    IB   [list [at $placed nbias D1] [at $placed nfold GA] [at $placed nfold GB]] \
     PB   [list [at $placed nbias D3] [at $placed pbias D1]] \
     ABP  [list [at $placed nbias D4]] \
     ABN  [list [at $placed pbias D3]] \
@@ -254,9 +256,9 @@ foreach line {
     "XMB3 ABP IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2"
     "XMB4 CP IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2"
     "XMDB VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2"
-    "XMN3 C1 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=10"
-    "XMN4 C2 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=10"
-    "XMDF VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=4"
+    "XMN3 C1 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=5"
+    "XMN4 C2 IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=5"
+    "XMDF VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2"
     "XMN1 A2 VINP TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=8"
     "XMN2 A1 VINN TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=8"
     "XMDN TN TN TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=2"

@@ -44,7 +44,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -800 -600 0 0 {name=MN3
 l=10u
 w=1u
 ng=1
-m=10
+m=5
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -56,7 +56,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -600 -600 0 0 {name=MN4
 l=10u
 w=1u
 ng=1
-m=10
+m=5
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -447,7 +447,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MDF
 l=10u
 w=1u
 ng=1
-m=4
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
