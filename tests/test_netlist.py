@@ -330,7 +330,8 @@ def test_bdi_benches_hold_bdi(project, bench):
     assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
     assert re.search(r"(?m)^Iin VSS IIN ", deck), deck
 
-# The follower must netlist to this circuit, device names aside.
+# The follower must netlist to this circuit, device names aside, with
+# the shorted dummies that its layout draws.
 
 FOLLOWER = sorted([
     "IB IB VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
@@ -360,14 +361,22 @@ FOLLOWER = sorted([
     "B1 ABN D1 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
     "D2 ABP B2 VDD_FOL sg13_hv_pmos w=4u l=1u ng=1 m=1",
     "B2 ABN D2 VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=1",
-    "PR PR VDD_FOL VDD_FOL sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1",
+    "PR PR VDD_FOL VDD_FOL sg13_hv_pmos w=0.6u l=0.4u ng=1 m=1",
     "ABP ABP PR VDD_FOL sg13_hv_pmos w=4u l=1u ng=1 m=2",
     "ABN ABN NR VSS_FOL sg13_hv_nmos w=4u l=1u ng=1 m=2",
-    "NR NR VSS_FOL VSS_FOL sg13_hv_nmos w=0.3u l=1.2u ng=1 m=1",
-    "VOUT B2 VDD_FOL VDD_FOL sg13_hv_pmos w=0.3u l=0.4u ng=1 m=20",
-    "VOUT D2 VSS_FOL VSS_FOL sg13_hv_nmos w=0.3u l=1.2u ng=1 m=20",
-    "VOUT A2 cap_cmim w=20u l=20u m=5",
-    "VOUT C2 cap_cmim w=20u l=20u m=5",
+    "NR NR VSS_FOL VSS_FOL sg13_hv_nmos w=0.6u l=1.2u ng=1 m=1",
+    "VOUT B2 VDD_FOL VDD_FOL sg13_hv_pmos w=0.6u l=0.4u ng=1 m=20",
+    "VOUT D2 VSS_FOL VSS_FOL sg13_hv_nmos w=0.6u l=1.2u ng=1 m=20",
+    "A2 VOUT cap_cmim w=20u l=20u m=5",
+    "C2 VOUT cap_cmim w=20u l=20u m=5",
+    "VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=1u l=10u ng=1 m=2",
+    "TN TN TN VSS_FOL sg13_hv_nmos w=10u l=3u ng=1 m=2",
+    "VSS_FOL VSS_FOL VSS_FOL VSS_FOL sg13_hv_nmos w=0.6u l=1.2u ng=1 m=2",
+    "VDD_FOL VDD_FOL VDD_FOL VDD_FOL sg13_hv_pmos w=0.6u l=0.4u ng=1 m=2",
+    "TP TP TP VDD_FOL sg13_hv_pmos w=10u l=1.5u ng=1 m=2",
+    "VDD_FOL VDD_FOL VDD_FOL VDD_FOL sg13_hv_pmos w=4u l=2u ng=1 m=2",
+    "VDD_FOL VDD_FOL VDD_FOL VDD_FOL sg13_hv_pmos w=2u l=10u ng=1 m=2",
 ])
 
 
