@@ -115,39 +115,84 @@ XMP7    sg13_hv_pmos  4       1       1    D1     ABP    B1       floating sourc
 XMN7    sg13_hv_nmos  4       1       1    B1     ABN    D1       floating source
 XMP8    sg13_hv_pmos  4       1       1    D2     ABP    B2       class-AB control
 XMN8    sg13_hv_nmos  4       1       1    B2     ABN    D2       class-AB control
-XMPR1   sg13_hv_pmos  0.3     0.4     1    PR     PR     VDD_FOL  stack, unit of XMPO
+XMPR1   sg13_hv_pmos  0.6     0.4     1    PR     PR     VDD_FOL  stack, unit of XMPO
 XMPR2   sg13_hv_pmos  4       1       2    ABP    ABP    PR       stack, double XMP8
 XMNR2   sg13_hv_nmos  4       1       2    ABN    ABN    NR       stack, double XMN8
-XMNR1   sg13_hv_nmos  0.3     1.2     1    NR     NR     VSS_FOL  stack, unit of XMNO
-XMPO    sg13_hv_pmos  0.3     0.4     20   VOUT   B2     VDD_FOL  PMOS output
-XMNO    sg13_hv_nmos  0.3     1.2     20   VOUT   D2     VSS_FOL  NMOS output
+XMNR1   sg13_hv_nmos  0.6     1.2     1    NR     NR     VSS_FOL  stack, unit of XMNO
+XMPO    sg13_hv_pmos  0.6     0.4     20   VOUT   B2     VDD_FOL  PMOS output
+XMNO    sg13_hv_nmos  0.6     1.2     20   VOUT   D2     VSS_FOL  NMOS output
 ======  ============  ======  ======  ===  =====  =====  =======  =============================
 
-XCC1 (VOUT to A2) and XCC2 (VOUT to C2) are each a ``cap_cmim`` of five
-20 um by 20 um units. The parts below are meant for drawing with the layout
-primitives.
+XCC1 and XCC2 are each a ``cap_cmim`` of five 20 um by 20 um units, with
+the top plate on A2 and on C2 and the bottom plate on VOUT. The output devices
+and their stack units are 0.6 um wide, the least width at which the kit's
+generator draws a 0.4 um PMOS unit free of Metal1 and Metal2 spacing errors
+and a 1.2 um NMOS unit above the least Metal1 area. The shorted dummies of
+the layout are listed in section 4.
 
-=============================  ===============================================
-Devices                        Primitive
-=============================  ===============================================
-XMB1, XMNT, XMN3, XMN4, XMB2,  ``ophlay::mirror``, NMOS 1/10, ratio
-XMB3, XMB4                     2:6:5:5:2:2:2
-XMPB, XMPT, XMPB2, XMPB3       ``ophlay::mirror``, PMOS 4/2, ratio 2:6:2:2
-XMP3, XMP4                     ``ophlay::mirror -diode 0``, PMOS 2/10, ratio
-                               8:8, gate B1
-XMN1, XMN2                     ``ophlay::pair``, NMOS 10/3, ABBA pattern of
-                               eight units a side
-XMP1, XMP2                     ``ophlay::pair``, PMOS 10/1.5, ABBA pattern of
-                               eight units a side
-XCC1, XCC2                     ``ophlay::capbank``, 20 by 20, ratio 5:5, the
-                               common plate on VOUT
-other devices                  single units and short rows
-=============================  ===============================================
+4. Layout
+---------
 
-The output devices and their stack units have different gates, and the
-control devices different sources, so neither group is a mirror.
+``cells/follower.tcl`` draws the follower as a block of ophlay cells inside
+one psub ring that is the VSS_FOL net. Every part ends at one right edge. The
+NMOS parts lie at the bottom, the single units in two rows above them, and the
+PMOS parts at the top in one n-well tied to VDD_FOL by a strip below and one
+above them. The capacitors lie above the n-well, away from the active devices,
+so that their bottom plate on VOUT couples into no other net. The parts are
+listed below from the bottom up.
 
-4. Benches
+=============  ==============================================  ============================
+Part           Call                                            Devices
+=============  ==============================================  ============================
+``nbias``      ``ophlay::mirror -dev sg13_hv_nmos -w 1``       XMB1, XMNT, XMB2, XMB3, XMB4,
+               ``-l 10 -ratio 2:6:2:2:2 -dummies 1``           XMDB (2 on VSS_FOL)
+``nfold``      ``ophlay::pair -dev sg13_hv_nmos -w 1 -l 10``   XMN3 (A), XMN4 (B), both
+               ``-pattern ABBABAABBA -dummies 1``              gates on IB, XMDF (2 on
+                                                               VSS_FOL)
+``npair``      ``ophlay::pair -dev sg13_hv_nmos -w 10 -l 3``   XMN1 (A), XMN2 (B), XMDN
+               ``-pattern ABBAABBAABBAABBA -dummies 1``        (2 on TN)
+``nout``       ``ophlay::mirror -dev sg13_hv_nmos -w 0.6``     XMNO, XMDNO (2 on VSS_FOL)
+               ``-l 1.2 -ratio 10:10 -diode 0 -dummies 1``
+unit rows      ``ophlay::unit_rows``, NMOS row below, PMOS     XMN5 to XMN8, XMP5 to XMP8,
+               row above                                       XMNC, XMPC, XMPR1, XMPR2,
+                                                               XMNR1, XMNR2
+``pout``       ``ophlay::mirror -dev sg13_hv_pmos -w 0.6``     XMPO, XMDPO (2 on VDD_FOL)
+               ``-l 0.4 -ratio 10:10 -diode 0 -dummies 1``
+``ppair``      ``ophlay::pair -dev sg13_hv_pmos -w 10``        XMP1 (A), XMP2 (B), XMDP
+               ``-l 1.5 -pattern ABBAABBAABBAABBA``            (2 on TP)
+               ``-dummies 1``
+``pbias``      ``ophlay::mirror -dev sg13_hv_pmos -w 4 -l 2``  XMPB, XMPT, XMPB2, XMPB3,
+               ``-ratio 2:6:2:2 -dummies 1``                   XMDPB (2 on VDD_FOL)
+``pload``      ``ophlay::mirror -dev sg13_hv_pmos -w 2``       XMP3, XMP4, gate B1, XMDL (2
+               ``-l 10 -ratio 8:8 -diode 0 -dummies 1``        on VDD_FOL)
+``cap``        ``ophlay::capbank -dev cap_cmim -w 20 -l 20``   XCC1 (T1), XCC2 (T2), common
+               ``-units 10 -ratio 5:5``                        plate C on VOUT
+=============  ==============================================  ============================
+
+XMN3 and XMN4 are drawn as a pair with both gates on IB rather than as a
+mirror. A mirror of 5:5 holds two odd branches, so it doubles every unit into
+two rows, and ten units on the gate of XMB1 would carry 5 uA each. Five units
+a side cannot share one centroid in a row of ten, and the pattern ABBABAABBA
+leaves the centroids 0.2 of a unit pitch apart. The pair gives C1 and C2 the
+same drain metal in return.
+
+The single units stand in one column each, the left branch's cascodes and
+floating source in mirror image of the right branch's cascodes and class-AB
+control about the bias stacks. Every net leaves its part on Metal3 and is
+joined on a Metal4 bus right of the parts. VSS_FOL, VDD_FOL and VOUT run on
+buses 1.2 um wide, and the tracks of the output devices end within 7 um of
+them. The Metal3 lines of A1 and C1 run on past their buses to those of
+A2 and C2, so that the folding nodes of each pair carry lines of one length.
+The top plates leave the capacitor on TopMetal1 to the buses of A2 and C2,
+and the bottom plate on a Metal5 tab to the VOUT bus. VSS_FOL is carried down
+to the bottom edge on Metal1, where the ring joins it.
+
+The cell measures 231.6 um by 168.1 um, 38932 um2 (signoff's
+``follower.area_um2``). It passes drc, lvs and pex in ``signoff run
+signoff/pixel_slice.toml --only drc,lvs,pex`` after ``make slice``, the kit's
+KLayout LVS deck in ``make klayout-lvs``, and ``make layout-check``.
+
+5. Benches
 ----------
 
 Both benches hold ``follower`` with its supply VDD_FOL at ``{vdd}``, VSS_FOL
@@ -156,7 +201,7 @@ VSS_FOL. Each deck writes its data to the run folder, and
 ``benches/follower_figures.py`` reads it after the run and prints the
 figures. A missing, garbled or short data file fails the run.
 
-4.1 Tracking
+5.1 Tracking
 ~~~~~~~~~~~~
 
 ``follower_dc`` ties VINN to VOUT in the bench and loads VOUT with 10 kOhm to
@@ -173,7 +218,7 @@ Figure            Value                                                       Un
 ``swing_v``       output range of the longest run of points within 5 mV       V
 ================  ==========================================================  ====
 
-4.2 Loop gain and supply current
+5.2 Loop gain and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``follower_ac`` breaks the loop between VOUT and VINN by a Tian probe, a
@@ -196,7 +241,7 @@ The quiescent row runs the deck without a load parameter, so the deck sets
 C_load to 20 pF itself after the run's parameters. The figures script fails a
 run whose ``SIGNOFF_CLOAD`` names another value.
 
-5. Schematic figures
+6. Schematic figures
 --------------------
 
 The rows below hold the follower, three of the specification and one of the
@@ -214,7 +259,7 @@ follower_tracking_mismatch  ``follower_dc.track_err_mv``  at most 5 mV     tt, 4
                                                                             samples
 ==========================  ============================  ===============  =========
 
-The figures of this section were printed at commit 0e13491 by the commands
+The figures of this section were printed at commit 40a4f20 by the commands
 below, with PDK=ihp-sg13g2, for C in tt, ss and ff (tt at 2.5 V and 27 C, ss
 at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with the MIM
 at bcs). The tt run of ``follower_dc`` also ran the 40 mismatch samples, and
@@ -222,18 +267,21 @@ the ss and ff runs left them out with ``--samples 0``.
 
 .. code-block:: text
 
-   signoff sim signoff/pixel_slice.toml follower_dc --schematic --corner C -j 1 --out build/sim_fdc_C
-   signoff sim signoff/pixel_slice.toml follower_ac --schematic --corner C -j 1 --out build/sim_fac_C
+   signoff sim signoff/pixel_slice.toml follower_dc --schematic --corner tt -j 2 --out build/sch_fdc_tt
+   signoff sim signoff/pixel_slice.toml follower_dc --schematic --corner C --samples 0 -j 1 --out build/sch_fdc_C
+   signoff sim signoff/pixel_slice.toml follower_ac --schematic --corner C -j 1 --out build/sch_fac_C
 
 Every row is met on the schematic at every corner. The nominal figures are
-listed below.
+listed below. Before the layout, with output devices of 0.3 um at commit
+0e13491, the tracking error at tt was 0.0436 mV and the margins lay within
+0.4 degrees of these.
 
 ======  ============  =======  ========  ===========  ========
 Corner  track_err     swing    pm_deg    ugf          iq
 ======  ============  =======  ========  ===========  ========
-tt      0.0436 mV     2.10 V   68.04     1.610 MHz    35.33 uA
-ss      0.0495 mV     1.85 V   70.37     1.260 MHz    34.18 uA
-ff      0.0253 mV     2.35 V   65.14     2.149 MHz    36.67 uA
+tt      0.0283 mV     2.10 V   67.98     1.616 MHz    35.62 uA
+ss      0.0394 mV     1.85 V   70.34     1.264 MHz    34.66 uA
+ff      0.0164 mV     2.35 V   65.03     2.157 MHz    36.96 uA
 ======  ============  =======  ========  ===========  ========
 
 The swing is the whole sweep, VDD - 0.4 V, at every corner. The least margin
@@ -243,41 +291,98 @@ highest. The margins at each input are listed below.
 ======  ============  ============  ================
 Corner  0.2 V         VDD/2         VDD - 0.2 V
 ======  ============  ============  ================
-tt      72.92 deg     68.04 deg     76.62 deg
-ss      74.54 deg     70.37 deg     78.28 deg
-ff      70.68 deg     65.14 deg     74.60 deg
+tt      73.04 deg     67.98 deg     76.63 deg
+ss      74.82 deg     70.34 deg     78.30 deg
+ff      70.71 deg     65.03 deg     74.57 deg
 ======  ============  ============  ================
 
 Over the 40 mismatch samples at tt, the tracking error ran from 0.119 mV to
-1.841 mV, against the 5 mV of follower_tracking_mismatch. The errors of the
+1.843 mV, against the 5 mV of follower_tracking_mismatch. The errors of the
 same samples at single inputs, read from their sweep data, are listed below.
 
 ================  ==========  ===========  ====================
 Input             Mean        Sigma        Greatest magnitude
 ================  ==========  ===========  ====================
-0.2 V             -0.178 mV   0.824 mV     1.571 mV
-1.25 V            -0.189 mV   0.586 mV     1.198 mV
-2.3 V             -0.231 mV   0.961 mV     1.838 mV
+0.2 V             -0.193 mV   0.825 mV     1.586 mV
+1.25 V            -0.189 mV   0.586 mV     1.197 mV
+2.3 V             -0.227 mV   0.961 mV     1.842 mV
 ================  ==========  ===========  ====================
 
 Both rails lie under the budget of 1.1 mV sigma, and mid-supply, with both
 pairs on, lies lower.
 
-6. Fault
+7. Figures after extraction
+---------------------------
+
+The benches of section 5 were run on the extracted cell at commit 40a4f20
+by the commands below, with PDK=ihp-sg13g2, after ``make slice``. The corners
+are those of section 6.
+
+.. code-block:: text
+
+   signoff sim signoff/pixel_slice.toml follower_dc --corner tt -j 4 --out build/xfdc_tt
+   signoff sim signoff/pixel_slice.toml follower_dc --corner C --samples 0 -j 1 --out build/xfdc_C
+   signoff sim signoff/pixel_slice.toml follower_ac --corner C -j 1 --out build/xfac_C
+
+Every row is met after extraction at every corner, and the follower rows have
+left the pending list. The nominal figures are listed below.
+
+======  ============  =======  ========  ===========  ========
+Corner  track_err     swing    pm_deg    ugf          iq
+======  ============  =======  ========  ===========  ========
+tt      0.0283 mV     2.10 V   64.92     1.616 MHz    35.62 uA
+ss      0.0394 mV     1.85 V   67.57     1.264 MHz    34.66 uA
+ff      0.0164 mV     2.35 V   61.65     2.156 MHz    36.96 uA
+======  ============  =======  ========  ===========  ========
+
+The extraction holds wiring capacitance only, so the tracking error and the
+supply current equal those of the schematic. The wiring takes about 3 degrees
+of margin at every input, as listed below.
+
+======  ============  ============  ================
+Corner  0.2 V         VDD/2         VDD - 0.2 V
+======  ============  ============  ================
+tt      71.15 deg     64.92 deg     75.02 deg
+ss      73.01 deg     67.57 deg     76.84 deg
+ff      68.70 deg     61.65 deg     72.77 deg
+======  ============  ============  ================
+
+Over the 40 mismatch samples at tt, the tracking error ran from 0.100 mV to
+2.527 mV (sample 34), against the 5 mV of follower_tracking_mismatch. The
+extracted netlist holds other devices than the schematic, so its samples are
+other draws. The errors at single inputs are listed below.
+
+================  ==========  ===========  ====================
+Input             Mean        Sigma        Greatest magnitude
+================  ==========  ===========  ====================
+0.2 V             -0.005 mV   0.887 mV     1.999 mV
+1.25 V            0.020 mV    0.514 mV     1.219 mV
+2.3 V             0.073 mV    0.977 mV     2.525 mV
+================  ==========  ===========  ====================
+
+Both rails still lie under the budget of 1.1 mV sigma.
+
+8. Fault
 --------
 
 ``tests/faults/follower_drive.patch`` cuts XMPO and XMNO to a quarter of their
-width, five units of 20, in the schematic. It was applied to a copy of commit
-0e13491, and ``follower_dc`` was run there with the commands of section 5 and
-``--samples 0``. It misses follower_tracking at every corner, as listed below.
+width, five units of 20, in ``cells/follower.tcl`` and in the schematic alike,
+so that the patched copy still passes LVS. It is entered in the sign-off
+configuration as the fault ``follower_drive``, which follower_tracking must
+catch. The patch was applied to a copy of commit 7a2b38f, the cells were built
+with ``make slice``, and ``follower_dc`` was run there on the extracted cell
+with the commands of section 7 and ``--samples 0``. The figures are listed
+below.
 
-======  ============  =======
-Corner  track_err     swing
-======  ============  =======
-tt      127.3 mV      1.80 V
-ss      212.1 mV      1.33 V
-ff      38.42 mV      2.26 V
-======  ============  =======
+======  ============  =======  ========
+Corner  track_err     swing    Row
+======  ============  =======  ========
+tt      6.116 mV      2.09 V   missed
+ss      51.14 mV      1.71 V   missed
+ff      0.0474 mV     2.35 V   met
+======  ============  =======  ========
 
-The fault is not entered in the sign-off configuration yet, because its layout
-part comes with the layout of the cell.
+The row fails at tt and ss, so the fault is caught. At ff the quarter of the
+output devices still drives 10 kOhm within 5 mV. With the schematic's first
+output devices of 0.3 um, the same quarter missed the row at every corner
+(127.3 mV at tt, 212.1 mV at ss and 38.42 mV at ff, commit 0e13491).

@@ -51,8 +51,8 @@ Cell             Function                                       Built from      
 ``mant_comp``    continuous-time comparator against VLOW with   pair, mirror, ring    not built yet
                  a PMOS input pair, enabled in the discharge
                  phase, and the latch that ends the discharge
-``follower``     rail-to-rail class-AB op-amp with              pair, mirror,         schematic only
-                 complementary input pairs and Miller           capbank, ring
+``follower``     rail-to-rail class-AB op-amp with              pair, mirror, unit    drawn
+                 complementary input pairs and Miller           rows, capbank, ring
                  compensation, its inverting input on a pin
 ``pixel_slice``  all of the above, with the follower placed     the above             not built yet
                  beside the pixel and its unity-gain wire
@@ -193,13 +193,13 @@ with the specification row that each figure is held to.
      - ``track_err_mv`` (follower_tracking)
      - one sweep a corner, and fixed-seed mismatch samples at 0.2 V, VDD/2
        and VDD - 0.2 V
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``follower_ac``
      - loop gain by a probe between VMON and the inverting input with 20 pF
        of load, and the follower supply current
      - ``pm_deg`` (follower_phase_margin), ``iq_ua`` (follower_quiescent)
      - one run a corner
-     - runs on the schematic only
+     - runs on the extracted cell
    * - ``frame``
      - full frames at 3000 frames per second at 25 nA and 50 uA, pixel supply
        current over a frame
