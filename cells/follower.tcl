@@ -8,10 +8,12 @@ set core follower_core
 
 set nbias [ophlay::mirror -dev sg13_hv_nmos -w 1 -l 10 -ratio 2:6:2:2:2 -dummies 1 \
     -name follower_nbias]
+
 # The folding sources are a pair with both gates on IB, because a mirror
 # of 5:5 doubles its units into two rows and so their current.
 set nfold [ophlay::pair -dev sg13_hv_nmos -w 1 -l 10 -pattern ABBABAABBA -dummies 1 \
     -name follower_nfold]
+
 set npair [ophlay::pair -dev sg13_hv_nmos -w 10 -l 3 -pattern ABBAABBAABBAABBA -dummies 1 \
     -name follower_npair]
 set nout  [ophlay::mirror -dev sg13_hv_nmos -w 0.6 -l 1.2 -ratio 10:10 -diode 0 -dummies 1 \
