@@ -23,8 +23,9 @@ op-amp and the BDI input are drawn, each with its xschem schematic, and the
 `dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written. The
 mantissa and exponent comparators have their xschem schematics and the
 `offset`, `exp_delay`, `exp_offset` and `comp_iq` benches, but no layouts
-yet. The follower, the slice and their benches are not built yet. Everything
-still open is listed in `signoff/pending`, which CI prints.
+yet. The follower is drawn with its xschem schematic and its `follower_dc`
+and `follower_ac` benches. The slice and its benches are not built yet.
+Everything still open is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -54,8 +55,9 @@ make mc BLOCK=pixel_slice N=200
 library and its options are described in `doc/ophlay.rst`, the flow and its run
 times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`, and the
 capacitor and swing chosen for it in `doc/sizing.rst`, the
-discharge source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst` and
-the comparators in `doc/comparators.rst`.
+discharge source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst`,
+the comparators in `doc/comparators.rst` and the follower in
+`doc/follower.rst`.
 
 ## Sign-off
 
