@@ -51,8 +51,8 @@ Cell             Function                                       Built from      
 ``mant_comp``    continuous-time comparator against VLOW with   pair, mirror, unit    drawn
                  a PMOS input pair, enabled in the discharge    rows, ring
                  phase, and the latch that ends the discharge
-``follower``     rail-to-rail class-AB op-amp with              pair, mirror,         not built yet
-                 complementary input pairs and Miller           capbank, ring
+``follower``     rail-to-rail class-AB op-amp with              pair, mirror, unit    drawn
+                 complementary input pairs and Miller           rows, capbank, ring
                  compensation, its inverting input on a pin
 ``pixel_slice``  all of the above, with the follower placed     the above             not built yet
                  beside the pixel and its unity-gain wire
@@ -60,7 +60,8 @@ Cell             Function                                       Built from      
 
 The follower loop is closed in ``pixel_slice`` so that a bench can break it
 with a probe on the extracted ``follower``. The input offset of the follower
-is budgeted at 1.2 mV sigma for both input pairs and their loads together. The
+is budgeted at 1.1 mV sigma at each rail, where one input pair works alone
+with its loads referred to it (Follower, section 1). The
 BDI loop must keep at least 45 degrees of phase margin at 25 nA for C_det from
 0.5 pF to 2 pF (the project plan, section 4.7).
 
@@ -209,13 +210,13 @@ with the specification row that each figure is held to.
      - ``track_err_mv`` (follower_tracking)
      - one sweep a corner, and fixed-seed mismatch samples at 0.2 V, VDD/2
        and VDD - 0.2 V
-     - not built yet
+     - runs on the extracted cell
    * - ``follower_ac``
      - loop gain by a probe between VMON and the inverting input with 20 pF
        of load, and the follower supply current
      - ``pm_deg`` (follower_phase_margin), ``iq_ua`` (follower_quiescent)
      - one run a corner
-     - not built yet
+     - runs on the extracted cell
    * - ``frame``
      - full frames at 3000 frames per second at 25 nA and 50 uA, pixel supply
        current over a frame
@@ -287,12 +288,13 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the netlisting
 step and the sizing study are built. The sizing study chose C = 6.1 pF and
 V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
-``cint``, ``bdi_amp``, ``bdi``, ``mant_comp`` and ``exp_comp`` are drawn and
-signed off alone. The benches ``dis_dc`` (the Discharge source datasheet),
-``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the BDI input datasheet),
-``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the Comparators
-datasheet) are written and run on the extracted cells. The capacitor, swing and derived currents in
-this description (31.2 uA, about 90 nA) still follow the plan's example of
+``cint``, ``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower``
+are drawn and signed off alone. The benches ``dis_dc`` (the Discharge source
+datasheet), ``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the BDI input
+datasheet), ``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the
+Comparators datasheet), ``follower_dc`` and ``follower_ac`` (the Follower
+datasheet) are written and run on the extracted cells. The capacitor, swing
+and derived currents in this description (31.2 uA, about 90 nA) still follow the plan's example of
 6 pF and 1.0 V, and no figure in it was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
