@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
+.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -76,6 +76,9 @@ pm-check:
 static-check:
 	@$(PYTHON) scripts/static_check.py $(BUILD)/benches/bdi_dc.spice --run $(BUILD)/static_check
 
+track-check:
+	@$(PYTHON) scripts/track_check.py $(BUILD)/benches/follower_dc.spice --run $(BUILD)/track_check
+
 fol-pm-check:
 	@$(PYTHON) scripts/fol_pm_check.py $(BUILD)/benches/follower_ac.spice --run $(BUILD)/fol_pm_check
 
@@ -117,6 +120,7 @@ test:
 	$(MAKE) --no-print-directory static-check || status=1; \
 	$(MAKE) --no-print-directory offset-check || status=1; \
 	$(MAKE) --no-print-directory fol-pm-check || status=1; \
+	$(MAKE) --no-print-directory track-check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \

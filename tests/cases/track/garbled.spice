@@ -1,0 +1,2 @@
+* garbled   Not a deck
+this line is not spice
