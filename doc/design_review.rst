@@ -13,8 +13,8 @@ eased.
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the sizing study
 and the netlisting step are built. The sub-blocks ``dis_source``, ``cint``,
-``bdi_amp``, ``bdi``, ``mant_comp`` and ``exp_comp`` are drawn and signed off
-alone, with their benches. The follower, the slice and the transfer, noise
+``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower`` are drawn
+and signed off alone, with their benches. The slice and the transfer, noise
 and frame benches are not built yet. A finding whose part is not built yet
 names the test or run that will cover it.
 
@@ -85,7 +85,12 @@ The eight findings are listed below with the fix now in the plan.
        the phase margin at ss (the project plan, section 4.8). The
        quarter-width fault still fails the tracking row clearly.
      - follower_dc and follower_ac on the extracted follower at tt, ss and
-       ff, not built yet.
+       ff in ``signoff run`` at commit 8797c68. The output devices, twenty
+       0.6/0.4 PMOS and twenty 0.6/1.2 NMOS units, track within 0.039 mV at
+       0.2 V from each rail at ss, and the quiescent current is 36.96 uA at
+       ff. The quarter-width fault fails follower_tracking with 51.14 mV at
+       ss and 6.12 mV at tt, and meets it at ff (Follower, sections 7 and
+       8).
    * - 4
      - The exponent boundaries lie at 30 uA / 2^k for 6 pF and 1.0 V and move
        10% with the MIM corner. Nine currents from 25 to 50 uA put two points
@@ -116,8 +121,11 @@ The eight findings are listed below with the fix now in the plan.
        inverting input is a pin. The unity-gain wire is drawn in pixel_slice.
        Every bench draws its bias currents from VDD or VSS (the project plan,
        sections 4.2 and 4.3).
-     - follower_ac on the extracted follower, frame on the extracted slice
-       and LVS of pixel_slice with the feedback wire, not built yet.
+     - follower_ac on the extracted follower, whose VINN is a pin, printed
+       a phase margin of at least 61.65 deg at every corner in ``signoff
+       run`` at commit 8797c68, with IB_FOL drawn from VDD_FOL. The frame
+       bench and LVS of pixel_slice with the feedback wire are not built
+       yet (unbuilt:frame, unbuilt:pixel_slice).
    * - 6
      - trnoise gives a different sample at every run. With 0.24 to 0.6 mV of
        noise on 6 pF (0.12 to 0.3 LSB), the INL of single-frame points
@@ -207,13 +215,15 @@ in the project's pending list under the key shown.
        of 7.0 mV um / sqrt(8 um2) x sqrt(2) = 3.5 mV. Near the upper rail
        only that pair conducts, and P(\|x\| > 5 mV) = 2 (1 - Phi(1.43)) =
        0.153, so about 15% of slices exceed the specification's 5 mV.
-     - Holds for the plan. Not built yet.
+     - Holds for the plan. Built.
      - The follower's input offset is budgeted at 1.2 mV sigma for both
-       input pairs and their loads together (5 mV is then 4.2 sigma).
+       input pairs and their loads together (5 mV is then 4.2 sigma), and
+       since finding 11 at 1.1 mV at each rail with one pair.
        follower_dc also runs fixed-seed mismatch samples near both rails and
        at mid-supply, held to the specification's 5 mV. Placed in the pixel
        slice description, sections 2 and 6.2.
-     - unbuilt:follower_dc, unbuilt:follower
+     - None. Met by follower_tracking_mismatch, worst sample 2.527 mV in
+       ``signoff run`` at commit 8797c68.
    * - 4. The layout check cannot see capacitor dummies or a ring around a
        capacitor bank. A check that asks a ring to enclose every gate of its
        cell passes any ring around a capacitor bank, which has no gates,
@@ -283,8 +293,11 @@ covers it or stands in the project's pending list.
      - Medium
      - Offset sigma at most 1.1 mV at each rail with one pair and its loads,
        and at most 1 mV of nominal error at 0.2 V from each rail.
-     - ``follower_dc`` with mismatch samples, not built yet
-       (unbuilt:follower_dc).
+     - The row follower_tracking_mismatch, ``follower_dc`` with 40 samples
+       on the extracted follower in ``signoff run`` at commit 8797c68: the
+       worst sample tracked within 2.527 mV against 5 mV. The errors at
+       0.2 V and at VDD - 0.2 V had sigmas of 0.887 mV and 0.977 mV, under
+       the 1.1 mV budget (Follower, section 7).
    * - 12
      - A latch high by e does not stop a sample at V_mid + d when d is below
        e, so the sample reads V_high + 2d at the next strobe. A 2/0.45
@@ -369,9 +382,10 @@ figure is the total of the extracted wiring capacitors on a net, from
 5. Status
 =========
 
-The runs and tests named for findings 1, 2, 7 and 8 of the first review, for
-case 4 of the second review, for findings 9, 10 and 12 of the second round and
-in section 4 exist and have been run, the transfer bench of finding 1
-excepted. The other tests and runs in the tables, among them the transfer
-bench of findings 1 and 13, do not exist yet. Each stays in the project's
+The runs and tests named for findings 1, 2, 3, 7 and 8 of the first review,
+for cases 3 and 4 of the second review, for findings 9 to 12 of the second
+round and in section 4 exist and have been run, the transfer bench of finding
+1 excepted. For finding 5 the follower_ac run exists, and the frame bench and
+the slice do not. The other tests and runs in the tables, among them the
+transfer bench of findings 1 and 13, do not exist yet. Each stays in the project's
 pending list until its part is built and its figure is met.

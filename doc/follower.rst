@@ -325,7 +325,9 @@ are those of section 6.
    signoff sim signoff/pixel_slice.toml follower_ac --corner C -j 1 --out build/xfac_C
 
 Every row is met after extraction at every corner, and the follower rows have
-left the pending list. The nominal figures are listed below.
+left the pending list. ``signoff run signoff/pixel_slice.toml`` at commit
+8797c68 printed the same figures for every row, with 2.527 mV as the worst of
+the 40 samples. The nominal figures are listed below.
 
 ======  ============  =======  ========  ===========  ========
 Corner  track_err     swing    pm_deg    ugf          iq
@@ -382,7 +384,65 @@ ss      51.14 mV      1.71 V   missed
 ff      0.0474 mV     2.35 V   met
 ======  ============  =======  ========
 
-The row fails at tt and ss, so the fault is caught. At ff the quarter of the
+The row fails at tt and ss, so the fault is caught. ``signoff run`` at
+commit 8797c68 applied the patch itself and reported the fault caught by
+follower_tracking with 51.14 mV at ss. At ff the quarter of the
 output devices still drives 10 kOhm within 5 mV. With the schematic's first
 output devices of 0.3 um, the same quarter missed the row at every corner
 (127.3 mV at tt, 212.1 mV at ss and 38.42 mV at ff, commit 0e13491).
+
+9. Second opinions
+------------------
+
+9.1 Phase margin
+~~~~~~~~~~~~~~~~
+
+``make fol-pm-check`` (``scripts/fol_pm_check.py``) checks the probe against
+a loop broken the classical way. It runs ``follower_ac`` on the schematic with
+the kit's tt models, 2.5 V and 27 C, and takes the input level of the least
+margin. It then replaces the probe by a 1 TH inductor from VOUT to VINN and a
+1 kF capacitor from VINN to a 1 V AC source, holds the input at that level,
+and takes T = -v(VOUT) / v(VINN) from a plain AC run. The inductor keeps the
+operating point, and the capacitor ties VINN to the source at every
+frequency of the sweep. The check passes when the two margins lie within
+3 deg. The broken loop drives VINN from the source, so the input pair's gate
+capacitance no longer loads VOUT as it does through the probe. The run at
+commit 8797c68 printed the line below.
+
+.. code-block:: text
+
+   follower pm check: PASS tt input 1.250 V, probe 67.98 deg at 1.6155 MHz, broken loop 68.00 deg at 1.6151 MHz, difference -0.02 deg, band 3 deg
+
+Its tests hold a two-stage toy loop to its margin by hand, and load the
+toy's inverting input with 3.2 pF and 3.4 pF, which the broken loop leaves
+out, for differences of 2.93 deg and 3.10 deg on either side of the band.
+
+9.2 Tracking error
+~~~~~~~~~~~~~~~~~~
+
+``make track-check`` (``scripts/track_check.py``) checks the tracking error
+at one input against a hand value. It runs ``follower_dc`` on the schematic
+with the kit's ``mos_tt_mismatch`` models at mismatch seed 3, 2.5 V and 27 C,
+and reads the error at 0.2 V under VDD from its sweep. A second run of the
+same sample opens the loop by a Tian probe and reads, at that input, the error
+and the current into the load, the g_ds of XMPO and XMNO, the loop gain at
+1 mHz, and the error once the load is raised to 1 POhm, the sample's offset
+with no load current. The hand value is that offset less the load current
+times the closed-loop output resistance, the output devices' resistance in
+parallel with the load over one plus the loop gain. The check passes when the
+bench's signed error lies within 0.70 to 1.30 of the hand value, and fails
+when the two runs read errors more than 0.01 mV apart at the input, which
+would mean they held different devices. The run at commit 8797c68 printed the
+line below.
+
+.. code-block:: text
+
+   track check: PASS tt 2.5 V seed 3 input 2.300 V, bench -1.7512 mV, hand -1.7453 mV, ratio 1.003, band 0.70 to 1.30; offset -1.7418 mV with the load removed, load current 104.82 uA, loop gain 97.5 dB, closed-loop output 0.03313 Ohm; track_err_mv 1.7534
+
+The offset is most of the error, so the check holds the bench's reading of
+the error, its sign and its scale. It does not hold the load's share. At
+seed 3 the load moves the output by 9.4 uV while the small-signal hand value
+gives 3.5 uV, because the output devices move far from their quiescent
+current while the 105 uA is drawn. At seed 6, whose offset is 5 uV, the
+check fails for that reason, and that case is kept as a listed miss
+(``tests/MISSES.rst``).
