@@ -7,6 +7,7 @@ import argparse
 import pathlib
 import sys
 
+import pm_check
 import spice_run
 from spice_run import Failure
 
@@ -76,13 +77,7 @@ def check(deck_path, params_path, limits_path, run_folder):
     top[0] = f"* fol_pm_check broken loop of {deck_path}"
     folder = run_folder / "broken"
     spice_run.simulate(top + broken_loop(lines, level), folder, "broken")
-    rows = bdi_figures.read_table(folder / "broken.dat", ["frequency", "va", "vg"])
-    if not all(isinstance(row[name], complex) for row in rows for name in ("va", "vg")):
-        raise Failure("broken.dat holds real readings, not an AC run")
-    if any(row["vg"] == 0 for row in rows):
-        raise Failure("the inverting input does not follow the drive")
-    gains = [-row["va"] / row["vg"] for row in rows]
-    broken_margin, broken_crossing = bdi_figures.phase_margin([row["frequency"].real for row in rows], gains)
+    broken_margin, broken_crossing = pm_check.broken_loop_margin(folder, "the inverting input")
 
     difference = probe_margin - broken_margin
     verdict = "PASS" if abs(difference) <= BAND_DEG else "FAIL"

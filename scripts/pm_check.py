@@ -60,6 +60,17 @@ def broken_loop(lines, current, capacitance):
     ]
 
 
+def broken_loop_margin(folder, driven):
+    """(margin, crossing) of T = -va / vg from the broken loop's AC run."""
+    rows = bdi_figures.read_table(folder / "broken.dat", ["frequency", "va", "vg"])
+    if not all(isinstance(row[name], complex) for row in rows for name in ("va", "vg")):
+        raise Failure("broken.dat holds real readings, not an AC run")
+    if any(row["vg"] == 0 for row in rows):
+        raise Failure(f"{driven} does not follow the drive")
+    gains = [-row["va"] / row["vg"] for row in rows]
+    return bdi_figures.phase_margin([row["frequency"].real for row in rows], gains)
+
+
 def check(deck_path, params_path, limits_path, run_folder, case=CASE):
     lines = spice_run.body(spice_run.read(deck_path, "deck"))
     top = spice_run.header(f"pm_check probe run of {deck_path}", limits_path, params_path)
@@ -77,13 +88,7 @@ def check(deck_path, params_path, limits_path, run_folder, case=CASE):
     top[0] = f"* pm_check broken loop of {deck_path}"
     folder = run_folder / "broken"
     spice_run.simulate(top + broken_loop(lines, point["current"], point["capacitance"]), folder, "broken")
-    rows = bdi_figures.read_table(folder / "broken.dat", ["frequency", "va", "vg"])
-    if not all(isinstance(row[name], complex) for row in rows for name in ("va", "vg")):
-        raise Failure("broken.dat holds real readings, not an AC run")
-    if any(row["vg"] == 0 for row in rows):
-        raise Failure("the gate does not follow the drive")
-    gains = [-row["va"] / row["vg"] for row in rows]
-    broken_margin, broken_crossing = bdi_figures.phase_margin([row["frequency"].real for row in rows], gains)
+    broken_margin, broken_crossing = broken_loop_margin(folder, "the gate")
 
     difference = probe_margin - broken_margin
     verdict = "PASS" if abs(difference) <= BAND_DEG else "FAIL"
