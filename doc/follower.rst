@@ -382,7 +382,9 @@ ss      51.14 mV      1.71 V   missed
 ff      0.0474 mV     2.35 V   met
 ======  ============  =======  ========
 
-The row fails at tt and ss, so the fault is caught. At ff the quarter of the
+The row fails at tt and ss, so the fault is caught. ``make signoff`` at
+commit 96e18d6 reports it caught by spec:follower_tracking with the same
+51.14 mV at ss, and the clean follower rows met. At ff the quarter of the
 output devices still drives 10 kOhm within 5 mV. With the schematic's first
 output devices of 0.3 um, the same quarter missed the row at every corner
 (127.3 mV at tt, 212.1 mV at ss and 38.42 mV at ff, commit 0e13491).
