@@ -78,7 +78,7 @@ The project uses these tools of the machine, and installs nothing of its own:
 | netgen | LVS, run by `signoff` |
 | KLayout (`klayout.db` in Python) | DRC run by `signoff`, the kit's LVS deck run by `make klayout-lvs`, and the layout check |
 | xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
-| ngspice | the benches, `make mc`, the capacitance check of an extracted bank, the output resistance, phase margin, static movement and offset checks and the operating point of the sizing study |
+| ngspice | the benches, `make mc`, the capacitance check of an extracted bank, the output resistance, phase margin, static movement, offset and tracking checks and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
 | tcllib | JSON output and reading of the manifests |
 | pytest | tests of the layout check, the KLayout LVS check, the pair wiring, the capacitance check, the netlisting step, the bench figures, the mismatch statistics and the second opinions |
