@@ -35,9 +35,13 @@ When one output device drives the load, the control device on the other side
 takes the whole branch current, and the other output device falls to its least
 current, a few microamperes. The output devices are sized for the drive at ss,
 2.25 V and 85 C. At 0.2 V from a rail, 10 kOhm to VDD/2 draws 92.5 uA, and the
-least current of the other device adds a few microamperes more. The gate
-swing that the class-AB control leaves them at ss then drives about 1.5 times
-that sum before the tracking error reaches 5 mV.
+least current of the other device adds a few microamperes more. The plan
+asks for 30% margin over that sum, about 125 uA. The ``follower_dc`` deck of
+commit 8442df8, run in plain ngspice at ss, 2.25 V and 85 C on the schematic
+with the 10 kOhm load replaced by a current source swept from 0 to 1 mA at a
+fixed input, read 276 uA sunk at 0.2 V and 264 uA sourced at VDD - 0.2 V
+where the error reached 5 mV. Extraction adds only capacitance, so the
+extracted cell drives the same.
 
 The Miller capacitors XCC1 and XCC2 run from VOUT to the sources A2 and C2 of
 the right-hand cascodes, not to the output gates. The compensation current
