@@ -12,8 +12,8 @@ import sys
 from bdi_figures import Failure, read_table, show
 
 # ---- searches ----------------------------------------------------------
-# A search ends with a bracket no wider than RESOLUTION_V, and a deck that
-# ran more trials than MOST_TRIALS has left its count.
+# A search or a ramp ends with a bracket no wider than RESOLUTION_V, and a
+# deck that ran more trials than MOST_TRIALS has left its count.
 RESOLUTION_V = 50e-6
 MOST_TRIALS  = 24
 
@@ -93,23 +93,60 @@ def crossing(inputs, outputs, threshold):
     return found[0]
 
 
+# ---- ramp --------------------------------------------------------------
+
+def ramp_bracket(rows, start, threshold):
+    """(low, high) levels of a falling ramp around the first fall of DIS
+    through the threshold once the ramp has started. DIS is still high at
+    the time point of high and has fallen at that of low, so the trip point
+    lies between them."""
+    times = [row["time"] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise Failure("the run's time points do not increase")
+    window = [row for row in rows if row["time"] >= start]
+    if len(window) < 2:
+        raise Failure(f"the run ends before the ramp starts at {start * 1e6:g} us")
+    if any(later["ramp"] > earlier["ramp"] for earlier, later in zip(window, window[1:])):
+        raise Failure("the ramp rises after its start")
+    if window[0]["dis_v"] < threshold:
+        raise Failure("DIS is already low as the ramp starts")
+    fallen = [index for index, row in enumerate(window) if row["dis_v"] < threshold]
+    if not fallen:
+        raise Failure(f"DIS never falls as the ramp runs down to {window[-1]['ramp'] * 1e3:.3f} mV")
+    first = fallen[0]
+    if len(fallen) != len(window) - first:
+        raise Failure("DIS rises again after its fall, so the decision is not monotonic")
+    return window[first]["ramp"], window[first - 1]["ramp"]
+
+
 # ---- offset ------------------------------------------------------------
 
 def offset_figures(folder):
-    setup = single(folder / "offset_setup.dat", ["v_low", "slope", "v_dd"])
-    if setup["slope"] <= 0 or setup["v_dd"] <= 0:
-        raise Failure("offset_setup.dat holds a slope or supply that is not positive")
-    low, high = bisection(search_rows(folder / "offset_search.dat", "tripped"), hit_at_low=True)
+    setup = single(folder / "offset_setup.dat",
+                   ["v_low", "slope", "v_dd", "window", "top", "start_time", "sweep"])
+    if setup["slope"] <= 0 or setup["v_dd"] <= 0 or setup["window"] <= 0:
+        raise Failure("offset_setup.dat holds a slope, supply or search window that is not positive")
+    if setup["sweep"] not in (0.0, 1.0):
+        raise Failure("offset_setup.dat asks for the DC sweep neither with 0 nor with 1")
+    rows = read_table(folder / "offset_ramp.dat", ["time", "ramp", "dis_v"])
+    low, high = ramp_bracket(rows, setup["start_time"], setup["v_dd"] / 2)
+    if high - low > RESOLUTION_V:
+        raise Failure(f"the time points around the fall of DIS leave a bracket of "
+                      f"{(high - low) * 1e3:.4f} mV, wider than {RESOLUTION_V * 1e3:g} mV")
+    bottom, top = setup["v_low"] - setup["window"], setup["v_low"] + setup["window"]
+    if low < bottom or high > top:
+        raise Failure(f"the trip point lies outside the search window "
+                      f"{bottom * 1e3:.3f} mV to {top * 1e3:.3f} mV")
     ramp = (low + high) / 2
+    figures = {"vos_mv": (ramp - setup["v_low"]) * 1e3, "bracket": (low, high)}
 
-    rows = read_table(folder / "offset_dc.dat", ["vint_dc", "trip_dc"])
-    static = crossing([row["vint_dc"] for row in rows], [row["trip_dc"] for row in rows], setup["v_dd"] / 2)
-    return {
-        "vos_mv":    (ramp - setup["v_low"]) * 1e3,
-        "lag_mv":    (ramp - static) * 1e3,
-        "dc_vos_mv": (static - setup["v_low"]) * 1e3,
-        "bracket":   (low, high),
-    }
+    if setup["sweep"]:
+        rows = read_table(folder / "offset_dc.dat", ["vint_dc", "trip_dc"])
+        static = crossing([row["vint_dc"] for row in rows], [row["trip_dc"] for row in rows],
+                          setup["v_dd"] / 2)
+        figures["lag_mv"] = (ramp - static) * 1e3
+        figures["dc_vos_mv"] = (static - setup["v_low"]) * 1e3
+    return figures
 
 
 def offset(folder):
@@ -117,7 +154,8 @@ def offset(folder):
     low, high = figures["bracket"]
     print(f"ramp trip between {low * 1e3:.4f} mV and {high * 1e3:.4f} mV")
     for name in ("vos_mv", "lag_mv", "dc_vos_mv"):
-        show(name, figures[name])
+        if name in figures:
+            show(name, figures[name])
 
 
 # ---- exp_delay ---------------------------------------------------------

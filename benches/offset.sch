@@ -55,6 +55,10 @@ value="
 .csparam ramp_top = \{vlow + 0.2\}
 .csparam ramp_start = 2u
 .csparam ramp_slope = \{idis / cint\}
+.csparam span = 0.03
+
+* The DC sweep runs only for the offset check, which sets this to 1.
+.csparam dc_sweep = 0
 
 * Gear integration, a 1 TOhm shunt on every node and a current tolerance of
 * 0.1 pA, because without them about one mismatch sample in a hundred
@@ -73,64 +77,35 @@ let item = vector(1)
 let v_low = reference
 let slope = ramp_slope
 let v_dd = supply
-wrdata offset_setup.dat v_low slope v_dd
+let window = span
+let top = ramp_top
+let start_time = ramp_start
+let sweep = dc_sweep
+wrdata offset_setup.dat v_low slope v_dd window top start_time sweep
 
-* ---- search
-* Each trial runs the same ramp and reads DIS where the ramp passes a level.
-* DIS has fallen by then exactly when the ramp's trip point lies at or above
-* the level. The ramp runs on below the bracket and each trial 200 ns past
-* its level, because a run that ended as DIS fell stopped ngspice with a
-* time step too small. The two ends of the bracket come first, then
-* bisection.
-set curplot = new
-set trials = $curplot
-let trial = vector(13)
-let count = length(trial)
-let span = 0.03
-let level = vector(count) * 0
-let tripped = vector(count) * 0
-let low = reference - span
-let high = reference + span
-let index = 0
-while index < count
-  let try = (low + high) / 2
-  if index = 0
-    let try = low
-  end
-  if index = 1
-    let try = high
-  end
-  let stop = ramp_start + (ramp_top - try) / ramp_slope
-  let finish = stop + 200n
-  set stop_time = $&stop
-  tran 5n $&finish 0 5n
-  meas tran dis_level find v(dis) at=$stop_time
-  set run = $curplot
-  setplot $trials
-  let fell = \{$run\}.dis_level lt supply / 2
-  let level[index] = try
-  let tripped[index] = fell
-  if index > 1
-    if fell
-      let low = try
-    else
-      let high = try
-    end
-  end
-  destroy $run
-  let index = index + 1
-end
-wrdata offset_search.dat trial level tripped
+* ---- ramp
+* One run of the ramp through the search window. DIS has fallen at a time
+* point exactly when the ramp's trip point lies at or above the ramp there,
+* so the two time points around the fall of DIS bracket the trip point. The
+* run ends 200 ns below the window, because a run that ended as DIS fell
+* stopped ngspice with a time step too small.
+let finish = ramp_start + (ramp_top - (reference - span)) / ramp_slope + 200n
+tran 5n $&finish 0 5n
+let ramp = v(vint)
+let dis_v = v(dis)
+wrdata offset_ramp.dat ramp dis_v
 
 * ---- DC trip with DIS held high
 * Rforce ties DIS to VDD through 1 Ohm, so the comparator stays enabled and
 * TRIP shows the static trip point without the ramp's lag.
-alter rforce = 1
-let top = reference + span
-let bottom = reference - span
-dc vint $&top $&bottom -20u
-let vint_dc = v(vint)
-let trip_dc = v(xdut.trip)
-wrdata offset_dc.dat vint_dc trip_dc
+if dc_sweep
+  alter rforce = 1
+  let high = reference + span
+  let low = reference - span
+  dc vint $&high $&low -20u
+  let vint_dc = v(vint)
+  let trip_dc = v(xdut.trip)
+  wrdata offset_dc.dat vint_dc trip_dc
+end
 .endc
 "}

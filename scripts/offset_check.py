@@ -129,7 +129,9 @@ def judge(search, sweep):
         f"{sweep['nominal']:.3f} mV ({sweep_shift:+.3f} mV), difference {difference:+.3f} mV, band {BAND_MV:g} mV")
 
 
-def check(config, deck_path, params_path, run_folder, seed=SEED, schematic=False):
+def prepare(config, deck_path, params_path, run_folder, schematic=False):
+    """The condition, the cell netlist written into the run folder and the
+    bench's body, shared by both parts of the check."""
     library, temp, vdd = mc.condition(config.with_suffix(".limits.toml"))
     netlist, kind = mc.cell_netlist(config, "build", schematic)
     spice_run.read(params_path, "parameters")
@@ -137,18 +139,26 @@ def check(config, deck_path, params_path, run_folder, seed=SEED, schematic=False
     cell_path = run_folder / f"{mc.CELL}.spice"
     cell_path.write_text("\n".join(mc.subcircuit(spice_run.read(netlist, f"{kind} netlist"))) + "\n")
     body = mc.bench_body(spice_run.read(deck_path, "offset deck"))
+    return {"library": library, "temp": temp, "vdd": vdd, "kind": kind, "cell": cell_path, "body": body,
+            "params": params_path, "run": run_folder}
+
+
+def search_against_sweep(setup, seed=SEED):
+    """(passed, line) of the bench's search against a plain DC sweep, each
+    as the sample minus the nominal run."""
+    library, body, kind = setup["library"], setup["body"], setup["kind"]
     search, sweep, own, gm = {}, {}, {}, ""
     for run, models, number in (("nominal", library.replace("_mismatch", ""), 1), ("sample", library, seed)):
-        top = mc.sample_deck(number, models, temp, vdd, params_path, cell_path, [])
+        top = mc.sample_deck(number, models, setup["temp"], setup["vdd"], setup["params"], setup["cell"], [])
         top[0] = f"* offset_check {run} search"
-        folder = run_folder / f"{run}_search"
-        spice_run.simulate(top + body, folder, "search", stepping=True)
+        folder = setup["run"] / f"{run}_search"
+        spice_run.simulate(top + mc.with_sweep(body), folder, "search", stepping=True)
         figures = comparator_figures.offset_figures(folder)
         search[run], own[run] = figures["vos_mv"], figures["dc_vos_mv"]
 
         top[0] = f"* offset_check {run} DC sweep"
         reads_gm = run == "nominal" and kind == "schematic"
-        output = spice_run.simulate(top + plain_sweep(body, reads_gm), run_folder / f"{run}_sweep", "sweep",
+        output = spice_run.simulate(top + plain_sweep(body, reads_gm), setup["run"] / f"{run}_sweep", "sweep",
                                      stepping=True)
         if reads_gm:
             gm = (f"; nominal g_m {spice_run.printed(output, 'gm_pair_us'):.3f} uS of the pair side and "
@@ -159,21 +169,31 @@ def check(config, deck_path, params_path, run_folder, seed=SEED, schematic=False
     same_sample(sweep, own)
     passed, text = judge(search, sweep)
     verdict, text = text.split(" ", 1)
-    lines = [f"offset check: {verdict} {spice_run.CORNER} {vdd:g} V seed {seed} on the {kind} netlist, {text}{gm}"]
+    return passed, (f"offset check: {verdict} {spice_run.CORNER} {setup['vdd']:g} V seed {seed} "
+                    f"on the {kind} netlist, {text}{gm}")
 
-    # recovery from the start of a discharge
+
+def recovery(setup):
+    """(passed, line) of the nominal ramp's trip point from three starts."""
     trips, lsb = {}, 0.0
+    models = setup["library"].replace("_mismatch", "")
     for index, (name, start) in enumerate(STARTS.items()):
-        top = mc.sample_deck(1, library.replace("_mismatch", ""), temp, vdd, params_path, cell_path, [])
+        top = mc.sample_deck(1, models, setup["temp"], setup["vdd"], setup["params"], setup["cell"], [])
         top[0] = f"* offset_check ramp from {name}"
-        output = spice_run.simulate(top + recovery_ramp(body, start), run_folder / f"ramp_{index}", "ramp",
-                                     stepping=True)
+        output = spice_run.simulate(top + recovery_ramp(setup["body"], start), setup["run"] / f"ramp_{index}",
+                                     "ramp", stepping=True)
         trips[name] = spice_run.printed(output, "trip_v")
         lsb = spice_run.printed(output, "lsb_v")
     recovered, text = recovery_judge(trips, lsb)
     verdict, text = text.split(" ", 1)
-    lines.append(f"recovery check: {verdict} {spice_run.CORNER} {vdd:g} V, {text}")
-    return passed and recovered, "\n".join(lines)
+    return recovered, f"recovery check: {verdict} {spice_run.CORNER} {setup['vdd']:g} V, {text}"
+
+
+def check(config, deck_path, params_path, run_folder, seed=SEED, schematic=False):
+    setup = prepare(config, deck_path, params_path, run_folder, schematic)
+    passed, compared = search_against_sweep(setup, seed)
+    recovered, ramps = recovery(setup)
+    return passed and recovered, f"{compared}\n{ramps}"
 
 
 def main():

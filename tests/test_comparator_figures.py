@@ -2,6 +2,7 @@
 # test_comparator_figures.py   Comparator bench figures on hand cases
 # ----------------------------------------------------------------------
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -30,55 +31,181 @@ def printed(output, name):
     return float(lines[0].split("=")[1])
 
 
-# ---- offset ------------------------------------------------------------
-# The cases' searches bisect 470 to 530 mV around a ramp trip point of
-# 495.8 mV, and their DC sweeps put TRIP at half the supply at 500.1 mV.
+# ---- bisection ---------------------------------------------------------
+# The cases bisect 470 to 530 mV around a trip point of 495.8 mV, the lower
+# end tripped, as the exponent comparator's search runs.
 
-def test_offset_against_hand():
-    status, output = run("offset", "offset_good")
-    assert status == 0, output
+def bisect(case):
+    rows = comparator_figures.search_rows(CASES / case / "search.dat", "tripped")
+    return comparator_figures.bisection(rows, hit_at_low=True)
+
+
+def test_bisection_against_hand():
+    low, high = bisect("bisection_good")
     # 13 trials leave 60 mV / 2^11 = 29.3 uV around 495.8 mV
-    assert printed(output, "vos_mv") == pytest.approx(-4.2, abs=0.03)
-    assert printed(output, "lag_mv") == pytest.approx(-4.3, abs=0.03)
-    assert printed(output, "dc_vos_mv") == pytest.approx(0.1, abs=1e-6)
+    assert high - low == pytest.approx(29.3e-6, abs=0.05e-6)
+    assert (low + high) / 2 == pytest.approx(0.4958, abs=15e-6)
 
 
-def test_offset_trials_in_either_order():
-    good = comparator_figures.offset_figures(CASES / "offset_good")
-    reordered = comparator_figures.offset_figures(CASES / "offset_reordered")
-    assert reordered["bracket"] == good["bracket"]
-    assert reordered["lag_mv"] == pytest.approx(good["lag_mv"], abs=1e-9)
+def test_bisection_trials_in_either_order():
+    assert bisect("bisection_reordered") == bisect("bisection_good")
 
 
 @pytest.mark.parametrize("case, passes", [
-    ("offset_width_49p8", True),
-    ("offset_width_50p2", False),
-    ("offset_coarse", False),
-    ("offset_trials_24", True),
-    ("offset_trials_25", False),
+    ("bisection_width_49p8", True),
+    ("bisection_width_50p2", False),
+    ("bisection_coarse", False),
+    ("bisection_trials_24", True),
+    ("bisection_trials_25", False),
 ])
-def test_offset_search_limits(case, passes):
-    status, output = run("offset", case)
-    assert (status == 0) == passes, output
-    if not passes:
-        assert output.startswith("comparator figures: FAIL offset:"), output
+def test_bisection_limits(case, passes):
+    if passes:
+        bisect(case)
+    else:
+        with pytest.raises(Failure, match="wider than|more than 24"):
+            bisect(case)
 
 
 @pytest.mark.parametrize("case, reason", [
-    ("offset_low_end_open", "outside the bracket"),
-    ("offset_high_end_tripped", "outside the bracket"),
-    ("offset_not_monotonic", "not monotonic"),
-    ("offset_half_outcome", "neither 0 nor 1"),
+    ("bisection_low_end_open", "outside the bracket"),
+    ("bisection_high_end_tripped", "outside the bracket"),
+    ("bisection_not_monotonic", "not monotonic"),
+    ("bisection_half_outcome", "neither 0 nor 1"),
+    ("bisection_garbled", "not a number"),
+])
+def test_bisection_refuses(case, reason):
+    with pytest.raises(Failure, match=reason):
+        bisect(case)
+
+
+# ---- offset ------------------------------------------------------------
+# The ramps are written here as the bench writes them: 700 mV until 2 us,
+# then falling at 15.625 mV/us past VLOW at 500 mV in 5 ns steps, with DIS
+# at 2.25 V until the trip and 0 V after it. Two time points a gap apart
+# stand around the trip, so the bracket is the gap times the slope.
+
+SLOPE = 15625.0
+START = 2e-6
+TOP   = 0.7
+
+
+def ramp_at(time):
+    return TOP if time <= START else TOP - SLOPE * (time - START)
+
+
+def write_offset(folder, trip=0.4958, gap=1e-9, sweep=0, dc=None, dis=None, times=None,
+                 setup=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    values = setup or ["0", "0.5", str(SLOPE), "2.25", "0.03", str(TOP), str(START), str(sweep)]
+    (folder / "offset_setup.dat").write_text(
+        " item v_low slope v_dd window top start_time sweep\n " + " ".join(values) + "\n")
+    trip_time = START + (TOP - trip) / SLOPE
+    if times is None:
+        grid = [index * 5e-9 for index in range(int((START + 0.26 / SLOPE) / 5e-9))]
+        times = sorted([time for time in grid if abs(time - trip_time) > gap]
+                       + [trip_time - gap / 2, trip_time + gap / 2])
+    dis = dis or (lambda time: 0.0 if time > trip_time else 2.25)
+    lines = [" time ramp dis_v"]
+    lines += [f" {time:.12e} {ramp_at(time):.12e} {dis(time):.12e}" for time in times]
+    (folder / "offset_ramp.dat").write_text("\n".join(lines) + "\n")
+    if dc:
+        shutil.copy(CASES / dc / "offset_dc.dat", folder / "offset_dc.dat")
+    return folder
+
+
+def run_folder(bench, folder):
+    result = subprocess.run(["python3", str(SCRIPT), bench, str(folder)], capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def test_offset_against_hand(tmp_path):
+    status, output = run_folder("offset", write_offset(tmp_path / "run"))
+    assert status == 0, output
+    # 495.8 mV - 500 mV, from the middle of a 15.6 uV bracket
+    assert printed(output, "vos_mv") == pytest.approx(-4.2, abs=1e-6)
+    assert "lag_mv" not in output and "dc_vos_mv" not in output
+
+
+def test_offset_with_the_dc_sweep(tmp_path):
+    status, output = run_folder("offset", write_offset(tmp_path / "run", sweep=1, dc="offset_dc_good"))
+    assert status == 0, output
+    # the DC sweep puts TRIP at half the supply at 500.1 mV
+    assert printed(output, "vos_mv") == pytest.approx(-4.2, abs=1e-6)
+    assert printed(output, "lag_mv") == pytest.approx(-4.3, abs=1e-6)
+    assert printed(output, "dc_vos_mv") == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("gap, passes", [(49.8e-6 / SLOPE, True), (50.2e-6 / SLOPE, False)])
+def test_offset_bracket_width(tmp_path, gap, passes):
+    status, output = run_folder("offset", write_offset(tmp_path / "run", gap=gap))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert "wider than 0.05 mV" in output, output
+
+
+@pytest.mark.parametrize("trip, passes", [(0.4701, True), (0.4699, False), (0.5299, True), (0.5301, False)])
+def test_offset_search_window(tmp_path, trip, passes):
+    status, output = run_folder("offset", write_offset(tmp_path / "run", trip=trip))
+    assert (status == 0) == passes, output
+    if not passes:
+        assert "outside the search window 470.000 mV to 530.000 mV" in output, output
+
+
+@pytest.mark.parametrize("dis, reason", [
+    (lambda time: 0.0, "already low as the ramp starts"),
+    (lambda time: 2.25, "never falls"),
+    (lambda time: 2.25 if time < 14e-6 or 14.2e-6 < time < 14.5e-6 else 0.0, "not monotonic"),
+])
+def test_offset_refuses_a_dis_wave(tmp_path, dis, reason):
+    status, output = run_folder("offset", write_offset(tmp_path / "run", dis=dis))
+    assert status == 1 and reason in output, output
+
+
+def test_offset_refuses_a_rising_ramp(tmp_path):
+    folder = write_offset(tmp_path / "run")
+    lines = (folder / "offset_ramp.dat").read_text().splitlines()
+    words = lines[1000].split()
+    lines[1000] = f" {words[0]} {float(words[1]) + 1e-3:.12e} {words[2]}"
+    (folder / "offset_ramp.dat").write_text("\n".join(lines) + "\n")
+    status, output = run_folder("offset", folder)
+    assert status == 1 and "ramp rises" in output, output
+
+
+def test_offset_refuses_time_that_turns(tmp_path):
+    times = [index * 5e-9 for index in range(3000)]
+    times[1500], times[1501] = times[1501], times[1500]
+    status, output = run_folder("offset", write_offset(tmp_path / "run", times=times))
+    assert status == 1 and "do not increase" in output, output
+
+
+@pytest.mark.parametrize("dc, reason", [
     ("offset_dc_no_crossing", "does not fall through"),
     ("offset_dc_reversed", "does not fall through"),
     ("offset_dc_twice", "3 times, not once"),
-    ("offset_no_search", "data missing"),
-    ("offset_no_dc", "data missing"),
-    ("offset_garbled", "not a number"),
+    (None, "data missing"),
 ])
-def test_offset_refuses(case, reason):
-    status, output = run("offset", case)
+def test_offset_refuses_a_dc_sweep(tmp_path, dc, reason):
+    status, output = run_folder("offset", write_offset(tmp_path / "run", sweep=1, dc=dc))
     assert status == 1 and reason in output, output
+
+
+def test_offset_refuses_a_half_sweep_flag(tmp_path):
+    setup = ["0", "0.5", str(SLOPE), "2.25", "0.03", str(TOP), str(START), "0.5"]
+    status, output = run_folder("offset", write_offset(tmp_path / "run", setup=setup))
+    assert status == 1 and "neither with 0 nor with 1" in output, output
+
+
+def test_offset_refuses_missing_and_garbled_data(tmp_path):
+    folder = write_offset(tmp_path / "missing")
+    (folder / "offset_ramp.dat").unlink()
+    status, output = run_folder("offset", folder)
+    assert status == 1 and "data missing" in output, output
+
+    folder = write_offset(tmp_path / "garbled")
+    text = (folder / "offset_ramp.dat").read_text().replace("e-06", "e-0b", 1)
+    (folder / "offset_ramp.dat").write_text(text)
+    status, output = run_folder("offset", folder)
+    assert status == 1 and "not a number" in output, output
 
 
 def test_no_folder():

@@ -2,8 +2,6 @@
 # test_offset_check.py   Offset search against the plain DC sweep
 # ----------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -72,6 +70,18 @@ def test_plain_sweep_replaces_the_control():
     assert "print gm_pair_us" in offset_check.plain_sweep(lines, gm=True)
 
 
+@pytest.mark.parametrize("count", [0, 2])
+def test_with_sweep_needs_one_switch(count):
+    lines = ["Vint VINT VSS 0.7"] + [".csparam dc_sweep = 0"] * count
+    with pytest.raises(Failure, match=f"holds {count} lines"):
+        offset_check.mc.with_sweep(lines)
+
+
+def test_with_sweep_turns_the_sweep_on():
+    lines = ["Vint VINT VSS 0.7", ".csparam dc_sweep = 0", ".control"]
+    assert offset_check.mc.with_sweep(lines) == ["Vint VINT VSS 0.7", ".csparam dc_sweep = 1", ".control"]
+
+
 # ---- recovery ----------------------------------------------------------
 # One LSB is 1.0 V / 512 = 1.953 mV.
 
@@ -108,11 +118,10 @@ def test_recovery_refuses(trips, lsb, reason):
 # of about 0.19 mV, so the 0.2 mV band fails some samples on which both
 # methods are right. Seed 6 is one (listed in tests/MISSES.rst).
 
-@pytest.mark.xfail(strict=True, reason="the extracted lag of seed 6 moves 0.23 mV from the nominal run")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the extracted lag of seed 6 moves 0.23 mV from the nominal run")
 def test_extracted_seed_6(tmp_path):
-    result = subprocess.run(
-        ["python3", str(ROOT / "scripts" / "offset_check.py"), str(ROOT / "signoff" / "pixel_slice.toml"),
-         "--deck", str(ROOT / "build" / "benches" / "offset.spice"), "--run", str(tmp_path / "run"),
-         "--seed", "6"],
-        cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert "offset check: PASS" in result.stdout, result.stdout + result.stderr
+    setup = offset_check.prepare(ROOT / "signoff" / "pixel_slice.toml", ROOT / "build" / "benches" / "offset.spice",
+                                 ROOT / "benches" / "params.spice", tmp_path / "run")
+    passed, line = offset_check.search_against_sweep(setup, seed=6)
+    assert passed, line
