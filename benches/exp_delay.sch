@@ -69,6 +69,9 @@ let v_most = overdrive_most
 wrdata exp_delay_setup.dat slope_bottom slope_top v_most
 
 * ---- runs
+* The largest step is 25 ps. At tt and ss it moved each delay by under
+* 0.4 ps and the spread by under 0.01 ps from the 10 ps step, in well under
+* half the time.
 * INT falls at the delayed strobe once the latch has decided, so the time
 * from the strobe edge to the fall of INT is read at every overdrive. The
 * margin is the time from the decision (DEC rising) to the delayed strobe.
@@ -92,7 +95,7 @@ while index < count
   alterparam slope = $&rate
   alterparam overdrive = $&level
   reset
-  tran 10p 70n 0 10p
+  tran 10p 70n 0 25p
   meas tran edge when v(clk_exp)=$&threshold rise=1
   meas tran shut when v(int)=$&threshold fall=1
   meas tran decide when v(xdut.dec)=$&threshold rise=1

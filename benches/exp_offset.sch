@@ -59,6 +59,8 @@ let v_dd = supply
 wrdata exp_offset_setup.dat v_mid v_dd
 
 * ---- search
+* The largest step is 50 ps. On seven mismatch samples it gave the same
+* brackets as a 20 ps step in half the time.
 * Each trial holds VINT at a level and strobes once at 8 ns. INT has fallen
 * by the end, 10 ns later, exactly when the latch decided that VINT lies
 * above VMID. The two ends
@@ -83,7 +85,7 @@ while index < count
   end
   alterparam level = $&try
   reset
-  tran 20p 18n 0 20p
+  tran 20p 18n 0 50p
   set run = $curplot
   setplot $trials
   let last = length(\{$run\}.v(int)) - 1
