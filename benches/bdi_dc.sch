@@ -11,6 +11,9 @@ C {lab_pin.sym} -90 20 0 0 {name=l3 lab=INT}
 C {lab_pin.sym} -90 60 0 0 {name=l4 lab=IB}
 C {lab_pin.sym} 90 -20 0 1 {name=l5 lab=VINT}
 C {lab_pin.sym} 90 20 0 1 {name=l6 lab=VDUMP}
+C {lab_pin.sym} 90 -60 0 1 {name=l90 lab=G}
+C {lab_pin.sym} 90 60 0 1 {name=l91 lab=G}
+T {Loop closed on G, outside bdi} -400 -300 0 0 0.3 0.3 {}
 C {lab_pin.sym} 0 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 0 120 0 1 {name=l8 lab=VSS}
 C {isource.sym} -300 300 0 0 {name=Iin value="dc 25n ac 1"}
@@ -85,11 +88,11 @@ while row < 3
     set run = $curplot
     setplot $points
     let vin[index] = \{$run\}.v(iin)
-    let gate[index] = \{$run\}.v(xdut.g)
+    let gate[index] = \{$run\}.v(g)
     ac lin 1 1m 1m
     set run = $curplot
     setplot $points
-    let gain[index] = mag(\{$run\}.v(xdut.g)) / mag(\{$run\}.v(iin))
+    let gain[index] = mag(\{$run\}.v(g)) / mag(\{$run\}.v(iin))
     let step = step + 1
   end
   let row = row + 1

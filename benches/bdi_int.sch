@@ -11,6 +11,9 @@ C {lab_pin.sym} -90 20 0 0 {name=l3 lab=INT}
 C {lab_pin.sym} -90 60 0 0 {name=l4 lab=IB}
 C {lab_pin.sym} 90 -20 0 1 {name=l5 lab=VINT}
 C {lab_pin.sym} 90 20 0 1 {name=l6 lab=VDUMP}
+C {lab_pin.sym} 90 -60 0 1 {name=l90 lab=G}
+C {lab_pin.sym} 90 60 0 1 {name=l91 lab=G}
+T {Loop closed on G, outside bdi} -400 -300 0 0 0.3 0.3 {}
 C {lab_pin.sym} 0 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 0 120 0 1 {name=l8 lab=VSS}
 C {isource.sym} -300 300 0 0 {name=Iin value=\{irun\}}

@@ -1,107 +1,27 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {dut=bdi_amp}
+K {dut=bdi}
 V {}
 S {}
 E {}
-C {bdi_amp.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -80 -40 0 0 {name=l1 lab=VDET}
-C {lab_pin.sym} -80 0 0 0 {name=l2 lab=IIN}
-C {lab_pin.sym} -80 40 0 0 {name=l3 lab=IB}
-C {lab_pin.sym} 80 0 0 1 {name=l4 lab=A}
-C {lab_pin.sym} 0 -100 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 0 100 0 1 {name=l6 lab=VSS}
-T {Loop broken at the op-amp output by the Tian probe} -400 -300 0 0 0.3 0.3 {}
+C {bdi.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -90 -60 0 0 {name=l1 lab=IIN}
+C {lab_pin.sym} -90 -20 0 0 {name=l2 lab=VDET}
+C {lab_pin.sym} -90 20 0 0 {name=l3 lab=INT}
+C {lab_pin.sym} -90 60 0 0 {name=l4 lab=IB}
+C {lab_pin.sym} 90 -60 0 1 {name=l5 lab=A}
+C {lab_pin.sym} 90 60 0 1 {name=l6 lab=G}
+C {lab_pin.sym} 90 -20 0 1 {name=l11 lab=VINT}
+C {lab_pin.sym} 90 20 0 1 {name=l12 lab=VDUMP}
+C {lab_pin.sym} 0 -120 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 0 120 0 1 {name=l14 lab=VSS}
+T {Loop broken between AMP_OUT and CG_GATE by the Tian probe} -400 -300 0 0 0.3 0.3 {}
 C {vsource.sym} 200 0 0 0 {name=Vprobe value="dc 0 ac 1"}
 C {lab_pin.sym} 200 -30 0 1 {name=l7 lab=A}
 C {lab_pin.sym} 200 30 0 1 {name=l8 lab=G}
 C {isource.sym} 300 0 0 0 {name=Iprobe value="dc 0 ac 0"}
 C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=0}
 C {lab_pin.sym} 300 30 0 1 {name=l10 lab=A}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=MCG
-l=1u
-w=8u
-ng=1
-m=8
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -170 0 1 {name=l11 lab=D}
-C {lab_pin.sym} 480 -200 0 0 {name=l12 lab=G}
-C {lab_pin.sym} 520 -230 0 1 {name=l13 lab=IIN}
-C {lab_pin.sym} 520 -200 0 1 {name=l14 lab=IIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MI1
-l=0.4u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 -170 0 1 {name=l15 lab=INTB}
-C {lab_pin.sym} 1080 -200 0 0 {name=l16 lab=INT}
-C {lab_pin.sym} 1120 -230 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1120 -200 0 1 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 100 0 0 {name=MI2
-l=0.45u
-w=10u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 70 0 1 {name=l19 lab=INTB}
-C {lab_pin.sym} 1080 100 0 0 {name=l20 lab=INT}
-C {lab_pin.sym} 1120 130 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} 1120 100 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MS1
-l=0.45u
-w=10u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 70 0 1 {name=l23 lab=D}
-C {lab_pin.sym} 480 100 0 0 {name=l24 lab=INT}
-C {lab_pin.sym} 520 130 0 1 {name=l25 lab=VINT}
-C {lab_pin.sym} 520 100 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 300 0 0 {name=MS2
-l=0.4u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 330 0 1 {name=l27 lab=D}
-C {lab_pin.sym} 480 300 0 0 {name=l28 lab=INTB}
-C {lab_pin.sym} 520 270 0 1 {name=l29 lab=VINT}
-C {lab_pin.sym} 520 300 0 1 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 100 0 0 {name=MS3
-l=0.45u
-w=10u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 70 0 1 {name=l31 lab=D}
-C {lab_pin.sym} 780 100 0 0 {name=l32 lab=INTB}
-C {lab_pin.sym} 820 130 0 1 {name=l33 lab=VDUMP}
-C {lab_pin.sym} 820 100 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MS4
-l=0.4u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 330 0 1 {name=l35 lab=D}
-C {lab_pin.sym} 780 300 0 0 {name=l36 lab=INT}
-C {lab_pin.sym} 820 270 0 1 {name=l37 lab=VDUMP}
-C {lab_pin.sym} 820 300 0 1 {name=l38 lab=VDD}
 C {isource.sym} -300 300 0 0 {name=Iin value="dc 25n"}
 C {lab_pin.sym} -300 270 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} -300 330 0 1 {name=l40 lab=IIN}
@@ -168,16 +88,3 @@ end
 .endc
 
 "}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MDUMMY
-l=1u
-w=8u
-ng=1
-m=2
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 630 0 1 {name=p900 lab=IIN}
-C {lab_pin.sym} 280 600 0 0 {name=p901 lab=IIN}
-C {lab_pin.sym} 320 600 0 1 {name=p902 lab=IIN}
-C {lab_pin.sym} 320 570 0 1 {name=p903 lab=IIN}
-T {Dummies of the common-gate device, as in bdi} 280 660 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ proc at {pins name} {
 # ---- buses -------------------------------------------------------------
 
 set bus_x [expr {$amp_x1 + 2.0}]
-foreach net {VSS VDD IIN VDET G IB D VINT VDUMP INT INTB} {
+foreach net {VSS VDD IIN VDET IB D VINT VDUMP INT INTB AMP_OUT CG_GATE} {
     dict set bus $net $bus_x
     set bus_x [expr {$bus_x + 0.8}]
 }
@@ -53,7 +53,7 @@ set ports_x [expr {$bus_x + 0.6}]
 # ring and over on Metal3 to the bus of its net.
 set channel [expr {$amp_y1 + 1.8}]
 set taps {}
-foreach {pin net} {INP VDET INN IIN OUT G IB IB VDD VDD} {
+foreach {pin net} {INP VDET INN IIN OUT AMP_OUT IB IB VDD VDD} {
     lassign [at $amp $pin] x y
     ophlay::wire m4 $x $y $x $channel
     ophlay::via_stack m3 m4 $x $channel
@@ -67,7 +67,7 @@ lassign [ophlay::cell_box $cg_ring] cg_x0 cg_y0 cg_x1 cg_y1
 set cg_y [expr {$channel + 1.5 - $cg_y0}]
 set cg_pins [ophlay::block_place $cg_ring cg [expr {-$cg_x0}] $cg_y]
 dict lappend taps D [at $cg_pins D1] [at $cg_pins D2]
-dict lappend taps G [at $cg_pins G]
+dict lappend taps CG_GATE [at $cg_pins G]
 dict lappend taps IIN [at $cg_pins IIN]
 
 # ---- shutter and inverter ----------------------------------------------
@@ -166,9 +166,13 @@ ophlay::via_stack m1 m4 $vss_x $edge_y
 set spans [ophlay::bus_route $taps $bus [dict create VSS [list $edge_y $join_y]]]
 
 # ---- ports -------------------------------------------------------------
+# The op-amp output and the common-gate gate stay apart here and are joined
+# in the parent, so that a bench can break the loop between them. Their
+# buses are the rightmost two, so that their port lines, which run on to
+# the right edge, meet no tap line of a bus further right.
 
 set pins {}
-foreach net {IIN VDET VINT VDUMP INT IB VDD} {
+foreach net {IIN VDET AMP_OUT CG_GATE VINT VDUMP INT IB VDD} {
     set y [lindex [dict get $spans $net] 1]
     ophlay::wire m3 [dict get $bus $net] $y $ports_x $y
     lappend pins [list $net m3 [expr {$ports_x - 0.05}] $y]
@@ -181,12 +185,12 @@ set amp_lines [dict get [ophlay::netlist_devices [ophlay::path spice bdi_amp]] l
 foreach line $amp_lines {
     set mapped {}
     foreach word $line {
-        lappend mapped [string map {INP VDET INN IIN OUT G} $word]
+        lappend mapped [string map {INP VDET INN IIN OUT AMP_OUT} $word]
     }
     ophlay::block_device $mapped
 }
 foreach line {
-    "XMCG D G IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=8"
+    "XMCG D CG_GATE IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=8"
     "XMDUMMY IIN IIN IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=2"
     "XMI1 INTB INT VDD VDD sg13_hv_pmos w=10u l=0.4u ng=1 m=1"
     "XMI2 INTB INT VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1"
@@ -197,7 +201,7 @@ foreach line {
 } {
     ophlay::block_device $line
 }
-ophlay::block_end {IIN VDET VINT VDUMP INT IB VDD VSS} $pins "cells/bdi.tcl"
+ophlay::block_end {IIN VDET AMP_OUT CG_GATE VINT VDUMP INT IB VDD VSS} $pins "cells/bdi.tcl"
 
 # ---- ring --------------------------------------------------------------
 

@@ -6,10 +6,16 @@ BDI input
 
 The buffered direct-injection input holds the detector node IIN at V_det and
 passes the detector current to the integration capacitor. ``bdi_amp`` compares
-IIN with VDET and drives the gate G of the common-gate PMOS XMCG, whose source
+IIN with VDET and drives the gate of the common-gate PMOS XMCG, whose source
 is IIN and whose drain D carries the detector current on to the shutter
 switches. The loop keeps IIN at VDET over the whole input range of 25 nA to
 50 uA.
+
+The op-amp output AMP_OUT and the gate CG_GATE of XMCG are two pins of
+``bdi``, joined in the parent, as the follower's loop is closed outside
+``follower``. A bench can therefore break the loop between them on the
+extracted cell. Every bench of this datasheet that holds ``bdi`` joins them
+on a net G of its own, except ``bdi_loop``, which puts its probe between them.
 
 XMCG is eight 8/1 units (64/1) in an n-well of its own that is tied to its
 source. The well tie removes the body effect, and the width keeps the
@@ -24,10 +30,11 @@ INTB.
 inversion. IB takes IB_BDI (20 nA) into the diode XMB1. XMT mirrors it into
 the 20 nA tail, and XMB2 mirrors it into the diode XMPB, whose bias line BP
 feeds the folding sources XM3 and XM4 at 30 nA each. These ratios draw about
-100 nA from VDD in all, against the plan's budget of 1 uA at tt. A plain
-ngspice operating point of the op-amp's cell netlist at tt, 2.5 V and 27 C,
-with both inputs at 1.8 V and the output held at 1.2 V, read 101.7 nA from
-VDD, IB_BDI included (cells of commit a719e43). No bench holds this figure.
+100 nA from VDD in all, against the plan's budget of 1 uA at tt. The bench
+``bdi_iq`` (section 4.4) holds the extracted op-amp with both inputs at 1.8 V
+and its output at 1.2 V, and ``signoff sim signoff/pixel_slice.toml bdi_iq
+--corner tt`` read 101.6 nA from VDD, IB_BDI included, at the commit that
+brings the two loop pins.
 The folding sources and their cascodes XM5 and XM6 share BP as a self-cascode.
 The wide, short cascodes need a much smaller gate-source voltage than the long
 sources below them, which leaves those sources a small drain voltage. The NMOS
@@ -65,7 +72,7 @@ Pin    Direction  Function
 =====  =========  ===========================================================
 INP    in         non-inverting input, VDET in ``bdi``
 INN    in         inverting input, the input node IIN in ``bdi``
-OUT    out        output, the common-gate gate G in ``bdi``
+OUT    out        output, AMP_OUT in ``bdi``
 IB     in         bias current into the diode XMB1, 20 nA
 VDD    supply     2.5 V nominal
 VSS    supply     ground and bulk of the NMOS devices
@@ -73,69 +80,82 @@ VSS    supply     ground and bulk of the NMOS devices
 
 The pins of ``bdi`` are listed below in the same order.
 
-=====  =========  ===========================================================
-Pin    Direction  Function
-=====  =========  ===========================================================
-IIN    inout      detector input node, held at VDET
-VDET   in         detector bias reference, 1.8 V
-VINT   inout      integration node, fed while INT is high
-VDUMP  inout      dump node near V_mid, fed while INT is low, sinking up to
-                  50 uA
-INT    in         high to integrate, low to dump
-IB     in         bias current of ``bdi_amp``, 20 nA
-VDD    supply     2.5 V nominal
-VSS    supply     ground and bulk of the NMOS devices
-=====  =========  ===========================================================
+=======  =========  =========================================================
+Pin      Direction  Function
+=======  =========  =========================================================
+IIN      inout      detector input node, held at VDET
+VDET     in         detector bias reference, 1.8 V
+AMP_OUT  out        op-amp output, joined to CG_GATE in the parent
+CG_GATE  in         gate of the common-gate device XMCG
+VINT     inout      integration node, fed while INT is high
+VDUMP    inout      dump node near V_mid, fed while INT is low, sinking up
+                    to 50 uA
+INT      in         high to integrate, low to dump
+IB       in         bias current of ``bdi_amp``, 20 nA
+VDD      supply     2.5 V nominal
+VSS      supply     ground and bulk of the NMOS devices
+=======  =========  =========================================================
 
 3. Devices
 ----------
 
-The devices of ``bdi_amp`` are listed below. All are thick-oxide devices of
-the kit with one finger. The bulk of every NMOS device is VSS and that of
-every PMOS device VDD. The internal nets TAIL, BP, FL, FR, X, NL and NR are
-labelled in the schematic.
+The devices of ``bdi_amp`` are listed below, as its schematic netlist holds
+them. All are thick-oxide devices of the kit with one finger, and the bulk of
+every NMOS device is VSS and that of every PMOS device VDD. The dummies are
+shorted as the layout draws them. The internal nets TAIL, BP, FL, FR, X, NL
+and NR are labelled in the schematic.
 
-======  ============  ======  ======  ===  =====  =====  ======  ===========================
-Device  Type          W (um)  L (um)  m    Drain  Gate   Source  Function
-======  ============  ======  ======  ===  =====  =====  ======  ===========================
-XMB1    sg13_hv_nmos  1       10      2    IB     IB     VSS     bias diode
-XMT     sg13_hv_nmos  1       10      2    TAIL   IB     VSS     tail source, 20 nA
-XMB2    sg13_hv_nmos  1       10      2    BP     IB     VSS     bias of BP, 20 nA
-XMPB    sg13_hv_pmos  1       10      4    BP     BP     VDD     PMOS bias diode
-XM3     sg13_hv_pmos  1       10      6    FL     BP     VDD     folding source, 30 nA
-XM4     sg13_hv_pmos  1       10      6    FR     BP     VDD     folding source, 30 nA
-XM1     sg13_hv_nmos  4       2       2    FL     INP    TAIL    input device
-XM2     sg13_hv_nmos  4       2       2    FR     INN    TAIL    input device
-XM5     sg13_hv_pmos  10      2       4    X      BP     FL      folding cascode
-XM6     sg13_hv_pmos  10      2       4    OUT    BP     FR      folding cascode
-XM7     sg13_hv_nmos  1       10      2    NL     X      VSS     mirror, diode side
-XM8     sg13_hv_nmos  10      2       4    X      X      NL      mirror cascode, diode side
-XM9     sg13_hv_nmos  1       10      2    NR     X      VSS     mirror, output side
-XM10    sg13_hv_nmos  10      2       4    OUT    X      NR      mirror cascode, output side
-======  ============  ======  ======  ===  =====  =====  ======  ===========================
+========  ============  ======  ======  ===  =====  =====  ======  =====  ===========================
+Device    Type          W (um)  L (um)  m    Drain  Gate   Source  Bulk   Function
+========  ============  ======  ======  ===  =====  =====  ======  =====  ===========================
+XMB1      sg13_hv_nmos  1       5       2    IB     IB     VSS     VSS    bias diode
+XMT       sg13_hv_nmos  1       5       2    TAIL   IB     VSS     VSS    tail source, 20 nA
+XMB2      sg13_hv_nmos  1       5       2    BP     IB     VSS     VSS    bias of BP, 20 nA
+XMPB      sg13_hv_pmos  1       5       4    BP     BP     VDD     VDD    PMOS bias diode
+XM3       sg13_hv_pmos  1       5       6    FL     BP     VDD     VDD    folding source, 30 nA
+XM4       sg13_hv_pmos  1       5       6    FR     BP     VDD     VDD    folding source, 30 nA
+XM1       sg13_hv_nmos  4       2       2    FL     INP    TAIL    VSS    input device
+XM2       sg13_hv_nmos  4       2       2    FR     INN    TAIL    VSS    input device
+XM5       sg13_hv_pmos  10      2       4    X      BP     FL      VDD    folding cascode
+XM6       sg13_hv_pmos  10      2       4    OUT    BP     FR      VDD    folding cascode
+XM7       sg13_hv_nmos  1       5       2    NL     X      VSS     VSS    mirror, diode side
+XM8       sg13_hv_nmos  10      2       4    X      X      NL      VSS    mirror cascode, diode side
+XM9       sg13_hv_nmos  1       5       2    NR     X      VSS     VSS    mirror, output side
+XM10      sg13_hv_nmos  10      2       4    OUT    X      NR      VSS    mirror cascode, output side
+XMDUMMY1  sg13_hv_nmos  1       5       4    VSS    VSS    VSS     VSS    dummies of XMB1, XMT, XMB2
+XMDUMMY2  sg13_hv_nmos  4       2       2    TAIL   TAIL   TAIL    VSS    dummies of the pair
+XMDUMMY3  sg13_hv_nmos  1       5       4    VSS    VSS    VSS     VSS    dummies of XM7 and XM9
+XMDUMMY4  sg13_hv_nmos  10      2       2    NL     NL     NL      VSS    dummies of XM8
+XMDUMMY5  sg13_hv_nmos  10      2       2    NR     NR     NR      VSS    dummies of XM10
+XMDUMMY6  sg13_hv_pmos  1       5       4    VDD    VDD    VDD     VDD    dummies of XMPB, XM3, XM4
+XMDUMMY7  sg13_hv_pmos  10      2       2    FL     FL     FL      VDD    dummies of XM5
+XMDUMMY8  sg13_hv_pmos  10      2       2    FR     FR     FR      VDD    dummies of XM6
+========  ============  ======  ======  ===  =====  =====  ======  =====  ===========================
 
 XCC is a ``cap_cmim`` of four 20 um by 20 um units from OUT to VSS.
 
 The devices of ``bdi`` are listed below. XAMP is an instance of ``bdi_amp``
-with INP on VDET, INN on IIN and OUT on G. The internal nets G, D and INTB are
-labelled in the schematic.
+with INP on VDET, INN on IIN and OUT on AMP_OUT. The internal nets D and INTB
+are labelled in the schematic.
 
-======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
-Device  Type          W (um)  L (um)  m    Drain  Gate   Source  Bulk   Function
-======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
-XMCG    sg13_hv_pmos  8       1       8    D      G      IIN     IIN    common-gate device
-XMI1    sg13_hv_pmos  1       0.4     1    INTB   INT    VDD     VDD    inverter
-XMI2    sg13_hv_nmos  1       0.45    1    INTB   INT    VSS     VSS    inverter
-XMS1    sg13_hv_nmos  10      0.45    1    D      INT    VINT    VSS    switch to VINT
-XMS2    sg13_hv_pmos  10      0.4     1    D      INTB   VINT    VDD    switch to VINT
-XMS3    sg13_hv_nmos  10      0.45    1    D      INTB   VDUMP   VSS    switch to VDUMP
-XMS4    sg13_hv_pmos  10      0.4     1    D      INT    VDUMP   VDD    switch to VDUMP
-======  ============  ======  ======  ===  =====  =====  ======  =====  =============================
+=======  ============  ======  ======  ===  =====  =======  ======  =====  =============================
+Device   Type          W (um)  L (um)  m    Drain  Gate     Source  Bulk   Function
+=======  ============  ======  ======  ===  =====  =======  ======  =====  =============================
+XMCG     sg13_hv_pmos  8       1       8    D      CG_GATE  IIN     IIN    common-gate device
+XMDUMMY  sg13_hv_pmos  8       1       2    IIN    IIN      IIN     IIN    dummies of XMCG
+XMI1     sg13_hv_pmos  10      0.4     1    INTB   INT      VDD     VDD    inverter
+XMI2     sg13_hv_nmos  10      0.45    1    INTB   INT      VSS     VSS    inverter
+XMS1     sg13_hv_nmos  10      0.45    1    D      INT      VINT    VSS    switch to VINT
+XMS2     sg13_hv_pmos  10      0.4     1    D      INTB     VINT    VDD    switch to VINT
+XMS3     sg13_hv_nmos  10      0.45    1    D      INTB     VDUMP   VSS    switch to VDUMP
+XMS4     sg13_hv_pmos  10      0.4     1    D      INT      VDUMP   VDD    switch to VDUMP
+=======  ============  ======  ======  ===  =====  =======  ======  =====  =============================
 
 The netlist of ``bdi`` that ``make netlists`` writes holds XAMP as an
 instance, followed by the ``.subckt`` of ``bdi_amp``, so that LVS can expand
-it against the flat extraction of the layout. A unit test holds both netlists
-to the device lists above and expands the instance.
+it against the flat extraction of the layout. ``tests/test_netlist.py``
+reads the two tables above and the sentences on XCC and XAMP, holds them to
+both netlists and expands the instance.
 
 4. Benches
 ----------
@@ -151,11 +171,12 @@ to the run folder, and ``benches/bdi_figures.py`` reads it after the run
 4.1 Loop gain
 ~~~~~~~~~~~~~
 
-``bdi_loop`` holds ``bdi_amp`` with a copy of the common-gate device, the
-switches and the inverter of ``bdi``, INT high and VINT at V_mid. The loop is
-broken between the op-amp output A and the gate G by a Tian probe, a voltage
-source Vprobe from A to G and a current source Iprobe into A. One AC run drives
-Vprobe and gives T_v = -v(A) / v(G). A second run drives Iprobe with 1 A and
+``bdi_loop`` holds the whole ``bdi``, with AMP_OUT on the bench net A and
+CG_GATE on G. INT is held high and VINT at V_mid, so that the detector current
+flows through XMCG and XMS1 and XMS2 into VINT, as in the integration phase.
+The loop is broken between A and G by a Tian probe, a voltage source Vprobe
+from A to G and a current source Iprobe into A. One AC run drives Vprobe and
+gives T_v = -v(A) / v(G). A second run drives Iprobe with 1 A and
 gives T_i = (1 - i) / i, where i is the current through Vprobe from A to G.
 The loop gain is T = (T_v T_i - 1) / (T_v + T_i + 2), from 1 Hz to 100 MHz at
 40 points a decade. The phase margin is 180 degrees plus the phase of T where
@@ -170,11 +191,12 @@ value printed is held to the row.
 4.2 Static input node and gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bdi_dc`` holds ``bdi`` with INT high. It steps the input current through 25
-values in equal ratios from 25 nA to 50 uA with VINT at each of V_low, V_mid
-and V_high, 75 operating points in all. At each point a 1 mHz AC run with the
-detector current as its source gives the magnitude of dV_G / dV_IIN, which is
-the op-amp's gain at that output voltage. The small-signal ratio is used
+``bdi_dc`` holds ``bdi`` with INT high and the loop closed on G. It steps
+the input current through 25 values in equal ratios from 25 nA to 50 uA with
+VINT at each of V_low, V_mid and V_high, 75 operating points in all. At each
+point a 1 mHz AC run with the detector current as its source gives the
+magnitude of dV_G / dV_IIN, which is the op-amp's gain at that output
+voltage. The small-signal ratio is used
 because the differences of neighbouring DC points scatter at ngspice's
 tolerances. The figures are listed below.
 
@@ -190,19 +212,19 @@ Figure             Value                                                   Unit
 4.3 Integration
 ~~~~~~~~~~~~~~~
 
-``bdi_int`` holds ``bdi`` with C_det = 2 pF and the capacitor on VINT, an
-ideal capacitor of ``cint`` scaled by the kit's MIM corner (``cap_carea``
-over its typical 1.5 fF/um2). Each run starts from an operating point with
-INT low, so D is on VDUMP and the op-amp is settled, and with VINT held at
-V_low. INT then rises for 100 ns x 2^k, measured between the 50% points of its
-edges, and the run ends where its fall begins. The input node is read there,
-before the shutter opens, because the fall of INT kicks the input node through
-the switches (8.6 mV at ff and 25 nA after extraction), and the loop restores
-it long before the next frame. A run that ended at the 50% point of the fall
-read part of that kick, by an amount that the time step decided. Nine currents are spread
-evenly over each of k = 0 and k = 1, from the current that lifts the capacitor
-to V_mid + 2% of the swing to the one that lifts it to V_high - 2%, or to
-50 uA in k = 0. One more run integrates 25 nA for 204.8 us.
+``bdi_int`` holds ``bdi`` with the loop closed on G, C_det = 2 pF and the
+capacitor on VINT, an ideal capacitor of ``cint`` scaled by the kit's MIM
+corner (``cap_carea`` over its typical 1.5 fF/um2). Each run starts from an
+operating point with INT low, so D is on VDUMP and the op-amp is settled, and
+with VINT held at V_low. INT then rises for 100 ns x 2^k, measured between the
+50% points of its edges, and the run ends where its fall begins. The input node
+is read there, before the shutter opens, because the fall of INT kicks the
+input node through the switches (``bdi_kick``, section 4.4), and the loop
+restores it long before the next frame. A run that ended at the 50% point of
+the fall read part of that kick, by an amount that the time step decided. Nine
+currents are spread evenly over each of k = 0 and k = 1, from the current that
+lifts the capacitor to V_mid + 2% of the swing to the one that lifts it to
+V_high - 2%, or to 50 uA in k = 0. One more run integrates 25 nA for 204.8 us.
 
 The charge left on C_det by a run is C_det times the rise of IIN from the start
 to the end of integration. It is expressed in mantissa LSB, C (V_sw / 2) / 256
@@ -222,6 +244,28 @@ Figure             Value                                                   Unit
 ``inj_total_lsb``  largest charge left on C_det in any run                 LSB
 =================  ======================================================  ====
 
+4.4 Supply current and kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two more benches print figures that no row holds. ``bdi_iq`` holds
+``bdi_amp`` alone in an operating point, with both inputs on VDET at 1.8 V
+and the output held at 1.2 V by a voltage source, inside the gate range of
+``bdi_dc``. It prints ``iq_na``, the current drawn from VDD with IB_BDI
+included, and ``out_na``, the current that the output source takes.
+
+``bdi_kick`` repeats the longest run of ``bdi_int``, 25 nA for 204.8 us with
+C_det = 2 pF, and carries it on for 100 us past the fall of INT, which begins
+at 204.81 us and ends 1 ns later, with a time step of at most 50 ns. It reads
+IIN where the fall begins, at its 50% point, where it ends and 100 us later.
+``kick_mv`` is the first reading less the third, ``dip_mv`` the first less
+the lowest IIN within 1 us of the start of the fall, and ``left_mv`` the first
+less the fourth. The readings are written at fixed times in the deck, because
+ngspice rounds a time held in a variable to six digits.
+
+Both are listed as benches of the sign-off configuration, so that ``signoff
+sim`` runs them on the extracted cells at any corner. No row uses them, so
+``signoff run`` leaves them out and notes them as not run.
+
 5. Schematic figures
 --------------------
 
@@ -232,7 +276,7 @@ the specification.
 ====================  ========================  ===============  ====================
 Row                   Figure                    Limit            Cell
 ====================  ========================  ===============  ====================
-bdi_phase_margin      ``bdi_loop.pm_deg``       at least 45 deg  ``bdi_amp``
+bdi_phase_margin      ``bdi_loop.pm_deg``       at least 45 deg  ``bdi``
 bdi_gain              ``bdi_dc.gain_db``        at least 50 dB   ``bdi``
 bdi_static_move       ``bdi_dc.vin_static_mv``  at most 5 mV     ``bdi``
 bdi_frozen_move       ``bdi_int.vin_move_mv``   at most 15 mV    ``bdi``
@@ -243,8 +287,13 @@ The figures of this section were printed at commit fd08ab0 by
 ``signoff sim signoff/pixel_slice.toml BENCH --schematic --corner C`` for each
 of the three benches and the corners of the specification table (tt at 2.5 V
 and 27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with
-the MIM at bcs). Every row is met on the schematics at every corner. The
-figures after extraction are in section 7.
+the MIM at bcs). The loop was then closed inside ``bdi``, and ``bdi_loop``
+held a schematic copy of its devices. At the commit that brings the two loop
+pins the same command for ``bdi_loop``, which now holds the schematic of
+``bdi``, printed the same margins and unity-gain frequencies to the digits
+given below, and ``bdi_dc`` and ``bdi_int`` were not run again on the
+schematics. Every row is met on the schematics at every corner. The figures
+after extraction are in section 7.
 
 The phase margins and unity-gain frequencies of ``bdi_loop`` over its four
 cases (25 nA with C_det of 0.5, 1 and 2 pF, and 50 uA with 1 pF) are listed
@@ -289,14 +338,15 @@ bend after the best-fit line stays under 0.04 LSB.
 ``make pm-check`` (``scripts/pm_check.py``) checks the probe against a loop
 broken the classical way, at 25 nA with C_det = 2 pF at the typical corner. It
 runs ``bdi_loop`` itself with the kit's tt models, 2.5 V and 27 C, and takes
-the probe's margin for that case. It then replaces the probe by a 1 TH
-inductor from A to G and a 1 kF capacitor from G to a 1 V AC source. The
-inductor keeps the operating point, and from the 1 Hz start of the sweep
-upward its impedance stays far above the op-amp's output resistance. A plain
-AC run gives T = -v(A) / v(G) and the margin of the broken loop. The check
-passes when the two margins lie within 3 deg. The broken loop leaves the
-gate's load off the op-amp output, which the probe keeps, so the two differ a
-little. The run of ``make pm-check`` at commit fd08ab0 printed the line below.
+the probe's margin for that case. It then replaces the probe by a 1 TH inductor
+from A (AMP_OUT) to G (CG_GATE) and a 1 kF capacitor from G to a 1 V AC source.
+The inductor keeps the operating point, and from the 1 Hz start of the sweep
+upward its impedance stays far above the op-amp's output resistance. A plain AC
+run gives T = -v(A) / v(G) and the margin of the broken loop. The check passes
+when the two margins lie within 3 deg. The broken loop leaves the gate's load
+off the op-amp output, which the probe keeps, so the two differ a little. The
+run of ``make pm-check`` at commit fd08ab0 printed the line below, and the run
+at the commit that brings the two loop pins printed it again unchanged.
 
 .. code-block:: text
 
@@ -313,7 +363,9 @@ r_o4 in parallel with r_o2, and the NMOS branch is
 r_o10 + r_o9 + (g_m10 + g_mb10) r_o10 r_o9. The static movement by hand is the
 gate swing times the mean of the reciprocal gains at its two ends. The check
 passes when both bench figures lie within 0.70 to 1.30 of the hand values. The
-run of ``make static-check`` at commit fd08ab0 printed the line below.
+run of ``make static-check`` at commit fd08ab0 printed the line below, and the
+run at the commit that brings the two loop pins, which reads the gate on the
+bench net G, printed it again unchanged.
 
 .. code-block:: text
 
@@ -354,36 +406,57 @@ OUT bus. Every net runs on Metal3 from its pins to one Metal4 bus right of the
 parts. ``bdi`` places ``bdi_amp``, the eight 8/1 units of XMCG as
 ``ophlay::mirror -dev sg13_hv_pmos -w 8 -l 1 -ratio 4:4 -diode 0 -dummies 1``
 in an ntap ring on IIN, and the six switch and inverter units above it, the
-PMOS ones in an n-well of their own tied to VDD. The cells are 8504 um2
-(``bdi_amp``) and 15361 um2 (``bdi``), signoff's ``area_um2``. No compaction
+PMOS ones in an n-well of their own tied to VDD. The op-amp output and the
+gate of XMCG run on buses of their own, the two rightmost, and leave the cell
+on Metal3 as the ports AMP_OUT and CG_GATE. The cells are 8504 um2
+(``bdi_amp``) and 15490 um2 (``bdi``), signoff's ``area_um2``. No compaction
 was tried.
 
-The figures below come from ``signoff run signoff/pixel_slice.toml`` at commit
-fd08ab0 on the extracted cells. LVS held both cells to their xschem
-schematics, and the kit's KLayout LVS deck passed both. Every own row is met
-at every corner.
+At the commit that brings the two loop pins, ``signoff run
+signoff/pixel_slice.toml --only drc,lvs,pex`` passed both cells, with LVS
+matching 31 devices and 10 ports of ``bdi`` to its xschem schematic, and
+``make klayout-lvs`` passed both with the kit's KLayout LVS deck. The figures
+below were printed at that commit by ``signoff sim signoff/pixel_slice.toml
+BENCH --corner C`` on the extracted cells, for each of the three benches at
+each corner. ``bdi_loop`` now holds the whole extracted ``bdi``, so the well
+and source capacitance of XMCG loads the input node. Every own row is met at
+every corner.
 
 ======  =====================  ==========  ============  ===========  ============
 Corner  Phase margin           gain        vin_static    vin_move     inj_lsb
 ======  =====================  ==========  ============  ===========  ============
-tt      65.04 to 85.35 deg     78.38 dB    0.0513 mV     3.08 mV      0.0282 LSB
-ss      66.44 to 85.71 deg     76.73 dB    0.0715 mV     3.56 mV      0.0323 LSB
-ff      63.18 to 84.80 deg     78.84 dB    0.0387 mV     2.76 mV      0.0148 LSB
+tt      64.66 to 85.20 deg     78.38 dB    0.0513 mV     2.97 mV      0.0282 LSB
+ss      66.08 to 85.58 deg     76.73 dB    0.0715 mV     3.47 mV      0.0327 LSB
+ff      62.80 to 84.64 deg     78.84 dB    0.0387 mV     2.63 mV      0.0147 LSB
 ======  =====================  ==========  ============  ===========  ============
 
 The rows and their limits are bdi_phase_margin (at least 45 deg),
 bdi_gain (at least 50 dB), bdi_static_move (at most 5 mV), bdi_frozen_move (at
-most 15 mV) and bdi_injection (at most 0.3 LSB). The least margin is 18.2 deg
-above its row and the greatest movement 11.4 mV below its row.
+most 15 mV) and bdi_injection (at most 0.3 LSB). The least margin, 25 nA with
+C_det = 2 pF at ff, is 17.8 deg above its row, and the greatest movement 11.5
+mV below its row. The unity-gain frequencies of ``bdi_loop`` span 17.6 to 19.0
+kHz at tt, 13.4 to 14.3 kHz at ss and 25.2 to 27.4 kHz at ff. Case by case
+the margins lie 1.5 to 2.3 deg below those of the schematic in section 5. At
+commit fd08ab0, when the bench held the extracted ``bdi_amp`` with a schematic
+XMCG, the least margin read 63.18 deg, 0.38 deg above the 62.80 deg that the
+whole extracted ``bdi`` gives.
 
-The fall of INT at the end of integration kicks the input node through the
-switches. The ``bdi_int`` deck of that run, rerun in ngspice on its extracted
-cells at ff and 25 nA with a 50 ns step around the edge, read 1.80002 V where the fall begins, 1.79958 V halfway down
-it and 1.79145 V when it ends, a kick of 8.6 mV that the loop restores before
-the next frame. The bench reads the node where the fall begins, as section 4.3
-says.
+The benches of section 4.4 were run in the same way at the same commit. Their
+figures are listed below.
 
-Note that ``bdi_loop`` holds ``bdi_amp`` alone as a cell. Its common-gate
-device and switches are schematic devices of the bench, so the extracted well
-and source capacitance of XMCG does not load the input node in that bench. The
-range of C_det from 0.5 pF to 2 pF is meant to cover it.
+======  ========  =========  ==========  =========  ===================
+Corner  iq_na     kick_mv    dip_mv      left_mv    IIN before the edge
+======  ========  =========  ==========  =========  ===================
+tt      101.6 nA  1.40 mV    6.95 mV     0.12 mV    1.80002 V
+ss      100.7 nA  0.15 mV    5.57 mV     0.14 mV    1.80001 V
+ff      103.3 nA  8.32 mV    8.57 mV     0.10 mV    1.80002 V
+======  ========  =========  ==========  =========  ===================
+
+The op-amp draws about 100 nA at every corner, with IB_BDI included. At ff
+``bdi_kick`` read 1.80002 V where the fall of INT begins, 1.79958 V at its 50%
+point and 1.79170 V where it ends. The node reaches its lowest point within
+1.4 ns after the end of the fall at every corner, so ``dip_mv`` is the larger
+figure and ``kick_mv`` depends on where in the edge the node is read. 100 us
+later the loop has brought the node back to within 0.14 mV of where it
+started. ``bdi_int`` reads the node where the fall begins, as section 4.3
+says, so none of the kick reaches its figures.

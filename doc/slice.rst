@@ -41,7 +41,10 @@ Cell             Function                                       Built from      
 ``bdi``          common-gate PMOS of four to ten 8/1 units in   the above             drawn
                  an n-well tied to its source, shutter
                  switches that steer the current to the
-                 capacitor or to VDUMP, and ``bdi_amp``
+                 capacitor or to VDUMP, and ``bdi_amp``, with
+                 the op-amp output (AMP_OUT) and the
+                 common-gate gate (CG_GATE) on two pins that
+                 the parent joins
 ``cint``         integration capacitor                          capbank               drawn
 ``dis_source``   cascoded NMOS discharge current source with    mirror, ring          drawn
                  complementary switches and bias decoupling
@@ -159,8 +162,9 @@ with the specification row that each figure is held to.
      - one sweep a corner
      - runs on the extracted cell
    * - ``bdi_loop``
-     - loop gain of ``bdi_amp`` and the common-gate device by a probe at the
-       op-amp output, 25 nA with C_det of 0.5, 1 and 2 pF and 50 uA with 1 pF
+     - loop gain of the extracted ``bdi`` by a probe between its pins
+       AMP_OUT and CG_GATE, 25 nA with C_det of 0.5, 1 and 2 pF and 50 uA
+       with 1 pF
      - ``pm_deg`` (bdi_phase_margin)
      - one run a corner
      - runs on the extracted cell

@@ -57,7 +57,7 @@ def hand_gain(values):
 
 def read_point(output):
     """The gate voltage and the devices' small-signal figures of one run."""
-    gate = spice_run.printed(output, "v(xdut.g)")
+    gate = spice_run.printed(output, "v(g)")
     values = {(device, figure): spice_run.printed(output, name(device, figure))
               for device in DEVICES for figure in FIGURES}
     return gate, values
@@ -71,7 +71,7 @@ def operating_point(lines, row):
         f"alter @vvint[dc] = {row['level']!r}",
         f"alter @iin[dc] = {row['current']!r}",
         "op",
-        "print v(xdut.g)",
+        "print v(g)",
         *(f"print {name(device, figure)}" for device in DEVICES for figure in FIGURES),
         "quit",
         ".endc",

@@ -233,7 +233,7 @@ BDI_AMP = sorted([
 ])
 
 BDI_OWN = sorted([
-    "D G IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=8",
+    "D CG_GATE IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=8",
     "IIN IIN IIN IIN sg13_hv_pmos w=8u l=1u ng=1 m=2",
     "INTB INT VDD VDD sg13_hv_pmos w=10u l=0.4u ng=1 m=1",
     "INTB INT VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1",
@@ -289,9 +289,9 @@ def test_bdi_amp_circuit(project):
 
 def test_bdi_circuit(project):
     circuits = subcircuits((project / "xschem" / "bdi.spice").read_text())
-    assert circuits["bdi"][0] == "IIN VDET VINT VDUMP INT IB VDD VSS".split()
+    assert circuits["bdi"][0] == "IIN VDET AMP_OUT CG_GATE VINT VDUMP INT IB VDD VSS".split()
     amp = [words for words in circuits["bdi"][1] if words[-1] == "bdi_amp"]
-    assert [words[1:] for words in amp] == [["VDET", "IIN", "G", "IB", "VDD", "VSS", "bdi_amp"]], amp
+    assert [words[1:] for words in amp] == [["VDET", "IIN", "AMP_OUT", "IB", "VDD", "VSS", "bdi_amp"]], amp
     assert devices([words for words in circuits["bdi"][1] if words[-1] != "bdi_amp"]) == BDI_OWN
 
 
@@ -303,7 +303,7 @@ def test_bdi_flattens_through_its_op_amp(project):
     flat = flattened(circuits, "bdi")
     names = [words[0] for words in flat]
     assert len(names) == len(set(names)) == len(BDI_AMP) + len(BDI_OWN)
-    outside = {"INP": "VDET", "INN": "IIN", "OUT": "G", "IB": "IB", "VDD": "VDD", "VSS": "VSS"}
+    outside = {"INP": "VDET", "INN": "IIN", "OUT": "AMP_OUT", "IB": "IB", "VDD": "VDD", "VSS": "VSS"}
     expected = []
     for line in BDI_AMP:
         words = line.split()
@@ -313,22 +313,149 @@ def test_bdi_flattens_through_its_op_amp(project):
     assert inside == sorted(expected)
 
 
-def test_bdi_loop_holds_the_input_devices_of_bdi(project):
+def test_bdi_loop_breaks_the_loop_between_the_pins_of_bdi(project):
     deck = (project / "benches" / "bdi_loop.spice").read_text()
-    top = [line.split() for line in deck.split("\n.control")[0].splitlines()
-           if line[:2] == "XM"]
-    assert devices(top) == BDI_OWN
-    assert re.search(r"(?m)^xdut VDET IIN A IB VDD VSS bdi_amp$", deck), deck
+    top = deck.split("\n.control")[0].split("\n.subckt")[0]
+    assert not re.search(r"(?m)^XM", top), top
+    assert re.search(r"(?m)^xdut IIN VDET A G VINT VDUMP INT IB VDD VSS bdi$", deck), deck
     assert re.search(r"(?m)^Vprobe A G dc 0 ac 1$", deck), deck
     assert re.search(r"(?m)^Iprobe 0 A dc 0 ac 0$", deck), deck
 
 
-@pytest.mark.parametrize("bench", ["bdi_dc", "bdi_int"])
-def test_bdi_benches_hold_bdi(project, bench):
+@pytest.mark.parametrize("bench", ["bdi_dc", "bdi_int", "bdi_kick"])
+def test_bdi_benches_close_the_loop_outside_the_cell(project, bench):
     deck = (project / "benches" / f"{bench}.spice").read_text()
-    assert re.search(r"(?m)^xdut IIN VDET VINT VDUMP INT IB VDD VSS bdi$", deck), deck
+    assert re.search(r"(?m)^xdut IIN VDET G G VINT VDUMP INT IB VDD VSS bdi$", deck), deck
     assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
     assert re.search(r"(?m)^Iin VSS IIN ", deck), deck
+
+
+def test_bdi_iq_holds_the_op_amp_with_its_output_held(project):
+    deck = (project / "benches" / "bdi_iq.spice").read_text()
+    assert re.search(r"(?m)^xdut VDET VDET OUT IB VDD VSS bdi_amp$", deck), deck
+    assert re.search(r"(?m)^Vout OUT VSS \{vout\}$", deck), deck
+    assert re.search(r"(?m)^Ibias VDD IB \{ibdi\}$", deck), deck
+
+
+# ---- datasheet device tables -------------------------------------------
+# The device tables of the BDI datasheet are read and held to the
+# schematic netlists, so that they cannot drift from what is drawn.
+
+DATASHEET = ROOT / "doc" / "bdi.rst"
+NUMBERS = {"one": 1, "two": 2, "three": 3, "four": 4, "five": 5, "six": 6, "eight": 8}
+
+
+def simple_tables(text):
+    """Every simple reStructuredText table as a list of rows, each a list
+    of cells. A line with its first cell empty continues the row above."""
+    lines = text.splitlines()
+    tables, index = [], 0
+    while index < len(lines):
+        border = lines[index]
+        if not re.fullmatch(r"=+( +=+)+", border):
+            index += 1
+            continue
+        spans = [match.span() for match in re.finditer(r"=+", border)]
+        rows, seen = [], 1
+        index += 1
+        while index < len(lines) and seen < 3:
+            line = lines[index]
+            if line == border:
+                seen += 1
+            elif line.strip():
+                cells = [line[start:None if column == len(spans) - 1 else end].strip()
+                         for column, (start, end) in enumerate(spans)]
+                if cells[0] or not rows:
+                    rows.append(cells)
+                else:
+                    rows[-1] = [f"{old} {new}".strip() for old, new in zip(rows[-1], cells)]
+            index += 1
+        if seen < 3:
+            raise ValueError(f"a table at line {index} is not closed")
+        tables.append(rows)
+    return tables
+
+
+def device_tables(text):
+    """The device tables, each as {name: row by column heading}."""
+    found = []
+    for rows in simple_tables(text):
+        if rows[0][:2] == ["Device", "Type"]:
+            found.append({row[0]: dict(zip(rows[0], row)) for row in rows[1:]})
+    return found
+
+
+def mos_devices(elements):
+    """{name as the datasheet gives it: row} of the MOS lines of a
+    netlist. The LVS netlist names MB1 as MMB1, the simulation one XMB1."""
+    devices = {}
+    for words in elements:
+        if words[0][0] not in "Mm":
+            continue
+        params = dict(word.split("=") for word in words[6:])
+        devices["X" + words[0][1:]] = {
+            "Type": words[5], "W (um)": params["w"].rstrip("u"), "L (um)": params["l"].rstrip("u"),
+            "m": params["m"], "Drain": words[1], "Gate": words[2], "Source": words[3], "Bulk": words[4]}
+    return devices
+
+
+def table_differences(table, devices):
+    differences = sorted(set(table) ^ set(devices))
+    for name in set(table) & set(devices):
+        for column, value in devices[name].items():
+            shown = table[name].get(column)
+            same = shown == value
+            if column in ("W (um)", "L (um)") and shown is not None:
+                same = float(shown) == float(value)
+            if not same:
+                differences.append(f"{name} {column}: table {shown}, netlist {value}")
+    return differences
+
+
+def test_bdi_datasheet_device_tables(project):
+    text = DATASHEET.read_text()
+    tables = device_tables(text)
+    assert len(tables) == 2, f"{len(tables)} device tables in the datasheet, not two"
+    for table, cell in zip(tables, ["bdi_amp", "bdi"]):
+        circuits = subcircuits((project / "xschem" / f"{cell}.spice").read_text())
+        assert table_differences(table, mos_devices(circuits[cell][1])) == []
+
+    circuits = subcircuits((project / "xschem" / "bdi_amp.spice").read_text())
+    capacitor = [words for words in circuits["bdi_amp"][1] if words[0][0] in "Cc"]
+    said = re.search(r"XCC is a ``(\S+)`` of (\w+) (\S+) um by (\S+) um units from (\w+) to (\w+)\.",
+                     " ".join(text.split()))
+    assert said, "the datasheet does not describe XCC"
+    kind, count, width, length, top, bottom = said.groups()
+    assert [words[1:] for words in capacitor] == [
+        [top, bottom, kind, f"w={width}u", f"l={length}u", f"m={NUMBERS[count]}"]]
+
+    circuits = subcircuits((project / "xschem" / "bdi.spice").read_text())
+    amp = [words for words in circuits["bdi"][1] if words[-1] == "bdi_amp"]
+    said = re.search(r"XAMP is an instance of ``bdi_amp`` with INP on (\w+), INN on (\w+) and OUT on (\w+)",
+                     " ".join(text.split()))
+    assert said, "the datasheet does not describe XAMP"
+    assert [words[1:4] for words in amp] == [list(said.groups())]
+
+
+def test_datasheet_table_with_a_wrong_length_is_caught():
+    table = device_tables(DATASHEET.read_text())[0]
+    netlist = {name: {column: row[column] for column in
+                      ("Type", "W (um)", "L (um)", "m", "Drain", "Gate", "Source", "Bulk")}
+               for name, row in table.items()}
+    assert table_differences(table, netlist) == []
+    netlist["XMB1"] = netlist["XMB1"] | {"L (um)": "10"}
+    del netlist["XM10"]
+    assert table_differences(table, netlist) == [
+        "XM10", f"XMB1 L (um): table {table['XMB1']['L (um)']}, netlist 10"]
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("======  ====\nDevice  Type\n======  ====\nXM1     nmos\n", "is not closed"),
+])
+def test_datasheet_table_unclosed(text, expected):
+    with pytest.raises(ValueError, match=expected):
+        simple_tables(text)
+
 
 # The follower must netlist to this circuit, device names aside, with
 # the shorted dummies that its layout draws.

@@ -106,7 +106,8 @@ def test_bad_limits(tmp_path, limits, expected):
 def test_bdi_loop_bench(tmp_path):
     netlisted = subprocess.run(
         ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "bdi_amp.sch"), str(ROOT / "benches" / "bdi_loop.sch")],
+         str(ROOT / "xschem" / "bdi_amp.sch"), str(ROOT / "xschem" / "bdi.sch"),
+         str(ROOT / "benches" / "bdi_loop.sch")],
         capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
     assert netlisted.returncode == 0, netlisted.stdout
     status, line = run(tmp_path, tmp_path / "build" / "benches" / "bdi_loop.spice")

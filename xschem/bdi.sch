@@ -6,18 +6,21 @@ S {}
 E {}
 C {iopin.sym} -700 -300 0 0 {name=p1 lab=IIN}
 C {ipin.sym} -700 -260 0 0 {name=p2 lab=VDET}
-C {iopin.sym} -700 -220 0 0 {name=p3 lab=VINT}
-C {iopin.sym} -700 -180 0 0 {name=p4 lab=VDUMP}
-C {ipin.sym} -700 -140 0 0 {name=p5 lab=INT}
-C {ipin.sym} -700 -100 0 0 {name=p6 lab=IB}
-C {iopin.sym} -700 -60 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -700 -20 0 0 {name=p8 lab=VSS}
+C {opin.sym} -700 -220 0 0 {name=p13 lab=AMP_OUT}
+C {ipin.sym} -700 -180 0 0 {name=p14 lab=CG_GATE}
+C {iopin.sym} -700 -140 0 0 {name=p3 lab=VINT}
+C {iopin.sym} -700 -100 0 0 {name=p4 lab=VDUMP}
+C {ipin.sym} -700 -60 0 0 {name=p5 lab=INT}
+C {ipin.sym} -700 -20 0 0 {name=p6 lab=IB}
+C {iopin.sym} -700 20 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -700 60 0 0 {name=p8 lab=VSS}
 T {Buffered direct-injection input} -700 -420 0 0 0.3 0.3 {}
+T {AMP_OUT and CG_GATE are joined in the parent, so that a bench can break the loop there} -700 -380 0 0 0.2 0.2 {}
 C {bdi_amp.sym} -300 0 0 0 {name=XAMP}
 C {lab_pin.sym} -380 -40 0 0 {name=l1 lab=VDET}
 C {lab_pin.sym} -380 0 0 0 {name=l2 lab=IIN}
 C {lab_pin.sym} -380 40 0 0 {name=l3 lab=IB}
-C {lab_pin.sym} -220 0 0 1 {name=l4 lab=G}
+C {lab_pin.sym} -220 0 0 1 {name=l4 lab=AMP_OUT}
 C {lab_pin.sym} -300 -100 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} -300 100 0 1 {name=l6 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MCG
@@ -29,7 +32,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=D}
-C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=G}
+C {lab_pin.sym} -20 -200 0 0 {name=l8 lab=CG_GATE}
 C {lab_pin.sym} 20 -230 0 1 {name=l9 lab=IIN}
 C {lab_pin.sym} 20 -200 0 1 {name=l10 lab=IIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MI1
