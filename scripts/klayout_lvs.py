@@ -24,6 +24,7 @@ DECK_SCRIPT  = "run_lvs.py"
 DECK_GLOBALS = "rule_decks/globals.lvs"
 PENDING_KEY  = "klayout_lvs"
 TIMEOUT      = 600
+JOBS         = 2
 
 MATCH    = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
@@ -299,6 +300,12 @@ def judge(cell, schematic, gds, folder, deck, rows):
 
 # ---- all cells ---------------------------------------------------------
 
+def workers(text):
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise Failure(f"--jobs {text!r} is not a positive whole number")
+    return int(text)
+
+
 def main():
     parser = argparse.ArgumentParser(description="The kit's KLayout LVS deck on every listed cell")
     parser.add_argument("config", nargs="?", default=str(ROOT / "signoff/pixel_slice.toml"))
@@ -306,13 +313,14 @@ def main():
     parser.add_argument("--build", default=os.environ.get("OPHLAY_BUILD", "build"))
     parser.add_argument("--run", default=None)
     parser.add_argument("--pending", default=str(ROOT / "signoff/pending"))
-    parser.add_argument("--jobs", type=int, default=min(os.cpu_count() or 1, 8))
+    parser.add_argument("--jobs", default=str(JOBS))
     arguments = parser.parse_args()
 
     root = pathlib.Path(arguments.root)
     build = resolve(root, arguments.build)
     run = resolve(root, arguments.run) if arguments.run else build / "klayout_lvs"
     try:
+        jobs = workers(arguments.jobs)
         cells = listed_cells(arguments.config, root)
         rows = pending_rows(arguments.pending)
         deck = find_deck()
@@ -322,12 +330,13 @@ def main():
 
     shutil.rmtree(run, ignore_errors=True)
     counts = {"PASS": 0, "FAIL": 0, "PENDING": 0}
-    with concurrent.futures.ThreadPoolExecutor(max(arguments.jobs, 1)) as pool:
-        jobs = [pool.submit(judge, cell, schematic, build / "gds" / f"{cell}.gds",
-                            run / cell, deck, rows)
-                for cell, schematic in cells.items()]
-        for job in jobs:
-            verdict, text = job.result()
+    print(f"klayout lvs: {len(cells)} cells, {jobs} at a time", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(judge, cell, schematic, build / "gds" / f"{cell}.gds",
+                               run / cell, deck, rows)
+                   for cell, schematic in cells.items()]
+        for future in futures:
+            verdict, text = future.result()
             counts[verdict] += 1
             print(f"klayout lvs: {verdict} {text}", flush=True)
 

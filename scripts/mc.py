@@ -23,9 +23,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import comparator_figures  # noqa: E402
 import bdi_figures  # noqa: E402
 
-CELL   = "mant_comp"
-FIGURE = "offset.vos_mv"
+CELL          = "mant_comp"
+FIGURE        = "offset.vos_mv"
+FIGURES       = ("vos_mv", "lag_mv")
 LEAST_SAMPLES = 2
+JOBS          = 2
 
 
 # ---- configuration -----------------------------------------------------
@@ -98,6 +100,20 @@ def bench_body(deck_text):
     return kept
 
 
+# The bench's own DC sweep, which gives the ramp's lag, runs only where it
+# is read: here and in the offset check.
+SWEEP_OFF = ".csparam dc_sweep = 0"
+SWEEP_ON  = ".csparam dc_sweep = 1"
+
+
+def with_sweep(lines):
+    """The deck with its own DC sweep turned on."""
+    found = [index for index, line in enumerate(lines) if line.strip() == SWEEP_OFF]
+    if len(found) != 1:
+        raise Failure(f"the deck holds {len(found)} lines '{SWEEP_OFF}', not one")
+    return lines[:found[0]] + [SWEEP_ON] + lines[found[0] + 1:]
+
+
 def sample_deck(seed, library, temp, vdd, params_path, cell_path, body):
     return [
         f"* offset sample {seed}",
@@ -124,10 +140,19 @@ def run_sample(job):
         figures = comparator_figures.offset_figures(pathlib.Path(folder))
     except (Failure, bdi_figures.Failure) as failure:
         return seed, None, str(failure)
+    absent = [name for name in FIGURES if name not in figures]
+    if absent:
+        return seed, None, f"the bench's figures hold no {', '.join(absent)}"
     return seed, figures, ""
 
 
 # ---- statistics --------------------------------------------------------
+
+def workers(text):
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise Failure(f"--jobs {text!r} is not a positive whole number")
+    return int(text)
+
 
 def statistics(values):
     """(mean, sigma, least, greatest), sigma with n - 1."""
@@ -142,13 +167,18 @@ def statistics(values):
 
 # ---- report ------------------------------------------------------------
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+# Read before anything is written, so that the run's own files do not
+# mark the tree as changed.
+def commit(root):
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True)
+    except OSError:
         return "an unknown commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    if done.returncode != 0 or status.returncode != 0:
+        return "an unknown commit"
+    return done.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def histogram(values, path, title, cache):
@@ -167,14 +197,14 @@ def histogram(values, path, title, cache):
     pyplot.close(figure)
 
 
-def report(path, image, block, count, library, temp, vdd, netlist, kind, rows, failed, command):
+def report(path, image, stamp, count, library, temp, vdd, netlist, kind, rows, failed, command):
     lines = [
         "Mantissa comparator offset over mismatch samples",
         "================================================",
         "",
         f"``{command}`` ran the ``offset`` bench on the {kind} netlist of",
         f"``{CELL}`` (``{netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist}``)",
-        f"at commit {commit()}, with the kit's ``mos_{library}`` models at",
+        f"at commit {stamp}, with the kit's ``mos_{library}`` models at",
         f"{temp} C and {vdd} V, one ngspice run and one folder a sample, seeds 1 to {count}.",
         "",
     ]
@@ -208,63 +238,68 @@ def main():
     parser.add_argument("--deck", default=str(ROOT / "build/benches/offset.spice"))
     parser.add_argument("--params", default=str(ROOT / "benches/params.spice"))
     parser.add_argument("--build", default="build")
-    parser.add_argument("--run", default=str(ROOT / "build/mc"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--doc", default=str(ROOT / "doc"))
+    parser.add_argument("--run", default=str(ROOT / "build/mc"), help="sample folders, report and histogram")
+    parser.add_argument("--jobs", default=str(JOBS))
     parser.add_argument("--netlist", default="", help="a cell netlist to run instead of the configured one")
     arguments = parser.parse_args()
 
+    stamp = commit(ROOT)
     config = pathlib.Path(arguments.config)
     block = config.stem
     command = f"make mc BLOCK={block} N={arguments.samples}"
     try:
+        jobs = workers(arguments.jobs)
         if arguments.samples < LEAST_SAMPLES:
             raise Failure(f"N = {arguments.samples} is below the {LEAST_SAMPLES} samples that a sigma needs")
-        if arguments.jobs < 1:
-            raise Failure(f"--jobs {arguments.jobs} is not a count of workers")
         library, temp, vdd = condition(config.with_suffix(".limits.toml"))
         if arguments.netlist:
             netlist, kind = pathlib.Path(arguments.netlist).resolve(), "given"
         else:
             netlist, kind = cell_netlist(config, arguments.build)
         cell = subcircuit(spice_run.read(netlist, f"{kind} netlist"))
-        body = bench_body(spice_run.read(arguments.deck, "offset deck"))
+        body = with_sweep(bench_body(spice_run.read(arguments.deck, "offset deck")))
         spice_run.read(arguments.params, "parameters")
     except Failure as failure:
         print(f"mc: FAIL {failure}")
         return 1
 
+    # An earlier report is removed first, so that a run that stops leaves
+    # none to be copied to doc/.
     run = pathlib.Path(arguments.run)
     run.mkdir(parents=True, exist_ok=True)
+    document = run / f"mc_{block}.rst"
+    image = run / f"mc_{block}.png"
+    for path in (document, image):
+        path.unlink(missing_ok=True)
+
     (run / f"{CELL}.spice").write_text("\n".join(cell) + "\n")
-    jobs = [(seed, sample_deck(seed, library, temp, vdd, arguments.params, run / f"{CELL}.spice", body),
-             str(run / f"sample_{seed:03d}")) for seed in range(1, arguments.samples + 1)]
-    with multiprocessing.Pool(min(arguments.jobs, len(jobs))) as pool:
-        results = sorted(pool.imap_unordered(run_sample, jobs))
+    samples = [(seed, sample_deck(seed, library, temp, vdd, arguments.params, run / f"{CELL}.spice", body),
+                str(run / f"sample_{seed:03d}")) for seed in range(1, arguments.samples + 1)]
+    processes = min(jobs, len(samples))
+    print(f"mc: {len(samples)} samples in {run}, {processes} at a time", flush=True)
+    with multiprocessing.Pool(processes) as pool:
+        results = sorted(pool.imap_unordered(run_sample, samples))
 
     failed = [(seed, reason) for seed, figures, reason in results if figures is None]
     good = [figures for _, figures, _ in results if figures is not None]
     for seed, reason in failed:
         print(f"mc: sample {seed} failed: {reason}")
     try:
-        rows = [(name, statistics([figures[name] for figures in good])) for name in ("vos_mv", "lag_mv")]
+        rows = [(name, statistics([figures[name] for figures in good])) for name in FIGURES]
     except Failure as failure:
         print(f"mc: FAIL {failure}")
         return 1
 
-    doc = pathlib.Path(arguments.doc)
-    doc.mkdir(parents=True, exist_ok=True)
-    image = doc / f"mc_{block}.png"
-    mean, sigma, least, most = rows[0][1]
-    histogram([figures["vos_mv"] for figures in good], image,
+    sigma = rows[0][1][1]
+    histogram([figures[FIGURES[0]] for figures in good], image,
               f"{CELL} offset, {len(good)} samples, {temp} C, {vdd} V: sigma {sigma:.3f} mV", run)
-    report(doc / f"mc_{block}.rst", image, block, arguments.samples, library, temp, vdd, netlist, kind,
-           rows, failed, command)
+    report(document, image, stamp, arguments.samples, library, temp, vdd, netlist, kind, rows, failed, command)
 
     verdict = "FAIL" if failed else "PASS"
-    print(f"mc: {verdict} {len(good)} of {arguments.samples} samples on the {kind} netlist, vos_mv mean "
-          f"{mean:.3f}, sigma {sigma:.3f}, least {least:.3f}, greatest {most:.3f}; lag_mv mean "
-          f"{rows[1][1][0]:.3f}, sigma {rows[1][1][1]:.3f}; report {doc / f'mc_{block}.rst'}")
+    summary = "; ".join(f"{name} mean {mean:.3f}, sigma {sigma:.3f}, least {least:.3f}, greatest {most:.3f}"
+                        for name, (mean, sigma, least, most) in rows)
+    print(f"mc: {verdict} {len(good)} of {arguments.samples} samples on the {kind} netlist, {summary}; "
+          f"report {document}")
     return 1 if failed else 0
 
 

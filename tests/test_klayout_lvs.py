@@ -2,8 +2,10 @@
 # test_klayout_lvs.py   The kit's LVS deck on good and broken mirrors
 # ----------------------------------------------------------------------
 
+import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -41,13 +43,13 @@ def mirror_copy(build, case):
     layout.write(str(build / "gds" / f"{case}.gds"))
 
 
-def check(tmp_path, config, pending=None, environment=None, cases=()):
+def check(tmp_path, config, pending=None, environment=None, cases=(), options=()):
     build = tmp_path / "build"
     for case in cases:
         mirror_copy(build, case)
     arguments = [sys.executable, str(SCRIPT), str(config), "--root", str(REPO),
                  "--build", str(build), "--run", str(tmp_path / "run"),
-                 "--pending", str(pending or CASES / "none.pending")]
+                 "--pending", str(pending or CASES / "none.pending"), *options]
     result = subprocess.run(arguments, capture_output=True, text=True, timeout=900,
                             env=environment or dict(os.environ))
     return result.returncode, result.stdout.strip().splitlines()
@@ -162,6 +164,63 @@ def test_deck_that_cannot_run(tmp_path, kit, expected):
     status, lines = check(tmp_path, CASES / "wrong_width.toml", environment=environment,
                           cases=["mirror_wrong_width"])
     assert status == 1 and expected in lines[-1], lines
+
+
+# ---- workers -----------------------------------------------------------
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "two", "", "1.5"])
+def test_bad_jobs_refused_before_the_run(tmp_path, jobs):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "earlier").write_text("an earlier run\n")
+    status, lines = check(tmp_path, CASES / "wrong_width.toml", options=["--jobs", jobs])
+    assert status == 1 and lines == [f"klayout lvs: FAIL --jobs {jobs!r} is not a positive whole number"], lines
+    assert (tmp_path / "run" / "earlier").is_file()
+
+
+class RecordedExecutor(concurrent.futures.ThreadPoolExecutor):
+    sizes = []
+
+    def __init__(self, workers):
+        RecordedExecutor.sizes.append(workers)
+        super().__init__(workers)
+
+
+@pytest.mark.parametrize("options, workers", [((), klayout_lvs.JOBS), (("--jobs", "3"), 3), (("--jobs", "1"), 1)])
+def test_jobs_reach_the_pool(monkeypatch, capsys, tmp_path, options, workers):
+    RecordedExecutor.sizes = []
+    monkeypatch.setattr(klayout_lvs.concurrent.futures, "ThreadPoolExecutor", RecordedExecutor)
+    monkeypatch.setattr(klayout_lvs, "judge", lambda cell, *rest: ("PASS", cell))
+    monkeypatch.setattr(sys, "argv", [str(SCRIPT), str(CASES / "pass_and_pending.toml"), "--root", str(REPO),
+                                      "--build", str(tmp_path / "build"), "--run", str(tmp_path / "run"),
+                                      "--pending", str(CASES / "none.pending"), *options])
+    status = klayout_lvs.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0 and RecordedExecutor.sizes == [workers]
+    assert lines[0] == f"klayout lvs: 2 cells, {workers} at a time", lines
+    assert lines[-1] == "klayout lvs: 2 passed, 0 failed, 0 pending", lines
+
+
+# make runs in a scratch folder whose block lists two cells that have no
+# GDS, so each fails at once without the deck.
+@pytest.mark.parametrize("jobs, expected", [
+    (None, "klayout lvs: 2 cells, 2 at a time"),
+    ("3", "klayout lvs: 2 cells, 3 at a time"),
+    ("0", "klayout lvs: FAIL --jobs '0' is not a positive whole number"),
+    ("two", "klayout lvs: FAIL --jobs 'two' is not a positive whole number"),
+])
+def test_make_passes_jobs(tmp_path, jobs, expected):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "scripts").symlink_to(REPO / "scripts")
+    shutil.copy(CASES / "pass_and_pending.toml", tmp_path / "signoff" / "jobs.toml")
+    environment = {key: value for key, value in os.environ.items() if key != "MAKEFLAGS"}
+    done = subprocess.run(["make", "--no-print-directory", "-f", str(REPO / "Makefile"), "-C", str(tmp_path),
+                           "klayout-lvs", "BLOCK=jobs", f"BUILD={tmp_path / 'build'}",
+                           *([f"JOBS={jobs}"] if jobs is not None else [])],
+                          capture_output=True, text=True, env=environment, timeout=120)
+    lines = done.stdout.splitlines()
+    assert done.returncode != 0 and expected in lines, done.stdout + done.stderr
+    if "FAIL --jobs" not in expected:
+        assert "klayout lvs: FAIL mirror_good: GDS missing" in done.stdout, done.stdout
 
 
 # ---- schematic form ----------------------------------------------------

@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "mc.py"
 CASES = ROOT / "tests" / "cases" / "mc"
+STUB = CASES / "stubbed_mc.py"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -81,7 +83,270 @@ def test_bench_body_drops_the_deck_cells():
     assert mc.bench_body(deck) == ["xdut A B mant_comp"]
 
 
-# ---- runs --------------------------------------------------------------
+# ---- workers -----------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["1", "2", "12"])
+def test_workers_taken(text):
+    assert mc.workers(text) == int(text)
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "", "1.5", " 2", "+2"])
+def test_workers_refused(text):
+    with pytest.raises(Failure, match="is not a positive whole number"):
+        mc.workers(text)
+
+
+# ---- stubbed samples -----------------------------------------------------
+# The samples are answered in this process from a table of figures, so
+# that the report, the sample decks and the worker count are tested
+# without ngspice.
+
+# matplotlib builds its font cache in every new folder, so the runs share one.
+@pytest.fixture(scope="module", autouse=True)
+def font_cache(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("matplotlib")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("MPLCONFIGDIR", str(folder))
+        yield folder
+
+
+class RecordedPool:
+    sizes = []
+
+    def __init__(self, processes):
+        RecordedPool.sizes.append(processes)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def imap_unordered(self, function, items):
+        return reversed([function(item) for item in items])
+
+
+def stubbed(monkeypatch, capsys, tmp_path, figures, *options):
+    def offset_figures(folder):
+        seed = int(Path(folder).name.split("_")[-1])
+        if figures[seed] is None:
+            raise Failure(f"stubbed failure of seed {seed}")
+        return figures[seed]
+
+    RecordedPool.sizes = []
+    monkeypatch.setattr(mc.spice_run, "simulate", lambda lines, folder, name, stepping=False: "")
+    monkeypatch.setattr(mc.comparator_figures, "offset_figures", offset_figures)
+    monkeypatch.setattr(mc.multiprocessing, "Pool", RecordedPool)
+    monkeypatch.setattr(sys, "argv", [
+        str(SCRIPT), str(ROOT / "signoff" / "pixel_slice.toml"), "--samples", str(len(figures)),
+        "--deck", str(CASES / "offset.spice"), "--netlist", str(CASES / "mant_comp.spice"),
+        "--run", str(tmp_path / "run"), *options])
+    status = mc.main()
+    return status, capsys.readouterr().out
+
+
+def figures_of(vos, lag):
+    return {seed: {"vos_mv": one, "lag_mv": two} for seed, (one, two) in enumerate(zip(vos, lag), 1)}
+
+
+def table_row(report, name):
+    rows = [line.split() for line in report.splitlines() if line.startswith(name + " ")]
+    assert len(rows) == 1, report
+    return rows[0][1:]
+
+
+@pytest.mark.parametrize("vos, lag", [
+    ([-17.0, -19.0, -18.0], [-17.6, -17.7, -17.5]),
+    ([-18.0, -19.0, -17.0], [-17.5, -17.7, -17.6]),
+])
+def test_report_of_stubbed_samples(monkeypatch, capsys, tmp_path, vos, lag):
+    # vos_mv mean -18, squares 1 + 1 + 0 over 2; lag_mv mean -17.6, sigma 0.1
+    status, output = stubbed(monkeypatch, capsys, tmp_path, figures_of(vos, lag))
+    assert status == 0, output
+    assert "mc: PASS 3 of 3 samples on the given netlist" in output, output
+    report = (tmp_path / "run" / "mc_pixel_slice.rst").read_text()
+    assert "seeds 1 to 3" in report and "27 C and 2.25 V" in report and "mos_tt_mismatch" in report, report
+    assert table_row(report, "vos_mv") == ["-18.000", "1.000", "-19.000", "-17.000"]
+    assert table_row(report, "lag_mv") == ["-17.600", "0.100", "-17.700", "-17.500"]
+    assert ".. image:: mc_pixel_slice.png" in report
+    assert (tmp_path / "run" / "mc_pixel_slice.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_sample_decks_carry_their_seeds(monkeypatch, capsys, tmp_path):
+    decks = {}
+    monkeypatch.setattr(mc.spice_run, "simulate",
+                        lambda lines, folder, name, stepping=False: decks.setdefault(Path(folder).name, lines))
+    monkeypatch.setattr(mc.comparator_figures, "offset_figures", lambda folder: {"vos_mv": 1.0, "lag_mv": 1.0})
+    monkeypatch.setattr(mc.multiprocessing, "Pool", RecordedPool)
+    monkeypatch.setattr(sys, "argv", [
+        str(SCRIPT), str(ROOT / "signoff" / "pixel_slice.toml"), "--samples", "2",
+        "--deck", str(CASES / "offset.spice"), "--netlist", str(CASES / "mant_comp.spice"),
+        "--run", str(tmp_path / "run")])
+    mc.main()
+    assert sorted(decks) == ["sample_001", "sample_002"]
+    assert ".option seed=2" in decks["sample_002"] and ".lib cornerMOShv.lib mos_tt_mismatch" in decks["sample_002"]
+    assert "xdut VINT VLOW DIS BEGIN_MANT RESET IB VDD VSS mant_comp" in decks["sample_001"]
+
+
+def test_failed_stubbed_sample(monkeypatch, capsys, tmp_path):
+    figures = figures_of([-17.0, -19.0, -18.0], [-17.6, -17.7, -17.5])
+    figures[2] = None
+    status, output = stubbed(monkeypatch, capsys, tmp_path, figures)
+    assert status == 1 and "mc: sample 2 failed: stubbed failure of seed 2" in output, output
+    report = (tmp_path / "run" / "mc_pixel_slice.rst").read_text()
+    assert "1 of 3 samples failed, seeds 2." in report, report
+    assert table_row(report, "vos_mv") == ["-17.500", f"{math.sqrt(0.5):.3f}", "-18.000", "-17.000"]
+
+
+def test_figures_without_lag(monkeypatch, capsys, tmp_path):
+    status, output = stubbed(monkeypatch, capsys, tmp_path, {1: {"vos_mv": -17.0}, 2: {"vos_mv": -18.0}})
+    assert status == 1 and "mc: sample 2 failed: the bench's figures hold no lag_mv" in output, output
+    assert "mc: FAIL 0 values" in output, output
+
+
+def test_every_sample_failed_leaves_no_report(monkeypatch, capsys, tmp_path):
+    (tmp_path / "run").mkdir()
+    for name in ("mc_pixel_slice.rst", "mc_pixel_slice.png"):
+        (tmp_path / "run" / name).write_text("an earlier run\n")
+    status, output = stubbed(monkeypatch, capsys, tmp_path, {1: None, 2: None})
+    assert status == 1 and "mc: FAIL 0 values, fewer than the 2" in output, output
+    assert sorted(path.name for path in (tmp_path / "run").glob("mc_*")) == []
+
+
+@pytest.mark.parametrize("options, samples, processes", [
+    ((), 4, mc.JOBS),
+    (("--jobs", "3"), 4, 3),
+    (("--jobs", "1"), 4, 1),
+    (("--jobs", "3"), 2, 2),
+])
+def test_jobs_reach_the_pool(monkeypatch, capsys, tmp_path, options, samples, processes):
+    figures = figures_of([-17.0 - seed for seed in range(samples)], [-17.5] * samples)
+    status, output = stubbed(monkeypatch, capsys, tmp_path, figures, *options)
+    assert status == 0, output
+    assert RecordedPool.sizes == [processes]
+    assert f"mc: {samples} samples in {tmp_path / 'run'}, {processes} at a time" in output, output
+
+
+@pytest.mark.parametrize("jobs", ["0", "two", ""])
+def test_bad_jobs_refused_before_the_run(monkeypatch, capsys, tmp_path, jobs):
+    status, output = stubbed(monkeypatch, capsys, tmp_path, {1: None, 2: None}, "--jobs", jobs)
+    assert status == 1 and f"mc: FAIL --jobs {jobs!r} is not a positive whole number" in output, output
+    assert RecordedPool.sizes == [] and not (tmp_path / "run").exists()
+
+
+# ---- make mc -----------------------------------------------------------
+# make runs in a scratch git tree that holds the committed report in doc/
+# and an earlier report in build/mc/, both tracked. PYTHON is the stub, so
+# the samples are answered at once from the figures it lists.
+
+def git(folder, *arguments):
+    done = subprocess.run(["git", "-c", "user.name=sandbox", "-c", "user.email=sandbox@nokit.invalid",
+                           *arguments], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, GIT_CONFIG_NOSYSTEM="1", GIT_CONFIG_GLOBAL=os.devnull))
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+@pytest.fixture
+def tree(tmp_path):
+    folder = tmp_path / "tree"
+    (folder / "build" / "benches").mkdir(parents=True)
+    (folder / "build" / "mc").mkdir()
+    (folder / "doc").mkdir()
+    for name in ("scripts", "signoff", "benches"):
+        (folder / name).symlink_to(ROOT / name)
+    shutil.copy(CASES / "offset.spice", folder / "build" / "benches" / "offset.spice")
+    for name in ("mc_pixel_slice.rst", "mc_pixel_slice.png"):
+        shutil.copy(ROOT / "doc" / name, folder / "doc" / name)
+        (folder / "build" / "mc" / name).write_text("an earlier run\n")
+    git(folder, "init", "-q")
+    git(folder, "add", "doc", "build/mc")
+    git(folder, "commit", "-q", "-m", "tree")
+    return folder
+
+
+def make(folder, *arguments, failing=""):
+    environment = dict(os.environ, MC_STUB_FAIL=failing)
+    environment.pop("MAKEFLAGS", None)
+    done = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-C", str(folder),
+                           f"PYTHON={sys.executable} {STUB}", *arguments],
+                          capture_output=True, text=True, env=environment, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def snapshot(folder):
+    return {path.name: path.read_bytes() for path in sorted((folder / "doc").iterdir())}
+
+
+@pytest.mark.parametrize("jobs, processes", [(None, 2), ("3", 3)])
+def test_make_mc_leaves_doc_untouched(tree, jobs, processes):
+    before = snapshot(tree)
+    status, output = make(tree, "mc", "N=4", *([f"JOBS={jobs}"] if jobs else []))
+    assert status == 0, output
+    assert f"mc: 4 samples in build/mc, {processes} at a time" in output, output
+    assert "mc: PASS 4 of 4 samples on the extracted netlist" in output, output
+    assert snapshot(tree) == before
+    report = (tree / "build" / "mc" / "mc_pixel_slice.rst").read_text()
+    assert "``make mc BLOCK=pixel_slice N=4``" in report and "seeds 1 to 4" in report, report
+    # vos_mv -19 to -16 by the stub
+    assert table_row(report, "vos_mv")[2:] == ["-19.000", "-16.000"]
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "two", "", "1.5"])
+def test_make_mc_refuses_jobs(tree, jobs):
+    before = snapshot(tree)
+    status, output = make(tree, "mc", "N=2", f"JOBS={jobs}")
+    assert status != 0 and f"mc: FAIL --jobs {jobs!r} is not a positive whole number" in output, output
+    assert snapshot(tree) == before
+    assert not list(tree.glob("build/mc/sample_*"))
+
+
+def test_make_mc_doc_copies_a_passing_run(tree):
+    status, output = make(tree, "mc-doc", "N=3")
+    assert status == 0, output
+    assert "make mc-doc: doc/mc_pixel_slice.rst and doc/mc_pixel_slice.png now hold the 3-sample run" in output
+    for name in ("mc_pixel_slice.rst", "mc_pixel_slice.png"):
+        assert (tree / "doc" / name).read_bytes() == (tree / "build" / "mc" / name).read_bytes()
+    assert "seeds 1 to 3" in (tree / "doc" / "mc_pixel_slice.rst").read_text()
+
+
+def test_make_mc_doc_after_a_failed_sample(tree):
+    before = snapshot(tree)
+    status, output = make(tree, "mc-doc", "N=3", failing="2")
+    assert status != 0 and "mc: sample 2 failed: stubbed failure of seed 2" in output, output
+    assert "make mc-doc:" not in output
+    assert snapshot(tree) == before
+
+
+# ---- commit stamp --------------------------------------------------------
+
+def test_stamp_of_a_clean_tree(tree):
+    head = git(tree, "rev-parse", "--short", "HEAD")
+    status, output = make(tree, "mc", "N=2")
+    assert status == 0, output
+    report = (tree / "build" / "mc" / "mc_pixel_slice.rst").read_text()
+    assert f"at commit {head}, with" in report, report
+    # the run rewrote the tracked report, so a stamp read after it would differ
+    assert git(tree, "status", "--porcelain", "--untracked-files=no") != ""
+
+
+def test_stamp_of_a_changed_tree(tree):
+    head = git(tree, "rev-parse", "--short", "HEAD")
+    with open(tree / "doc" / "mc_pixel_slice.rst", "a") as stream:
+        stream.write("a local change\n")
+    status, output = make(tree, "mc", "N=2")
+    assert status == 0, output
+    report = (tree / "build" / "mc" / "mc_pixel_slice.rst").read_text()
+    assert f"at commit {head} with uncommitted changes, with" in report, report
+
+
+def test_stamp_outside_a_repository(tmp_path):
+    assert mc.commit(tmp_path) == "an unknown commit"
+
+
+# ---- runs of ngspice -----------------------------------------------------
+# Only test_failed_sample_fails_the_run starts ngspice through mc.py. A run
+# whose samples pass is made by make mc.
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
@@ -98,19 +363,9 @@ def run(tmp_path, netlists, *options, params=ROOT / "benches" / "params.spice"):
         ["python3", str(SCRIPT), str(ROOT / "signoff" / "pixel_slice.toml"),
          "--deck", str(netlists / "benches" / "offset.spice"),
          "--netlist", str(netlists / "xschem" / "mant_comp.spice"),
-         "--params", str(params), "--run", str(tmp_path / "run"), "--doc", str(tmp_path / "doc"),
-         *map(str, options)],
+         "--params", str(params), "--run", str(tmp_path / "run"), *map(str, options)],
         capture_output=True, text=True, env=dict(os.environ, HOME=str(tmp_path)))
     return result.returncode, result.stdout
-
-
-def test_two_samples_report(tmp_path, netlists):
-    status, output = run(tmp_path, netlists, "--samples", 2, "--jobs", 2)
-    assert status == 0, output
-    assert "mc: PASS 2 of 2 samples on the given netlist" in output, output
-    report = (tmp_path / "doc" / "mc_pixel_slice.rst").read_text()
-    assert "seeds 1 to 2" in report and "2.25 V" in report, report
-    assert (tmp_path / "doc" / "mc_pixel_slice.png").read_bytes()[:4] == b"\x89PNG"
 
 
 def test_failed_sample_fails_the_run(tmp_path, netlists):
@@ -118,6 +373,7 @@ def test_failed_sample_fails_the_run(tmp_path, netlists):
                          params=CASES / "params_rising.spice")
     assert status == 1, output
     assert "mc: sample 1 failed" in output and "mc: sample 2 failed" in output, output
+    assert (tmp_path / "run" / "sample_001" / "offset.log").is_file()
 
 
 def test_one_sample_refused(tmp_path, netlists):
@@ -128,7 +384,7 @@ def test_one_sample_refused(tmp_path, netlists):
 def test_missing_deck(tmp_path, netlists):
     result = subprocess.run(["python3", str(SCRIPT), "--deck", str(tmp_path / "none.spice"),
                              "--netlist", str(netlists / "xschem" / "mant_comp.spice"),
-                             "--run", str(tmp_path / "run"), "--doc", str(tmp_path / "doc")],
+                             "--run", str(tmp_path / "run")],
                             capture_output=True, text=True)
     assert result.returncode == 1 and "mc: FAIL offset deck missing" in result.stdout, result.stdout
 
