@@ -31,17 +31,32 @@ rail, where the PMOS pair is off and its share of XMN3 and XMN4 runs through
 the branch. The quiescent current of the output devices is therefore lowest
 near the upper rail.
 
-When one output device drives the load, the control device on the other side
-takes the whole branch current, and the other output device falls to its least
-current, a few microamperes. The output devices are sized for the drive at ss,
-2.25 V and 85 C. At 0.2 V from a rail, 10 kOhm to VDD/2 draws 92.5 uA, and the
-least current of the other device adds a few microamperes more. The plan
-asks for 30% margin over that sum, about 125 uA. The ``follower_dc`` deck of
-commit 8442df8, run in plain ngspice at ss, 2.25 V and 85 C on the schematic
-with the 10 kOhm load replaced by a current source swept from 0 to 1 mA at a
-fixed input, read 276 uA sunk at 0.2 V and 264 uA sourced at VDD - 0.2 V
-where the error reached 5 mV. Extraction adds only capacitance, so the
-extracted cell drives the same.
+When one output device drives a heavy load, the control device on the other
+side takes the whole branch current, and the other output device falls to its
+least current. The output devices are sized for the drive at ss, 2.25 V
+and 85 C. At 0.2 V from a rail, 10 kOhm to VDD/2 draws 92.5 uA, and the idle
+output device still carries 15.95 uA while XMNO sinks that current and
+10.14 uA while XMPO sources it. The project plan, section 4.8, asks for 30%
+margin over the sum, 140.99 uA of sink and 133.43 uA of source drive.
+
+``make fol-drive`` (``scripts/fol_drive.py``) measures the drive on the
+``follower_dc`` deck that ``make netlists`` writes, on the schematic at ss,
+2.25 V and 85 C with the MIM at wcs. It replaces the 10 kOhm load by a current
+source into VOUT and sweeps it from 0 to 1 mA in 1 uA steps with the input at
+0.2 V, then from 0 to 1 mA out of VOUT with the input at VDD - 0.2 V. The drive
+of each side is the load current at which the error first reaches 5 mV,
+interpolated between sweep points. The idle device's current is read at
+92.5 uA, and a side whose drive falls under its budget fails the run. At the
+commit that adds the script it printed the line below, 276.23 uA sunk and
+264.33 uA sourced. Extraction adds only capacitance, so the extracted cell
+drives the same.
+
+.. code-block:: text
+
+   follower drive: PASS ss 2.25 V 85 C, load current at 5 mV of error, input 0.200 V and 2.050 V; sink 276.23 uA against 140.99 uA (1.3 x (load 92.50 uA + idle 15.95 uA)), source 264.33 uA against 133.43 uA (1.3 x (load 92.50 uA + idle 10.14 uA))
+
+Its tests hold the crossing, the idle current and the budget to hand values
+on either side of each limit, and refuse a missing or garbled sweep or deck.
 
 The Miller capacitors XCC1 and XCC2 run from VOUT to the sources A2 and C2 of
 the right-hand cascodes, not to the output gates. The compensation current
@@ -259,8 +274,9 @@ Row                         Figure                        Limit            Corne
 follower_tracking           ``follower_dc.track_err_mv``  at most 5 mV     all three
 follower_phase_margin       ``follower_ac.pm_deg``        at least 55 deg  all three
 follower_quiescent          ``follower_ac.iq_ua``         at most 100 uA   all three
-follower_tracking_mismatch  ``follower_dc.track_err_mv``  at most 5 mV     tt, 40
-                                                                            samples
+follower_tracking_mismatch  ``follower_dc.track_err_mv``  at most 5 mV     tt, 2.25 V
+                                                                            and 2.5 V,
+                                                                            40 samples
 ==========================  ============================  ===============  =========
 
 The figures of this section were printed at commit 40a4f20 by the commands
@@ -353,10 +369,11 @@ ss      73.01 deg     67.57 deg     76.84 deg
 ff      68.70 deg     61.65 deg     72.77 deg
 ======  ============  ============  ================
 
-Over the 40 mismatch samples at tt, the tracking error ran from 0.100 mV to
-2.527 mV (sample 34), against the 5 mV of follower_tracking_mismatch. The
-extracted netlist holds other devices than the schematic, so its samples are
-other draws. The errors at single inputs are listed below.
+Over the 40 mismatch samples at tt and 2.5 V, the tracking error ran from
+0.100 mV to 2.527 mV (sample 34), against the 5 mV of
+follower_tracking_mismatch. The extracted netlist holds other devices than the
+schematic, so its samples are other draws. The errors at single inputs are
+listed below.
 
 ================  ==========  ===========  ====================
 Input             Mean        Sigma        Greatest magnitude
@@ -367,6 +384,34 @@ Input             Mean        Sigma        Greatest magnitude
 ================  ==========  ===========  ====================
 
 Both rails still lie under the budget of 1.1 mV sigma.
+
+follower_tracking_mismatch is also held at 2.25 V, the low supply at which the
+specification runs Monte Carlo. There the input range ends 0.25 V lower and
+each rail lies nearer the edge of its pair. The samples at both supplies were
+run on the extracted cell at the commit that adds the 2.25 V samples, after
+``make slice``, by the commands below.
+
+.. code-block:: text
+
+   signoff sim signoff/pixel_slice.toml follower_dc --corner tt --samples 40 --at vdd=2.25 -j 1 --out build/xfdc_tt_225
+   signoff sim signoff/pixel_slice.toml follower_dc --corner tt --samples 40 --at vdd=2.5 -j 1 --out build/xfdc_tt_250
+
+The run at 2.5 V printed the figures given above. At 2.25 V the nominal error
+was 0.0263 mV, and over the 40 samples the error ran from 0.0998 mV to
+2.535 mV, the worst again sample 34, at an input of 1.950 V. Every sample
+meets the 5 mV of the row. The errors at single inputs, read from the sweep
+data of the same run, are listed below.
+
+================  ==========  ===========  ====================
+Input             Mean        Sigma        Greatest magnitude
+================  ==========  ===========  ====================
+0.2 V             -0.007 mV   0.891 mV     2.009 mV
+1.125 V           0.021 mV    0.516 mV     1.223 mV
+2.05 V            0.073 mV    0.981 mV     2.533 mV
+================  ==========  ===========  ====================
+
+The lower supply moves no figure by more than 0.011 mV, and both rails stay
+under the budget of 1.1 mV sigma.
 
 8. Fault
 --------

@@ -6,15 +6,16 @@ ophlay layout primitives
 
 ophlay is loaded in Magic after the kit's ``ihp-sg13g2.magicrc`` with
 ``package require ophlay``. Each primitive is a proc in namespace ``ophlay``
-with named options. A call draws one cell, writes three files and returns the
+with named options. A call draws one cell, writes four files and returns the
 cell's name. Transistor arrays are built of unit devices from the kit's
 generators (``sg13_hv_nmos`` and ``sg13_hv_pmos``, one finger each), and the
 capacitor bank of unit ``cap_cmim`` capacitors drawn by ophlay itself. Every option is checked before anything is
 drawn, so a refused call writes no file and leaves the files of earlier calls as
 they were.
 
-The files of one call are listed below. The build folder is ``build`` unless
-the environment variable ``OPHLAY_BUILD`` names another.
+The files of one call are listed below. The ``.mag`` file of every unit device
+that the cell places is saved beside the cell's own. The build folder is
+``build`` unless the environment variable ``OPHLAY_BUILD`` names another.
 
 =============================  ==================================================
 File                           Contents
@@ -183,7 +184,8 @@ Option         Values                       Default
 ``-l``         1.14 to 1000 um, 5 nm grid   5
 ``-units``     1 to 64                      required
 ``-ratio``     a[:b...] summing to          one group of all units
-               ``-units``, 6 groups at most
+               ``-units``, at most 6
+               groups
 ``-centroid``  flag, no value               off
 ``-dummies``   edge or none                 none
 ``-name``      cell name                    derived from the options
@@ -258,7 +260,7 @@ the block's edge and needs 0.62 um to the tap.
 ---------
 
 A cell script builds a block from cells that ophlay drew, unit devices of the
-kit's generators and its own wiring, and writes the same three files as a
+kit's generators and its own wiring, and writes the same four files as a
 primitive. The procs are listed below, with sizes in um on the 5 nm grid.
 
 =====================================================  ==============================================

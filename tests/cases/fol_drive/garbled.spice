@@ -1,0 +1,3 @@
+* garbled   Not a deck
+this line is not spice
+.end
