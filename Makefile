@@ -5,6 +5,7 @@
 BLOCK   ?= pixel_slice
 CORNERS ?= tt,ss,ff
 N       ?= 200
+JOBS    ?= 2
 PYTHON  ?= python3
 BUILD   := build
 LOG     := $(BUILD)/log
@@ -23,7 +24,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check sizing test test-tcl test-py signoff pending cace mc clean flow-timing flow-area
+.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check fol-drive sizing test test-lane-units test-lane-cells test-tcl test-py signoff pending cace mc mc-doc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -45,11 +46,16 @@ netlists:
 	if [ $$status -ne 0 ]; then echo "make netlists: failed, see $(LOG)/netlists.log"; fi; \
 	exit $$status
 
+# Without manifests the check would have nothing to read, so it stops
+# with a pointer to the build instead of passing.
 layout-check:
-	@$(PYTHON) scripts/layout_check.py $(wildcard $(BUILD)/manifest/*.json) $(if $(wildcard $(BUILD)/manifest/*.json),,$(BUILD)/manifest/none.json)
+	@$(if $(wildcard $(BUILD)/manifest/*.json), \
+	$(PYTHON) scripts/layout_check.py $(wildcard $(BUILD)/manifest/*.json), \
+	echo "make layout-check: no manifests found under $(BUILD)/manifest; make slice builds them"; exit 1)
 
 klayout-lvs:
-	@$(PYTHON) scripts/klayout_lvs.py signoff/$(BLOCK).toml --build $(BUILD) --run $(BUILD)/klayout_lvs
+	@$(PYTHON) scripts/klayout_lvs.py signoff/$(BLOCK).toml --build $(BUILD) --run $(BUILD)/klayout_lvs \
+	--jobs '$(JOBS)'
 
 capacitance:
 	@mkdir -p $(LOG)
@@ -79,6 +85,9 @@ static-check:
 track-check:
 	@$(PYTHON) scripts/track_check.py $(BUILD)/benches/follower_dc.spice --run $(BUILD)/track_check
 
+fol-drive:
+	@$(PYTHON) scripts/fol_drive.py $(BUILD)/benches/follower_dc.spice --run $(BUILD)/fol_drive
+
 fol-pm-check:
 	@$(PYTHON) scripts/fol_pm_check.py $(BUILD)/benches/follower_ac.spice --run $(BUILD)/fol_pm_check
 
@@ -106,22 +115,41 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
+# Each step prints its wall time. On two cores the unit tests and the cell
+# checks run side by side in two lanes. Every step that calls signoff
+# extract stays in the first lane, because two extractions of one cell at
+# once refuse each other.
+step = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || status=1; \
+	echo "make test: $(1) took $$(( $$(date +%s) - start )) s";
+
+test-lane-units:
+	@status=0; \
+	$(call step,test-py) \
+	$(call step,capacitance) \
+	$(call step,offset-check) \
+	exit $$status
+
+test-lane-cells:
+	@status=0; \
+	$(call step,test-tcl) \
+	$(call step,layout-check) \
+	$(call step,klayout-lvs) \
+	$(call step,rout-check) \
+	$(call step,pm-check) \
+	$(call step,static-check) \
+	$(call step,fol-pm-check) \
+	$(call step,track-check) \
+	exit $$status
+
 test:
 	@status=0; \
-	$(MAKE) --no-print-directory slice || status=1; \
-	$(MAKE) --no-print-directory test-tcl || status=1; \
-	$(MAKE) --no-print-directory test-py || status=1; \
-	$(MAKE) --no-print-directory layout-check || status=1; \
-	$(MAKE) --no-print-directory klayout-lvs || status=1; \
-	$(MAKE) --no-print-directory capacitance || status=1; \
-	$(MAKE) --no-print-directory sizing || status=1; \
-	$(MAKE) --no-print-directory rout-check || status=1; \
-	$(MAKE) --no-print-directory pm-check || status=1; \
-	$(MAKE) --no-print-directory static-check || status=1; \
-	$(MAKE) --no-print-directory offset-check || status=1; \
-	$(MAKE) --no-print-directory fol-pm-check || status=1; \
-	$(MAKE) --no-print-directory track-check || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(call step,slice) \
+	$(call step,sizing) \
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -k -j'$(JOBS)' --output-sync=target test-lane-units test-lane-cells \
+	|| status=1; \
+	echo "make test: both lanes took $$(( $$(date +%s) - start )) s"; \
+	$(call step,signoff) \
 	$(MAKE) --no-print-directory pending; \
 	tclsh scripts/tally.tcl $(LOG)/test-tcl.log $(LOG)/test-py.log || status=1; \
 	exit $$status
@@ -134,8 +162,13 @@ cace:
 # ---- characterisation --------------------------------------------------
 
 mc:
-	@$(PYTHON) scripts/mc.py signoff/$(BLOCK).toml --samples $(N) --deck $(BUILD)/benches/offset.spice \
-	--build $(BUILD) --run $(BUILD)/mc --doc doc
+	@$(PYTHON) scripts/mc.py signoff/$(BLOCK).toml --samples '$(N)' --deck $(BUILD)/benches/offset.spice \
+	--build $(BUILD) --run $(BUILD)/mc --jobs '$(JOBS)'
+
+# The committed report changes only here, and only after a run that passed.
+mc-doc: mc
+	@cp $(BUILD)/mc/mc_$(BLOCK).rst $(BUILD)/mc/mc_$(BLOCK).png doc/
+	@echo "make mc-doc: doc/mc_$(BLOCK).rst and doc/mc_$(BLOCK).png now hold the $(N)-sample run"
 
 clean:
 	rm -rf $(BUILD)

@@ -226,9 +226,10 @@ part are kept in ``doc/comparators_netlists.txt``.
 
 Each bench is an xschem schematic in ``benches/`` netlisted into a plain
 ngspice deck. Every source is returned to VDD or VSS, and IB_CMP is drawn from
-VDD. The decks write their data to the run folder, and
-``benches/comparator_figures.py`` reads it after the run (signoff's ``post``)
-and prints the figures.
+VDD. The decks of ``offset``, ``exp_delay`` and ``exp_offset`` write their data
+to the run folder, and ``benches/comparator_figures.py`` reads it after the run
+(signoff's ``post``) and prints the figures. ``comp_iq`` has no post script and
+prints its figures from its own measures.
 
 4.1 Offset
 ~~~~~~~~~~
@@ -236,24 +237,30 @@ and prints the figures.
 ``offset`` holds ``mant_comp`` with VLOW at 0.5 V. RESET is released at
 200 ns and BEGIN_MANT starts the discharge at 400 ns. VINT starts 200 mV above
 VLOW and falls from 2 us at the discharge slope, ``idis`` over ``cint``
-(15.6 mV/us). Each trial runs the same ramp and reads DIS where the ramp
-passes a trial level, so DIS has fallen exactly when the trip point lies at or
-above that level. The first two trials are the ends of the bracket, VLOW
-minus and plus 30 mV, and eleven bisection steps follow, 13 trials in all,
-which leave a bracket of 29 uV. The search fails when the trip point lies
-outside the bracket, when the trials do not split at one level or when the
-final bracket is wider than 50 uV.
+(15.6 mV/us), until it has passed the search window of VLOW plus and minus
+30 mV by 200 ns. One transient covers the whole ramp with a largest step of
+5 ns. DIS has fallen at a time point exactly when the trip point lies at or
+above the ramp there, so the last time point before the fall of DIS and the
+first after it bracket the trip point. This is the bracket that a bisection
+of trial levels would narrow, one run for each level, and the single ramp
+gives it in one run. The run fails when DIS is already low as the ramp
+starts, never falls, rises again after its fall, or falls outside the search
+window, and when the bracket is wider than 50 uV. At the edge of DIS ngspice
+takes steps well under a nanosecond, so the bracket is a few microvolts wide.
 
-After the search the deck lowers Rforce from 1 POhm to 1 Ohm, which holds
-DIS high, and sweeps VINT in DC over the same bracket in 20 uV steps. The
-crossing of TRIP through half the supply gives the static trip point. The figures are listed below.
+A DC sweep of the static trip point follows only where the deck's
+``dc_sweep`` switch is set, which ``make offset-check`` and ``make mc`` do
+and the signoff runs do not. The deck then lowers Rforce from 1 POhm to 1 Ohm,
+which holds DIS high, and sweeps VINT in DC over the search window in 20 uV
+steps. The crossing of TRIP through half the supply gives the static trip
+point. The figures are listed below.
 
 =============  ===============================================================  ====
 Figure         Value                                                            Unit
 =============  ===============================================================  ====
-``vos_mv``     ramp trip point minus VLOW, the middle of the final bracket      mV
-``lag_mv``     ramp trip point minus the static trip point                      mV
-``dc_vos_mv``  static trip point minus VLOW                                     mV
+``vos_mv``     ramp trip point minus VLOW, the middle of the bracket            mV
+``lag_mv``     ramp trip point minus the static trip point, with the DC sweep   mV
+``dc_vos_mv``  static trip point minus VLOW, with the DC sweep                  mV
 =============  ===============================================================  ====
 
 The ramp trip point includes the comparator's lag, which is the same at every
@@ -289,9 +296,12 @@ A run in which INT does not fall, or DEC does not rise, fails the bench.
 
 ``exp_offset`` holds VINT at a trial level, begins the integration and strobes
 the latch once at 8 ns. INT has fallen 10 ns later exactly when the latch
-decided that VINT lies above VMID. The search runs over VMID plus and minus
-25 mV in 13 trials as in section 4.1 and prints ``vos_mv``, the trip point
-minus VMID.
+decided that VINT lies above VMID. The first two trials are the ends of the
+bracket, VMID minus and plus 25 mV, and eleven bisection steps follow, 13
+trials in all, which leave a bracket of 24 uV. The search fails when the trip
+point lies outside the bracket, when the trials do not split at one level or
+when the final bracket is wider than 50 uV. It prints ``vos_mv``, the trip
+point minus VMID.
 
 4.4 Supply current
 ~~~~~~~~~~~~~~~~~~

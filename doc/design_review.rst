@@ -107,8 +107,13 @@ The eight findings are listed below with the fix now in the plan.
        than five points or with less than 90% of the 256 to 511 count span
        (the project plan, section 6). Case 1 of the second review extends
        this to k = 0.
-     - Unit tests of the INL computation for both failure cases and for a
-       hand-calculated bow, not built yet.
+     - Unit tests of the INL computation (``benches/inl.py``) in
+       ``tests/test_inl.py``: ``test_four_points_fail`` and
+       ``test_five_points_pass`` for the point count,
+       ``test_count_coverage_edge`` at 89% and 91% of the span, and
+       ``test_bow_against_hand`` for a hand-calculated bow, which pass
+       under pytest. The transfer bench that feeds it is not built yet
+       (unbuilt:transfer).
    * - 5
      - With one VDD, the frame bench counts the follower's 60 uA against the
        8 uA of the slice_quiescent stretch row. With the unity-gain wire
@@ -297,7 +302,10 @@ covers it or stands in the project's pending list.
        on the extracted follower in ``signoff run`` at commit 8797c68: the
        worst sample tracked within 2.527 mV against 5 mV. The errors at
        0.2 V and at VDD - 0.2 V had sigmas of 0.887 mV and 0.977 mV, under
-       the 1.1 mV budget (Follower, section 7).
+       the 1.1 mV budget. The row is also held at 2.25 V, where ``signoff
+       sim`` at the commit that adds those samples read 2.535 mV for the
+       worst sample and sigmas of 0.891 mV and 0.981 mV (Follower,
+       section 7).
    * - 12
      - A latch high by e does not stop a sample at V_mid + d when d is below
        e, so the sample reads V_high + 2d at the next strobe. A 2/0.45
@@ -379,13 +387,130 @@ figure is the total of the extracted wiring capacitors on a net, from
      - Two cells at 0.4 um in sign-off, ``mirror_p_w1_l0p4_r1_1_d1_ntap``
        and ``pair_p_w1_l0p4_ABBA_d1``, which pass DRC and LVS.
 
-5. Status
+5. Findings of the third round
+==============================
+
+The third round of the review read the amended plan and the work items for
+the slice, its floorplan and the transfer and noise benches, against the
+figures of the drawn sub-blocks at commit 48913dc. It reported the five
+findings below, numbered as there. The fixes are in the plan. None of the
+parts they concern is built yet, so each names the test or run that will
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - A transfer run starts at VLOW after the reset and ends at the
+       mantissa comparator's trip on the ramp, 17.5 mV lower, which adds
+       9 counts to every code. The top point of k = 1 reaches V_high - 2% at
+       the 200 ns strobe, but INT falls 4.5 ns (ff) to 10.5 ns (ss) later,
+       and the ramp runs on by up to 5.2%. That point then reads 537 counts
+       at ss, 528 at tt and 522 at ff, and the charge shared from the
+       common-gate drain when the shutter opens adds 2 to 4 more. The INL
+       computation refuses codes above 512 and the planned counter ended
+       at 524, so inl_lsb could never be printed.
+     - High
+     - The counter range is about 250 to 565 counts, from four sigma of the
+       exponent comparator's offset, the stop delay at ss, the lag of the
+       one-frame bench and the drain's charge sharing (the project plan,
+       section 4.4). The INL computation takes the counter's range, and the
+       coverage rule stays relative to the span that each exponent can
+       reach. The hand value of a code is built from the time INT is high
+       and the measured trip level.
+     - The transfer bench at ss and a unit test of the INL computation with
+       a code above 512, neither built yet (unbuilt:transfer). The present
+       ``test_point_of_another_exponent_fails`` in ``tests/test_inl.py``
+       still expects 515 counts to fail.
+   * - 15
+     - A point at V_mid + 2% moves into exponent k + 1 once C is
+       underestimated by about 4%. Wiring extraction leaves out the device
+       capacitance on the integration node. The follower's input pairs in
+       weak inversion add 0.2 to 0.4 pF from gate to bulk and the BDI's
+       devices about 0.14 pF, so the node holds 6.5 to 6.7 pF against the
+       6.1 pF of the parameter file. At tt the bottom current of k = 1,
+       15.9 uA, then lifts the node only 0.481 V above VLOW by the strobe and
+       stops at k = 2.
+     - High
+     - Each transfer run first measures the node's capacitance with a known
+       current for a known time through the input path, resets the node and
+       places its currents from that figure. The extracted wiring
+       capacitance of the node is printed and never used as C.
+     - The transfer bench, which prints the measured C and fails a run whose
+       current lands in another exponent. Not built yet (unbuilt:transfer).
+   * - 16
+     - 29 frames of 333 us at each of three corners are 29 ms of simulated
+       time on an extracted slice of about 350 PSP devices. Two cores give
+       CI 120 core-minutes, and today's tests and sign-off already take most
+       of them. At an estimated 13 ms of CPU per time point, each frame would
+       get about 2,700 points, fewer than its 125 ns counts and the
+       nanosecond steps near the strobes and the trip need. Listing the row
+       as pending only defers the cost.
+     - High
+     - In the short form the discharge starts 1 us after INT falls rather
+       than after the longest integration, which cuts a corner from 9.7 ms
+       to about 3.5 ms of simulated time. The skipped hold moves the node by
+       microvolts through the switches' leakage. Full frames stay in the
+       full form. ``pixel`` and ``pixel_slice`` are extracted with wiring
+       capacitance only, since no transfer, noise or frame figure needs the
+       resistance of the slice's wires, and the follower's own cell keeps
+       resistance for its drive. The two-core time is measured before the
+       bench lands.
+     - The two-core CI time with its commit in the flow datasheet, once the
+       transfer bench exists. Not run yet (unbuilt:transfer).
+   * - 17
+     - The sizing study's thermal value for the discharge source, 0.119 mV,
+       counts XM2 alone. The diode XM1, of the same size, puts its noise on
+       the bias line, whose pole (1.23 uS on at most 1.9 pF) lies above
+       100 kHz, far above the 15.6 kHz first null of the 64 us window, so
+       that noise reaches OUT at unity gain. The bench would read about
+       0.168 mV, 1.41 times the hand value in rms and 2 times in power,
+       which a second opinion held within a factor of 2 rejects. The flicker bound was argued
+       from the frame-to-frame difference, which shapes the mantissa
+       comparator's trip noise and not that of the held node.
+     - Medium
+     - The hand value counts both mirror devices (2 g_m gamma). The
+       discharge source's flicker noise is integrated down to a stated
+       observation time. The mantissa comparator's input noise at its trip
+       point is a share of its own, weighted by the frame difference
+       \|2 sin(pi f T_frame)\|^2. In the third round's ``.noise`` run of the
+       extracted ``dis_source`` at tt, flicker noise was the largest share
+       of the window, so the noise bench must show it.
+     - The noise bench's second opinion and its tests, not built yet
+       (unbuilt:noise).
+   * - 18
+     - Area: a pixel within twice the box of ``cint`` needs about 2,300 um2
+       of gate (today's 1,780 um2 and a MOS capacitor for the op-amp's
+       2.4 pF) at a gate share of about 0.25 with routing, where the
+       library's own guarded mirror reaches 0.16. As a binding row it would
+       hold every release on a goal that the specification does not set.
+       Coupling: every listed net makes both of its edges between two
+       mantissa trips, so a pixel's own coupling onto the integration node
+       leaves no net charge and the best-fit line removes it. Codes are bent
+       by a neighbour's DIS edge landing before or after this pixel's trip in
+       an array, 0.42 LSB per 2 fF per neighbour.
+     - Low
+     - The pixel area and the coupling onto the integration node are stretch
+       rows of the slice, measured at every landing and gating nothing. The
+       array step budgets the summed coupling of the neighbours' DIS and INT
+       onto the integration node at about 1 fF.
+     - The two stretch rows in ``signoff run``, not built yet
+       (unbuilt:pixel_slice).
+
+6. Status
 =========
 
-The runs and tests named for findings 1, 2, 3, 7 and 8 of the first review,
+The runs and tests named for findings 1, 2, 3, 4, 7 and 8 of the first review,
 for cases 3 and 4 of the second review, for findings 9 to 12 of the second
-round and in section 4 exist and have been run, the transfer bench of finding
-1 excepted. For finding 5 the follower_ac run exists, and the frame bench and
-the slice do not. The other tests and runs in the tables, among them the
-transfer bench of findings 1 and 13, do not exist yet. Each stays in the project's
-pending list until its part is built and its figure is met.
+round and in section 4 exist and have been run, the transfer bench of findings
+1 and 4 excepted. For finding 5 the follower_ac run exists, and the frame bench
+and the slice do not. The other tests and runs in the tables, among them the
+transfer bench of findings 1 and 13 and every test and run named for
+findings 14 to 18, do not exist yet. Each stays in the project's pending list until its part is
+built and its figure is met.

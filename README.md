@@ -15,12 +15,26 @@ ophlay::pair -dev sg13_hv_pmos -w 8 -l 1 -pattern ABBA -dummies 1
 ophlay::capbank -dev cap_cmim -units 8 -centroid -dummies edge
 ```
 
+Magic finds the package through `TCLLIBPATH`. With the block saved as
+`example.tcl` in the top folder of the clone, the command below runs it in
+batch and writes each cell's layout, GDS, netlist and manifest under `build/`,
+or under the folder named by `OPHLAY_BUILD`:
+
+```sh
+TCLLIBPATH=$PWD/ophlay magic -dnull -noconsole \
+    -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc example.tcl < /dev/null
+```
+
+Magic exits with status 0 even when a line of the script fails, so an error
+such as `can't find package ophlay` shows only in its output.
+
 The library is being proved on the analog slice of a per-pixel floating-point
 dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 `capbank` and `ring`, the layout check, the netlisting step and the sizing
 study are built. The discharge source, the integration capacitor, the BDI
 op-amp and the BDI input are drawn, each with its xschem schematic, and the
-`dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written. The
+`dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written, with the
+`bdi_iq` and `bdi_kick` benches for two figures of its datasheet. The
 mantissa and exponent comparators and the follower are drawn with their
 xschem schematics and the `offset`, `exp_delay`, `exp_offset`, `comp_iq`,
 `follower_dc` and `follower_ac` benches. The slice and its benches are not
@@ -38,19 +52,28 @@ make slice
 
 The tests build the cells, run the package and Python tests, check every ring
 and dummy, run the kit's KLayout LVS deck on every signed-off cell, hold one
-extracted capacitor bank against its hand value, and run the sign-off:
+extracted capacitor bank and the figures of six benches against hand values
+or second simulations, and run the sign-off. The unit tests and the cell
+checks run in two lanes side by side, and `JOBS` (2 unless given) sets how
+many jobs run at once:
 
 ```sh
 make test
 ```
 
 `make test` ends with a line `N passed, N failed` for the unit tests. The
-mantissa comparator's offset over N fixed-seed mismatch samples at 2.25 V,
-with its histogram and a short report under `doc/`, comes from:
+mantissa comparator's offset over N fixed-seed mismatch samples at 2.25 V
+comes from the command below, which writes its histogram and a short report
+to `build/mc/`:
 
 ```sh
 make mc BLOCK=pixel_slice N=200
 ```
+
+`make mc-doc` runs the same samples and copies the report and histogram to
+`doc/` only when every sample passed. The copy in `doc/` is the 200-sample
+run. `make mc` and `make klayout-lvs` run two jobs at a time unless `JOBS`
+sets another count (for example `make mc N=10 JOBS=4`).
 
 The cell library and its options are described in `doc/ophlay.rst`, the flow
 and its run times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`,
@@ -70,7 +93,8 @@ its output is the verdict, and only `SIGNOFF PASS` is signed off.
 
 ## Tools
 
-The project uses these tools of the machine, and installs nothing of its own:
+The project uses the tools of the machine below. `.ci/run` installs make,
+patch, Tcl, tcllib, pytest, the `klayout` Python module and matplotlib.
 
 | Tool | Use |
 |---|---|
