@@ -6,16 +6,32 @@ Flow
 
 Every layout, netlist and manifest is built from the scripts in ``cells/`` by
 one Magic run (``make slice``), into ``build/``, and the xschem schematics are
-then netlisted (section 6). ``make test`` then runs the package tests in Magic,
-the Python tests in pytest, the layout check on every manifest, the kit's
-KLayout LVS deck on every signed-off cell (section 7), the capacitance check of
-one bank, the sizing study, the output resistance check of the
-``dis_dc`` bench and
-``signoff run signoff/pixel_slice.toml`` whole, prints ``signoff/pending`` and
-ends with the count of unit tests. ``.ci/run`` installs the packages it needs
-and calls ``make test``.
+then netlisted (section 6). ``make test`` then runs the sizing study, the
+checks of the cells and the unit tests in two lanes, and then
+``signoff run signoff/pixel_slice.toml`` whole. It prints
+``signoff/pending`` and ends with the count of unit tests. ``.ci/run``
+installs the packages it needs and calls ``make test``.
 
-The targets are listed below.
+The two lanes run side by side when ``JOBS`` is 2 or more, and one after the
+other when it is 1. Each step prints its wall time as a line
+``make test: STEP took N s``. The lanes are listed below.
+
+======  ==============================================================
+Lane    Steps, in order
+======  ==============================================================
+units   ``make test-py``, ``make capacitance``, ``make offset-check``
+cells   ``make test-tcl``, ``make layout-check``, ``make klayout-lvs``,
+        ``make rout-check``, ``make pm-check``, ``make static-check``,
+        ``make fol-pm-check``, ``make track-check``
+======  ==============================================================
+
+Every step that calls ``signoff extract`` is in the units lane, because two
+extractions of one cell at once refuse each other (``another run is using
+build/signoff/pixel_slice.extract.mant_comp``).
+
+The targets are listed below. ``make klayout-lvs``, ``make mc`` and the
+lanes of ``make test`` run ``JOBS`` jobs at a time, 2 unless ``JOBS`` is
+given.
 
 =========================  =====================================================
 Target                     Does
@@ -23,38 +39,47 @@ Target                     Does
 ``make slice``             builds every cell script into ``build/``, then runs
                            ``make netlists``
 ``make netlists``          netlists every schematic and bench with xschem
+``make test-tcl``          the package tests in Magic
+``make test-py``           the Python tests in pytest
 ``make layout-check``      checks every ring and dummy against its manifest
 ``make klayout-lvs``       the kit's KLayout LVS deck on every signed-off cell
 ``make capacitance``       one extracted bank against its hand value
 ``make sizing``            the sizing study, which writes ``benches/params.spice``
 ``make rout-check``        the ``dis_dc`` figure against a small-signal run
-``make test``              all of the above, the unit tests and the sign-off
+``make pm-check``          the ``bdi_loop`` probe margin against a broken loop
+``make static-check``      the ``bdi_dc`` static movement and gain against hand
+                           values
+``make offset-check``      the ``offset`` search against a DC sweep, and the
+                           trip point from three starts of the ramp
+``make fol-pm-check``      the ``follower_ac`` probe margin against a broken
+                           loop
+``make track-check``       the ``follower_dc`` tracking error against a hand
+                           value
+``make fol-drive``         the follower's drive at 0.2 V from each rail at ss
+                           against its budget (not part of ``make test``)
+``make signoff``           ``signoff run signoff/pixel_slice.toml``
+``make test``              all of the above but ``make fol-drive``, the unit
+                           tests and the sign-off
 ``make flow-timing``       one mirror call against one bare unit device
 ``make flow-area``         the mirror's area against one guarded device
+``make mc``                the mantissa comparator's offset over ``N``
+                           fixed-seed mismatch samples, with its report and
+                           histogram in ``build/mc/``
+``make mc-doc``            runs ``make mc`` and copies its report and histogram
+                           to ``doc/`` when every sample passed
 ``make cace``              not built yet, exits non-zero
-``make mc``                not built yet, exits non-zero
 =========================  =====================================================
 
 2. Run times
 ------------
 
-The times below were taken on this project's eight-core machine on 2026-12-20,
-at commit ccd92b1, with the 38 cell scripts and 3 schematics of that commit.
-The build time is the median of three whole-process runs and the sign-off time
-is one run.
-
-=====================================================  ============
-Run                                                    Wall time
-=====================================================  ============
-``make slice`` (38 cell scripts, 3 netlists)           2.6 s
-``signoff run signoff/pixel_slice.toml``               44.5 s
-=====================================================  ============
-
-The sign-off spends most of its time in the kit's KLayout DRC deck and in the
-three planted faults, each of which rebuilds a copy of the project. At commit
-252f942, with 15 cell scripts and one fault, the same runs took 2.1 s and
-18.8 s (medians of three), and at commit 4b7e69a, with 34 cell scripts and two
-faults, 1.9 s and 32.1 s.
+``make slice`` built the 43 cell scripts and netlisted the 19 schematics and
+benches of the commit named in section 4 in 11.2 s, the median of three
+whole-process runs of ``farm-bench -n 3 --pin 4,5 -- make slice`` on two
+cores of this project's eight-core machine while two other cores ran CI. An
+earlier figure of 2.6 s at commit ccd92b1 was taken with 38 scripts and 3
+schematics, and no longer holds. The times of ``make test`` and its parts on
+two cores are given in section 4.
 
 3. Cost of a primitive call
 ---------------------------
@@ -202,8 +227,8 @@ cells to Magic and netgen instead, so ``make klayout-lvs`` runs
 under ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs``. It runs once for each
 ``[[cell]]`` of ``signoff/pixel_slice.toml``, on ``build/gds/CELL.gds`` against
 the schematic that ``signoff`` uses for that cell, in a folder of its own
-(``build/klayout_lvs/CELL``). Up to eight cells run at once. The options are
-listed below.
+(``build/klayout_lvs/CELL``). ``JOBS`` cells run at once, 2 unless ``JOBS``
+is given. The options are listed below.
 
 ====================================  ============================================
 Option                                Reason
