@@ -33,8 +33,8 @@ feeds the folding sources XM3 and XM4 at 30 nA each. These ratios draw about
 100 nA from VDD in all, against the plan's budget of 1 uA at tt. The bench
 ``bdi_iq`` (section 4.4) holds the extracted op-amp with both inputs at 1.8 V
 and its output at 1.2 V, and ``signoff sim signoff/pixel_slice.toml bdi_iq
---corner tt`` read 101.6 nA from VDD, IB_BDI included, at the commit that
-brings the two loop pins.
+--corner tt`` read 101.6 nA from VDD, IB_BDI included, on the tree of commit
+88784ee.
 The folding sources and their cascodes XM5 and XM6 share BP as a self-cascode.
 The wide, short cascodes need a much smaller gate-source voltage than the long
 sources below them, which leaves those sources a small drain voltage. The NMOS
@@ -288,8 +288,8 @@ The figures of this section were printed at commit fd08ab0 by
 of the three benches and the corners of the specification table (tt at 2.5 V
 and 27 C, ss at 2.25 V and 85 C with the MIM at wcs, ff at 2.75 V and -40 C with
 the MIM at bcs). The loop was then closed inside ``bdi``, and ``bdi_loop``
-held a schematic copy of its devices. At the commit that brings the two loop
-pins the same command for ``bdi_loop``, which now holds the schematic of
+held a schematic copy of its devices. On the tree of commit 88784ee the same
+command for ``bdi_loop``, which now holds the schematic of
 ``bdi``, printed the same margins and unity-gain frequencies to the digits
 given below, and ``bdi_dc`` and ``bdi_int`` were not run again on the
 schematics. Every row is met on the schematics at every corner. The figures
@@ -346,7 +346,7 @@ run gives T = -v(A) / v(G) and the margin of the broken loop. The check passes
 when the two margins lie within 3 deg. The broken loop leaves the gate's load
 off the op-amp output, which the probe keeps, so the two differ a little. The
 run of ``make pm-check`` at commit fd08ab0 printed the line below, and the run
-at the commit that brings the two loop pins printed it again unchanged.
+of ``.ci/run`` at commit 46e2ac6 printed it again unchanged.
 
 .. code-block:: text
 
@@ -364,8 +364,8 @@ r_o10 + r_o9 + (g_m10 + g_mb10) r_o10 r_o9. The static movement by hand is the
 gate swing times the mean of the reciprocal gains at its two ends. The check
 passes when both bench figures lie within 0.70 to 1.30 of the hand values. The
 run of ``make static-check`` at commit fd08ab0 printed the line below, and the
-run at the commit that brings the two loop pins, which reads the gate on the
-bench net G, printed it again unchanged.
+run of ``.ci/run`` at commit 46e2ac6, which reads the gate on the bench net
+G, printed it again unchanged.
 
 .. code-block:: text
 
@@ -412,15 +412,17 @@ on Metal3 as the ports AMP_OUT and CG_GATE. The cells are 8504 um2
 (``bdi_amp``) and 15490 um2 (``bdi``), signoff's ``area_um2``. No compaction
 was tried.
 
-At the commit that brings the two loop pins, ``signoff run
+On the tree of commit 88784ee, ``signoff run
 signoff/pixel_slice.toml --only drc,lvs,pex`` passed both cells, with LVS
 matching 31 devices and 10 ports of ``bdi`` to its xschem schematic, and
 ``make klayout-lvs`` passed both with the kit's KLayout LVS deck. The figures
 below were printed at that commit by ``signoff sim signoff/pixel_slice.toml
 BENCH --corner C`` on the extracted cells, for each of the three benches at
-each corner. ``bdi_loop`` now holds the whole extracted ``bdi``, so the well
-and source capacitance of XMCG loads the input node. Every own row is met at
-every corner.
+each corner. The ``signoff run`` of ``.ci/run`` at commit 46e2ac6 printed the
+same figures to the digits given. ``bdi_loop`` now holds the whole extracted
+``bdi``, so the well and source capacitance of XMCG loads the input node, and
+that run no longer notes kit devices that are in no layout. Every own row is
+met at every corner.
 
 ======  =====================  ==========  ============  ===========  ============
 Corner  Phase margin           gain        vin_static    vin_move     inj_lsb

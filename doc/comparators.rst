@@ -382,9 +382,11 @@ The cells are 6719 um2 (``mant_comp``) and 5410 um2
 7. Figures after extraction
 ---------------------------
 
-The figures below come from ``signoff run signoff/pixel_slice.toml`` at
-commit dd6c654 on the extracted cells. LVS held both cells to their xschem
-schematics, and the kit's KLayout LVS deck passed both. Every row is met.
+The figures below come from the ``signoff run signoff/pixel_slice.toml`` of
+``.ci/run`` at commit 46e2ac6 on the extracted cells, with the single-ramp
+offset bench and the exponent benches' largest steps of 50 ps and 25 ps. LVS
+held both cells to their xschem schematics, and the kit's KLayout LVS deck
+passed both in the same run. Every row is met.
 
 The exponent comparator's figures at each corner are listed below. The
 least delay fell at 20 mV of overdrive on the bottom slope at every corner,
@@ -393,33 +395,39 @@ and the greatest at 500 mV on the top slope.
 ======  ===========  ==========  ==========  =========
 Corner  spread_ps    least       delay_ns    margin_ns
 ======  ===========  ==========  ==========  =========
-tt      39.96 ps     6.933 ns    6.973 ns    2.688 ns
+tt      39.96 ps     6.934 ns    6.974 ns    2.688 ns
 ss      48.83 ps     10.413 ns   10.462 ns   4.140 ns
-ff      21.11 ps     4.522 ns    4.543 ns    1.569 ns
+ff      21.10 ps     4.522 ns    4.543 ns    1.569 ns
 ======  ===========  ==========  ==========  =========
 
 The greatest spread is 48.83 ps against 250 ps, 0.21 LSB of bend at the top
 of k = 0. The decision comes at least 1.57 ns before the delayed strobe.
 
 The mismatch rows ran 40 samples each at tt and 2.25 V with the kit's
-``mos_tt_mismatch`` models, seeds 1 to 40. Their statistics are listed below.
+``mos_tt_mismatch`` models, seeds 1 to 40. Their statistics, read from the
+figures that each sample's run printed, are listed below.
 
 =======================  ==========  ==========  ==========  ==========
 Figure                   Mean (mV)   Sigma (mV)  Least (mV)  Most (mV)
 =======================  ==========  ==========  ==========  ==========
-``offset.vos_mv``        -17.763     1.447       -22.075     -15.659
-``offset.lag_mv``        -17.653     0.153       -18.003     -17.389
-``offset.dc_vos_mv``     -0.110      1.454       -4.349      2.030
-``exp_offset.vos_mv``    -0.986      2.359       -5.603      5.139
+``offset.vos_mv``        -17.761     1.447       -22.087     -15.670
+``exp_offset.vos_mv``    -0.986      2.360       -5.603      5.139
 =======================  ==========  ==========  ==========  ==========
 
-mantissa_offset reads 1.447 mV against 4 mV and exp_comp_offset 2.359 mV
-against 3 mV. The mantissa comparator's ramp trip point lies 17.7 mV below
+mantissa_offset reads 1.447 mV against 4 mV and exp_comp_offset 2.360 mV
+against 3 mV. The mantissa comparator's ramp trip point lies 17.8 mV below
 VLOW, almost all of it lag, which is the same in every sample to within
-0.15 mV of sigma and is stored on the capacitor with the offset. The
-exponent comparator's four sigma are 9.4 mV. The behavioural counter of the
-transfer bench must read about 250 to 524 counts, the range that four sigma
-at the budget of 3 mV give, which covers the measured spread too.
+0.19 mV of sigma (section 7.1) and is stored on the capacitor with the offset.
+The signoff runs leave the offset bench's DC sweep off, so the lag and the
+static trip point come from ``make mc`` and ``make offset-check``. At commit
+dd6c654, when the bench still ran its DC sweep in every sample, the 40
+samples read a lag of -17.653 mV with a sigma of 0.153 mV. The bracket of the
+ramp's time points around the fall of DIS was at most 1.8 uV wide over the
+40 samples. The exponent comparator's four sigma are 9.4 mV. The behavioural
+counter of the transfer bench must read about 250 to 565 counts, from four
+sigma at the budget of 3 mV, the stop delay at ss, the lag of a frame from
+reset and the charge shared from the common-gate drain (Design review,
+section 5, finding 14).
 
 ``comp_iq`` at tt read 1.517 uA for the enabled mantissa comparator, IB_CMP
 included, against 2 uA. Disabled, it drew 0.385 nA, and the exponent
@@ -428,24 +436,25 @@ comparator 0.334 nA while reset or waiting, both leakage.
 7.1 Offset over 200 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mc BLOCK=pixel_slice N=200`` ran the offset bench on the extracted
-``mant_comp`` with seeds 1 to 200 at tt, 27 C and 2.25 V, one ngspice run and
-one folder a sample over the machine's eight cores, on the design of commit
-dd6c654 (the uncommitted changes that its report names were documents). All
+``make mc-doc N=200 JOBS=4`` ran the offset bench, with its DC sweep on, on
+the extracted ``mant_comp`` with seeds 1 to 200 at tt, 27 C and 2.25 V, one
+ngspice run and one folder a sample, four at a time, at commit 9fd327d. All
 200 samples ran. Its report is ``doc/mc_pixel_slice.rst`` and the histogram
 is below.
 
 =============  ==========  ==========  ==========  ==========
 Figure         Mean (mV)   Sigma (mV)  Least (mV)  Most (mV)
 =============  ==========  ==========  ==========  ==========
-``vos_mv``     -17.530     1.769       -22.222     -13.491
-``lag_mv``     -17.654     0.187       -18.245     -17.128
+``vos_mv``     -17.530     1.770       -22.232     -13.486
+``lag_mv``     -17.654     0.187       -18.252     -17.140
 =============  ==========  ==========  ==========  ==========
 
 .. image:: mc_pixel_slice.png
 
-The sigma over 200 samples is 1.769 mV against 4 mV, 2.3 times under the
-limit.
+The sigma over 200 samples is 1.770 mV against 4 mV, 2.3 times under the
+limit. The same command at commit dd6c654, whose bench searched with 13 trial
+ramps, read 1.769 mV, and its least and greatest ``vos_mv`` lie within
+0.010 mV of the figures above.
 
 7.2 Recovery
 ~~~~~~~~~~~~
@@ -464,7 +473,7 @@ three starts, 17.5 mV below VLOW, the lag of section 7.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The 40 samples of the row read 1.447 mV and the 200 samples of ``make mc``
-1.769 mV, on the same extracted netlist. The sigma of 40 samples scatters by
+1.770 mV, on the same extracted netlist. The sigma of 40 samples scatters by
 1 / sqrt(2 x 39), 11% of one sigma, so 22% at two. The 40-sample figure lies
 18% under the 200-sample one, inside that spread. Seeds 1 to 40 are the same
 draws in both runs, and the 160 further samples widened the tails.
@@ -485,7 +494,7 @@ at tt and 2.25 V, a ratio of 0.477, so the loads refer 0.835 mV. The current
 mismatch of the pair (0.14% from mobility and 0.30% from the 3 nm on L) and
 of the loads (0.13%) refers through I_D / g_m of 45 mV, 0.5 uA over
 11.09 uS, for 0.15 mV and 0.06 mV. Their root sum of squares is 1.80 mV
-against 1.769 mV from ``make mc``, 2% apart. Twice the PMOS coefficient
+against 1.770 mV from ``make mc``, 2% apart. Twice the PMOS coefficient
 would give 3.29 mV, twice the NMOS one 2.31 mV and the g_m ratio upside down
 4.00 mV, each more than 30% away.
 
@@ -493,22 +502,27 @@ would give 3.29 mV, twice the NMOS one 2.31 mV and the g_m ratio upside down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make offset-check`` (``scripts/offset_check.py``) runs the offset bench on
-the extracted ``mant_comp`` at the nominal tt models and at mismatch seed 1.
-It then replaces the search by a plain DC sweep of VINT with DIS held high,
-in 10 uV steps over VLOW plus and minus 30 mV, and reads where TRIP crosses
-half the supply. Each method is taken as the sample minus the nominal run,
+the extracted ``mant_comp`` at the nominal tt models and at mismatch seed 1,
+with the bench's own DC sweep on. It then replaces the bench's control by a
+plain DC sweep of VINT with DIS held high, in 10 uV steps over VLOW plus and
+minus 30 mV, and reads where TRIP crosses half the supply. Each method is taken as the sample minus the nominal run,
 which removes the lag. The check passes when the two shifts lie within
 0.2 mV, and also fails when the plain sweep does not find the bench's own DC
 trip point to within 0.01 mV, which would mean that the two runs held
-different devices. The run at commit dd6c654 printed the lines below.
+different devices. The run of ``.ci/run`` at commit 46e2ac6 printed the lines
+below.
 
 .. code-block:: text
 
-   offset check: PASS tt 2.25 V seed 1 on the extracted netlist, search -16.978 mV against nominal -17.534 mV (+0.557 mV), DC sweep 0.535 mV against 0.125 mV (+0.410 mV), difference +0.147 mV, band 0.2 mV
+   offset check: PASS tt 2.25 V seed 1 on the extracted netlist, search -16.989 mV against nominal -17.525 mV (+0.536 mV), DC sweep 0.535 mV against 0.125 mV (+0.410 mV), difference +0.126 mV, band 0.2 mV
    recovery check: PASS tt 2.25 V, ramp trip 482.475 mV from bench, 482.475 mV from V_mid, 482.475 mV from V_high + 24 mV, largest difference 0.000 mV, band one LSB (1.953 mV)
 
-The difference of 0.147 mV lies inside the band but uses three quarters of
-it. The difference is the change of the lag from the nominal run to the
+The difference of 0.126 mV lies inside the band but uses most of it. With the
+bisection of 13 trial ramps, at commit dd6c654, the same check read +0.147 mV,
+a search of -16.978 mV against a nominal -17.534 mV. The single ramp reads
+each trip point to within a 2 uV bracket where the bisection left 29 uV, and
+for seed 1 and for the nominal run its trip point lies inside the
+bisection's final bracket. The difference is the change of the lag from the nominal run to the
 sample, and on the extracted cell the lag varies between samples with a
 sigma of 0.187 mV over 200 samples (section 7.1). The band therefore holds
 about one sigma of that variation, and another seed can fail the check

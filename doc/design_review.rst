@@ -48,12 +48,13 @@ The eight findings are listed below with the fix now in the plan.
        injection loss in row 1 are budgeted on the frozen-gate case at ss
        (the project plan, sections 4.6 to 4.8).
      - The transfer bench at ss with k = 0 and k = 1 swept in full, not
-       built yet, and the BDI benches. On the extracted cells, in
-       ``signoff run`` at commit fd08ab0, with eight 8/1 units, ``bdi_loop``
-       read at least 63.18 deg of phase margin at 25 nA with C_det of 0.5 pF
-       to 2 pF, and ``bdi_int`` moved the input node by at most 3.56 mV at
-       the end of integration and bent k = 0 and k = 1 by at most 0.032 LSB,
-       at every corner (BDI input, section 7).
+       built yet, and the BDI benches. On the extracted cells, in the
+       ``signoff run`` of ``.ci/run`` at commit 46e2ac6, with eight 8/1
+       units, ``bdi_loop`` on the whole extracted ``bdi`` read at least
+       62.80 deg of phase margin at 25 nA with C_det of 0.5 pF to 2 pF, and
+       ``bdi_int`` moved the input node by at most 3.47 mV at the end of
+       integration and bent k = 0 and k = 1 by at most 0.033 LSB, at every
+       corner (BDI input, section 7).
    * - 2
      - With the discharge cascode at L = 2 um, the source's output resistance
        is 15 to 43 GOhm and the INL 0.003 to 0.007 LSB. With the cascode cut
@@ -272,10 +273,13 @@ covers it or stands in the project's pending list.
      - Medium
      - Both methods are compared on one mismatch sample minus the nominal
        run, and the lag is printed as its own figure.
-     - ``make offset-check`` on the extracted ``mant_comp`` at commit
-       dd6c654: the search and a DC sweep, each taken as seed 1 minus the nominal run,
-       differ by +0.147 mV against 0.2 mV, and the lag is printed as
-       ``lag_mv`` (Comparators, section 8).
+     - ``make offset-check`` on the extracted ``mant_comp`` in ``.ci/run``
+       at commit 46e2ac6: the single-ramp search and a DC sweep, each taken
+       as seed 1 minus the nominal run, differ by +0.126 mV against 0.2 mV.
+       The lag is printed as ``lag_mv`` where the bench's DC sweep runs, in
+       ``make offset-check`` and ``make mc``, whose 200 samples at commit
+       9fd327d read a sigma of 0.187 mV (Comparators, sections 7.1 and
+       8).
    * - 10
      - With only the top and bottom current of an exponent, the injection
        bend read against a line through two points is always 0 LSB. Read as
@@ -288,9 +292,10 @@ covers it or stands in the project's pending list.
        VDUMP, and holds the bend after the best-fit line with the transfer
        INL's rules in the row bdi_injection. The total charge is printed
        without a limit.
-     - ``bdi_int`` on the extracted ``bdi`` in ``signoff run`` at commit
-       fd08ab0: inj_lsb at most 0.032 LSB against 0.3, and inj_total_lsb
-       0.53 to 0.56 LSB, at every corner (BDI input, section 7).
+     - ``bdi_int`` on the extracted ``bdi`` in the ``signoff run`` of
+       ``.ci/run`` at commit 46e2ac6: inj_lsb at most 0.033 LSB against 0.3,
+       and inj_total_lsb 0.50 to 0.54 LSB, at every corner (BDI input,
+       section 7).
    * - 11
      - A follower offset of 1.2 mV sigma with both pairs on is at least
        1.7 mV near a rail, where one pair works alone, and 80 draws near the
@@ -303,7 +308,7 @@ covers it or stands in the project's pending list.
        worst sample tracked within 2.527 mV against 5 mV. The errors at
        0.2 V and at VDD - 0.2 V had sigmas of 0.887 mV and 0.977 mV, under
        the 1.1 mV budget. The row is also held at 2.25 V, where ``signoff
-       sim`` at the commit that adds those samples read 2.535 mV for the
+       sim`` at commit d971c12 read 2.535 mV for the
        worst sample and sigmas of 0.891 mV and 0.981 mV (Follower,
        section 7).
    * - 12
@@ -462,8 +467,11 @@ cover it.
        resistance of the slice's wires, and the follower's own cell keeps
        resistance for its drive. The two-core time is measured before the
        bench lands.
-     - The two-core CI time with its commit in the flow datasheet, once the
-       transfer bench exists. Not run yet (unbuilt:transfer).
+     - The two-core CI time with its commit in the flow datasheet. At
+       commit 46e2ac6, before the slice and its benches, ``.ci/run`` took
+       1322 s on two cores against 2862 s at commit 48913dc (Flow, section
+       4). The time with the transfer bench is not run yet
+       (unbuilt:transfer).
    * - 17
      - The sizing study's thermal value for the discharge source, 0.119 mV,
        counts XM2 alone. The diode XM1, of the same size, puts its noise on
@@ -512,5 +520,6 @@ round and in section 4 exist and have been run, the transfer bench of findings
 1 and 4 excepted. For finding 5 the follower_ac run exists, and the frame bench
 and the slice do not. The other tests and runs in the tables, among them the
 transfer bench of findings 1 and 13 and every test and run named for
-findings 14 to 18, do not exist yet. Each stays in the project's pending list until its part is
+findings 14 to 18 but the two-core time of finding 16 at today's content, do
+not exist yet. Each stays in the project's pending list until its part is
 built and its figure is met.

@@ -74,9 +74,10 @@ Target                     Does
 ------------
 
 ``make slice`` built the 43 cell scripts and netlisted the 19 schematics and
-benches of the commit named in section 4 in 11.2 s, the median of three
-whole-process runs of ``farm-bench -n 3 --pin 4,5 -- make slice`` on two
-cores of this project's eight-core machine while two other cores ran CI. An
+benches of commit 46e2ac6 in 11.4 s, the median of three whole-process runs
+of ``farm-bench -n 3 --pin 4,5 -- make slice`` on two cores of this
+project's eight-core machine. An earlier run of the same command on the same
+sources, while two other cores ran CI, gave 11.2 s. An
 earlier figure of 2.6 s at commit ccd92b1 was taken with 38 scripts and 3
 schematics, and no longer holds. The times of ``make test`` and its parts on
 two cores are given in section 4.
@@ -132,9 +133,65 @@ the figure is the baseline for later compaction.
 4. Continuous integration
 -------------------------
 
-CI must end within 60 minutes on a two-core machine. The whole ``.ci/run`` on a
-clean clone, with an empty HOME and installs included, took the times below in
-one run each. A two-core machine has not been timed.
+CI must end within 60 minutes on a two-core machine, and the slice with its
+transfer and noise benches is still to come, so the content of commit
+48913dc was given a budget of 35 minutes on two cores. Each run below is
+``.ci/run`` on a clean clone with an empty HOME, installs included, under
+``taskset -c 6,7`` on this project's eight-core machine while other work
+shared the other six cores. The wall times of the steps were read from
+time stamps on each line of the output, and at commit 46e2ac6 from the
+lines that ``make test`` prints.
+
+=========================================  ============  ============
+Step                                       48913dc       46e2ac6
+=========================================  ============  ============
+installs, build, netlists                  21 s          16 s
+capacitance check and sizing study         3 s           3 s
+Tcl tests                                  6 s           6 s
+pytest                                     295 s         276 s
+layout check                               4 s           3 s
+KLayout LVS, 43 cells                      170 s         252 s
+second opinions but the offset check       30 s          33 s
+offset check                               144 s         54 s
+both lanes, side by side                                 333 s
+``signoff run`` whole                      2186 s        973 s
+of which DRC, then LVS and extraction      157 s         74 s
+of which the spec benches                  1908 s        789 s
+of which the faults                        120 s         110 s
+``.ci/run`` in all                         2862 s        1322 s
+=========================================  ============  ============
+
+At 48913dc the steps ran one after the other. At 46e2ac6 the lanes of
+section 1 run the unit tests beside the cell checks, so the KLayout LVS
+shares its two cores with pytest and takes longer, while the two lanes
+together take 333 s against the 651 s of the same steps at 48913dc. The
+issue that set the budget quoted 3,274 s for 48913dc on another two-core run.
+
+Most of the time at 48913dc went into the mismatch samples of the spec
+benches. The changes below brought it down, and no sample, corner, row,
+bench, fault or check was dropped.
+
+* The ``offset`` bench reads its trip point from one ramp instead of
+  bisecting 13 trial ramps, and runs its DC sweep only where ``make
+  offset-check`` and ``make mc`` read it (Comparators, section 4.1). Sample 1
+  took 54.7 s of CPU before and 3.7 s after.
+* ``exp_offset`` and ``exp_delay`` take a largest step of 50 ps and 25 ps
+  instead of 20 ps and 10 ps. Seven mismatch samples of ``exp_offset`` gave
+  the same brackets, and ``exp_delay`` moved each delay by under 0.4 ps and
+  its spread by under 0.01 ps at tt and ss. Sample 1 of ``exp_offset`` took
+  23.5 s of CPU before and 12.3 s after, and a corner of ``exp_delay`` 130 s
+  to 140 s before and 58 s to 63 s after.
+* The extracted-cell miss of ``tests/test_offset_check.py`` runs the search
+  against the sweep only, without the recovery ramps that ``make
+  offset-check`` runs, and the stubbed samples of ``tests/test_mc.py``
+  replace two real ones.
+* The unit tests and the cell checks run in two lanes (section 1).
+
+The follower's mismatch row now runs its 40 samples at 2.25 V as well as
+2.5 V, 80 runs of ``follower_dc`` where there were 40, and ``bdi_loop``
+holds the whole extracted ``bdi``. Both are in the figures of 46e2ac6.
+
+The times of earlier commits below were taken on eight cores, one run each.
 
 =====================================================  ============
 Run                                                    Wall time

@@ -388,16 +388,18 @@ Both rails still lie under the budget of 1.1 mV sigma.
 follower_tracking_mismatch is also held at 2.25 V, the low supply at which the
 specification runs Monte Carlo. There the input range ends 0.25 V lower and
 each rail lies nearer the edge of its pair. The samples at both supplies were
-run on the extracted cell at the commit that adds the 2.25 V samples, after
-``make slice``, by the commands below.
+run on the extracted cell on the tree of commit d971c12, after ``make slice``,
+by the commands below.
 
 .. code-block:: text
 
    signoff sim signoff/pixel_slice.toml follower_dc --corner tt --samples 40 --at vdd=2.25 -j 1 --out build/xfdc_tt_225
    signoff sim signoff/pixel_slice.toml follower_dc --corner tt --samples 40 --at vdd=2.5 -j 1 --out build/xfdc_tt_250
 
-The run at 2.5 V printed the figures given above. At 2.25 V the nominal error
-was 0.0263 mV, and over the 40 samples the error ran from 0.0998 mV to
+The run at 2.5 V printed the figures given above. The ``signoff run`` of
+``.ci/run`` at commit 46e2ac6 held the row at both supplies and read the same
+worst samples, 2.5354 mV at 2.25 V and 2.5268 mV at 2.5 V. At 2.25 V the
+nominal error was 0.0263 mV, and over the 40 samples the error ran from 0.0998 mV to
 2.535 mV, the worst again sample 34, at an input of 1.950 V. Every sample
 meets the 5 mV of the row. The errors at single inputs, read from the sweep
 data of the same run, are listed below.
