@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "fol_drive.py"
 CASES = ROOT / "tests" / "cases" / "fol_drive"
@@ -136,10 +138,5 @@ def test_bad_deck(tmp_path, deck, expected):
 
 
 def test_follower_dc_bench(tmp_path):
-    done = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "follower.sch"), str(ROOT / "benches" / "follower_dc.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert done.returncode == 0, done.stdout
-    status, line = run(tmp_path, tmp_path / "build" / "benches" / "follower_dc.spice")
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "follower_dc", "follower"))
     assert status == 0 and line.startswith("follower drive: PASS ss 2.25 V 85 C"), line

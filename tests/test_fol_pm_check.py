@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "fol_pm_check.py"
 CASES = ROOT / "tests" / "cases" / "fol_pm"
@@ -91,10 +93,5 @@ def test_bad_input(tmp_path, deck, params, expected):
 # ---- project bench -----------------------------------------------------
 
 def test_follower_ac_bench(tmp_path):
-    netlisted = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "follower.sch"), str(ROOT / "benches" / "follower_ac.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert netlisted.returncode == 0, netlisted.stdout
-    status, line = run(tmp_path, tmp_path / "build" / "benches" / "follower_ac.spice")
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "follower_ac", "follower"))
     assert status == 0 and line.startswith("follower pm check: PASS tt input"), line

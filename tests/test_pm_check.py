@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "pm_check.py"
 CASES = ROOT / "tests" / "cases" / "pm"
@@ -104,11 +106,5 @@ def test_bad_limits(tmp_path, limits, expected):
 # ---- project bench -----------------------------------------------------
 
 def test_bdi_loop_bench(tmp_path):
-    netlisted = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "bdi_amp.sch"), str(ROOT / "xschem" / "bdi.sch"),
-         str(ROOT / "benches" / "bdi_loop.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert netlisted.returncode == 0, netlisted.stdout
-    status, line = run(tmp_path, tmp_path / "build" / "benches" / "bdi_loop.spice")
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "bdi_loop", "bdi_amp", "bdi"))
     assert status == 0 and line.startswith("pm check: PASS tt 25 nA with C_det 2 pF"), line

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "rout_check.py"
 CASES = ROOT / "tests" / "cases" / "rout"
@@ -85,11 +87,6 @@ def test_bad_limits(tmp_path, limits, expected):
 # ---- project bench -----------------------------------------------------
 
 def test_dis_dc_bench(tmp_path):
-    netlisted = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "dis_source.sch"), str(ROOT / "benches" / "dis_dc.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert netlisted.returncode == 0, netlisted.stdout
-    status, line = run(tmp_path, tmp_path / "build" / "benches" / "dis_dc.spice",
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "dis_dc", "dis_source"),
                        ROOT / "benches" / "params.spice")
     assert status == 0, line

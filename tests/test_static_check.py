@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "static_check.py"
 CASES = ROOT / "tests" / "cases" / "static"
@@ -107,11 +109,5 @@ def test_bad_limits(tmp_path):
 # ---- project bench -----------------------------------------------------
 
 def test_bdi_dc_bench(tmp_path):
-    netlisted = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "bdi_amp.sch"), str(ROOT / "xschem" / "bdi.sch"),
-         str(ROOT / "benches" / "bdi_dc.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert netlisted.returncode == 0, netlisted.stdout
-    status, line = run(tmp_path, tmp_path / "build" / "benches" / "bdi_dc.spice")
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "bdi_dc", "bdi_amp", "bdi"))
     assert status == 0 and line.startswith("static check: PASS tt vin_static "), line

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+import netlisted
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "track_check.py"
 CASES = ROOT / "tests" / "cases" / "track"
@@ -134,17 +136,8 @@ def test_bad_deck(tmp_path, deck, expected):
     assert status == 1 and line.startswith("track check: FAIL") and expected in line, line
 
 
-def netlisted(tmp_path):
-    done = subprocess.run(
-        ["tclsh", str(ROOT / "scripts" / "netlist.tcl"), "-build", str(tmp_path / "build"),
-         str(ROOT / "xschem" / "follower.sch"), str(ROOT / "benches" / "follower_dc.sch")],
-        capture_output=True, text=True, timeout=600, env=dict(os.environ, HOME=str(tmp_path)))
-    assert done.returncode == 0, done.stdout
-    return tmp_path / "build" / "benches" / "follower_dc.spice"
-
-
 def test_follower_dc_bench(tmp_path):
-    status, line = run(tmp_path, netlisted(tmp_path))
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "follower_dc", "follower"))
     assert status == 0 and line.startswith("track check: PASS tt 2.5 V seed 3 input 2.300 V"), line
 
 
@@ -153,5 +146,5 @@ def test_follower_dc_bench(tmp_path):
 # under half of what the bench reads.
 @pytest.mark.xfail(strict=True, reason="the load's share of the error is most of it at seed 6")
 def test_follower_dc_bench_seed_6(tmp_path):
-    status, line = run(tmp_path, netlisted(tmp_path), seed=6)
+    status, line = run(tmp_path, netlisted.bench(tmp_path, "follower_dc", "follower"), seed=6)
     assert status == 0, line
