@@ -183,8 +183,9 @@ bench, fault or check was dropped.
   to 140 s before and 58 s to 63 s after.
 * The extracted-cell miss of ``tests/test_offset_check.py`` runs the search
   against the sweep only, without the recovery ramps that ``make
-  offset-check`` runs, and the stubbed samples of ``tests/test_mc.py``
-  replace two real ones.
+  offset-check`` runs. The two real samples of ``tests/test_mc.py`` run the
+  single-ramp bench, about 12 s of one test where there were 31 s, and
+  stubbed samples test the report.
 * The unit tests and the cell checks run in two lanes (section 1).
 
 The follower's mismatch row now runs its 40 samples at 2.25 V as well as

@@ -345,8 +345,6 @@ def test_stamp_outside_a_repository(tmp_path):
 
 
 # ---- runs of ngspice -----------------------------------------------------
-# Only test_failed_sample_fails_the_run starts ngspice through mc.py. A run
-# whose samples pass is made by make mc.
 
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
@@ -366,6 +364,16 @@ def run(tmp_path, netlists, *options, params=ROOT / "benches" / "params.spice"):
          "--params", str(params), "--run", str(tmp_path / "run"), *map(str, options)],
         capture_output=True, text=True, env=dict(os.environ, HOME=str(tmp_path)))
     return result.returncode, result.stdout
+
+
+def test_two_samples_report(tmp_path, netlists):
+    status, output = run(tmp_path, netlists, "--samples", 2, "--jobs", 2)
+    assert status == 0, output
+    assert "mc: PASS 2 of 2 samples on the given netlist" in output, output
+    assert "lag_mv mean" in output, output
+    report = (tmp_path / "run" / "mc_pixel_slice.rst").read_text()
+    assert "seeds 1 to 2" in report and "2.25 V" in report, report
+    assert (tmp_path / "run" / "mc_pixel_slice.png").read_bytes()[:4] == b"\x89PNG"
 
 
 def test_failed_sample_fails_the_run(tmp_path, netlists):
