@@ -64,7 +64,10 @@ value="
 * 0.1 pA, because without them about one mismatch sample in a hundred
 * stopped with a time step too small on O1 as X2 fell. The shunts draw
 * picoamperes.
-.option reltol=1e-4 abstol=1e-13 method=gear rshunt=1e12
+* The kit's PSP model can return NaN on a long step into the flip of the
+* DIS latch (XMPU, in two of 200 fresh samples), and every shorter retry of
+* that step is NaN again. trtol=1 about halves the steps into the flip.
+.option reltol=1e-4 abstol=1e-13 method=gear rshunt=1e12 trtol=1
 
 .control
 set numdgt = 12

@@ -267,7 +267,9 @@ The ramp trip point includes the comparator's lag, which is the same at every
 discharge, so it is stored on the capacitor with the offset. Gear
 integration, a 1 TOhm shunt on every node and a current tolerance of 0.1 pA
 are set in the deck, because without them about one mismatch sample in a
-hundred stopped ngspice with a time step too small.
+hundred stopped ngspice with a time step too small. The deck also sets trtol
+to 1, because the kit's PSP model can return a NaN on a long step into the
+flip of the discharge latch (section 7.3).
 
 4.2 Exponent stop delay
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -465,6 +467,88 @@ holds the three trip points within one LSB of each other (1.95 mV). A
 comparator that stayed overloaded from the start of a discharge would trip
 later from the higher starts. The run of section 8.3 read 482.475 mV from all
 three starts, 17.5 mV below VLOW, the lag of section 7.
+
+7.3 Samples that stopped the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A draw of 200 samples with a seed that the project had not used, by the
+command below, ran 198 samples on the extracted ``mant_comp`` at commit
+8db428a, as it had at 48913dc.
+
+.. code-block:: text
+
+   signoff sim signoff/pixel_slice.toml offset --corner tt --samples 200 --seed 20261220 --at vdd=2.25
+
+Samples 58 and 82 (ngspice seeds 612200058 and 612200082) stopped with
+``Timestep too small`` and ``trouble with node "xdut.tail"`` on the step at
+which DIS began to fall, at 15.839 us and 16.019 us, so their ``vos_mv`` was
+never read. The deck of ``make mc`` stops in the same way at the same two
+seeds.
+
+TAIL is not the cause. With ngspice's debug output on (``set ngdebug``),
+each retry of that step in sample 58 printed ``node xdut.tail is nan``. For a
+solution that is not a number ngspice names no node, and TAIL is the first
+node of its list. A trap on invalid floating-point operations was then
+loaded into ngspice for one run of each sample. The kit's PSP model
+(``psp103.osdi``) takes the logarithm of a negative number in its
+flicker-noise expression at every operating point, in samples that run too,
+and clips the result. Apart from that, the first invalid operation in both
+samples came while the model evaluated XMPU, whose drain is BP, gate EN, and
+source and bulk VDD. In sample 58 it was the square root of -2.7e-9, on a
+step of 2.47 ns into the flip. The NaN reached every node, and every retry of
+the step gave a NaN again, down to a step of 6.25e-21 s. Sample 1, which
+runs, raised no other invalid operation in the model. A device of XMPU's size
+with the typical model, its drain at 1.375 V, swept in 1 pV steps through
+V_GS = 0 gave no NaN, so the exact condition in the model was not found.
+
+Nothing in the comparator is singular at that point. Each of the two samples
+ran through with a step limit of 4.9 or 5.1 ns in place of 5 ns, with
+trapezoidal integration, with the KLU solver, with a relative pivot threshold
+of 0.1, with vntol at 10 uV and without the shunts, and the trip points of
+these runs lie within 3.1 uV of each other. A pull-down of TAIL while the
+comparator is disabled, where TAIL floats, was tried before the trap was set.
+It ran both samples, and all 200 at the 5 ns limit, but sample 612200061
+stopped with it at a 4.5 ns limit, which the drawn circuit passes. The
+circuit was left as drawn and the bench was mended.
+
+The deck sets trtol to 1 in place of ngspice's 7, so that the step shrinks as
+the latch begins to regenerate. In sample 1, while TRIP rose from 0.2 V to
+0.6 V, ngspice took steps of 1.2 to 2.1 ns against 4.1 and 2.4 ns before, and
+the run held 5% more time points (3716 against 3553).
+This makes the model's fault rarer and does not remove it. Seeds 700000001
+to 700001600 were each run twice on the extracted cell at tt and 2.25 V, in
+the deck that ``signoff`` writes for this bench, once as it stood at 8db428a
+and once with trtol at 1, by a script outside the repository. Before the
+change 7 of the 1600 samples stopped in the same way (0.44%), and after it
+none did. Where both ran, the two decks read the same trip point to within
+3.2 uV.
+
+After the change the command above ran all 200 samples. Their statistics are
+listed below beside those of the draw before the change and of the 40 gated
+samples (``signoff sim`` with ``--samples 40``), all on the same extracted
+netlist at tt, 27 C and 2.25 V.
+
+===========================  ========  =========  ==========  ==========  =========
+Draw                         Ran       Mean (mV)  Sigma (mV)  Least (mV)  Most (mV)
+===========================  ========  =========  ==========  ==========  =========
+gated, seeds 1 to 40         40        -17.763    1.447       -22.090     -15.671
+``--seed 20261220``, before  198       -17.557    1.825       -23.086     -13.670
+``--seed 20261220``, after   200       -17.560    1.821       -23.088     -13.672
+===========================  ========  =========  ==========  ==========  =========
+
+The 198 samples common to both draws moved by at most 2.5 uV. Samples 58 and
+82 read -16.312 mV and -19.126 mV. The fresh sigma of 1.821 mV lies within 3%
+of the 1.770 mV of seeds 1 to 200 (section 7.1), and the gated 1.447 mV lies
+21% under it, about 1.8 times the 11% scatter of a sigma from 40 samples
+(section 8.1). Row 4 allows 4 mV, 2.2 times the fresh sigma.
+
+Both samples are test cases in ``tests/test_mc.py``
+(``test_fresh_draw_sample_runs``), which run them through the deck of
+``make mc`` on the extracted cell. The project's checks that read ngspice's
+output now also refuse a transient that stopped early. Before, such a run
+printed no error, and these two failed only because DIS had not fallen in the
+data that the deck wrote. Every bench that takes the discharge latch through
+its flip with the kit's PSP model is open to the same fault.
 
 8. Second opinions
 ------------------

@@ -83,10 +83,13 @@ def element(lines, name):
 # ---- simulation --------------------------------------------------------
 
 def check_output(output, log, stepping=False):
-    """Refuse an error or a failed operating point. With stepping, an
-    operating point that gmin stepping missed and source stepping found is
-    accepted, as ngspice itself accepts it."""
-    failed = r"(?i)\berror\b|source stepping failed" + ("" if stepping else "|gmin stepping failed")
+    """Refuse an error, a stopped transient or a failed operating point.
+    With stepping, an operating point that gmin stepping missed and source
+    stepping found is accepted, as ngspice itself accepts it."""
+    # A transient that stops early prints no error of its own, and a deck
+    # whose control block goes on reads its vectors cut short.
+    failed = (r"(?i)\berror\b|source stepping failed|timestep too small|simulation\(s\) aborted"
+              + ("" if stepping else "|gmin stepping failed"))
     for line in output.splitlines():
         if re.search(failed, line):
             raise Failure(f"ngspice reported: {line.strip()}, see {log}")

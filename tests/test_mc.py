@@ -424,7 +424,38 @@ def test_source_stepping_accepted_only_where_asked():
         spice_run.check_output(GMIN, "run.log")
 
 
-@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Error: no such vector dis"])
+@pytest.mark.parametrize("line", [
+    "Warning: source stepping failed",
+    "Error: no such vector dis",
+    'doAnalyses: TRAN:  Timestep too small; time = 1.5839e-05, timestep = 6.25e-21: trouble with node "xdut.tail"',
+    "tran simulation(s) aborted",
+])
 def test_failed_runs_refused_with_stepping(line):
     with pytest.raises(Failure, match="ngspice reported"):
         spice_run.check_output(GMIN + line + "\n", "run.log", stepping=True)
+
+
+# ---- fresh mismatch draws ------------------------------------------------
+# Samples 58 and 82 of signoff sim's draw with --seed 20261220 ran at these
+# ngspice seeds, and both once stopped the offset bench with a time step too
+# small. The deck of make mc reaches the same mismatch from the same seed.
+FRESH_SEEDS = [612200058, 612200082]
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    path, kind = mc.cell_netlist(ROOT / "signoff" / "pixel_slice.toml", "build")
+    assert kind == "extracted"
+    cell = tmp_path_factory.mktemp("extracted") / "mant_comp.spice"
+    cell.write_text("\n".join(mc.subcircuit(spice_run.read(path, "extracted netlist"))) + "\n")
+    return cell
+
+
+@pytest.mark.parametrize("seed", FRESH_SEEDS)
+def test_fresh_draw_sample_runs(tmp_path, netlists, extracted, seed):
+    library, temp, vdd = mc.condition(ROOT / "signoff" / "pixel_slice.limits.toml")
+    body = mc.with_sweep(mc.bench_body((netlists / "benches" / "offset.spice").read_text()))
+    lines = mc.sample_deck(seed, library, temp, vdd, ROOT / "benches" / "params.spice", extracted, body)
+    _, figures, reason = mc.run_sample((seed, lines, tmp_path / "run"))
+    assert figures is not None, reason
+    assert -30 < figures["vos_mv"] < 30 and abs(figures["lag_mv"]) < 30, figures
