@@ -523,18 +523,18 @@ change 7 of the 1600 samples stopped in the same way (0.44%), and after it
 none did. Where both ran, the two decks read the same trip point to within
 3.2 uV.
 
-After the change the command above ran all 200 samples. Their statistics are
-listed below beside those of the draw before the change and of the 40 gated
-samples (``signoff sim`` with ``--samples 40``), all on the same extracted
-netlist at tt, 27 C and 2.25 V.
+With the bench of commit 135f656 the command above ran all 200 samples.
+Their statistics are listed below beside those of the draw at 8db428a and of
+the 40 gated samples (``signoff sim`` with ``--samples 40``, bench of
+135f656), all on the same extracted netlist at tt, 27 C and 2.25 V.
 
-===========================  ========  =========  ==========  ==========  =========
-Draw                         Ran       Mean (mV)  Sigma (mV)  Least (mV)  Most (mV)
-===========================  ========  =========  ==========  ==========  =========
-gated, seeds 1 to 40         40        -17.763    1.447       -22.090     -15.671
-``--seed 20261220``, before  198       -17.557    1.825       -23.086     -13.670
-``--seed 20261220``, after   200       -17.560    1.821       -23.088     -13.672
-===========================  ========  =========  ==========  ==========  =========
+=============================  ========  =========  ==========  ==========  =========
+Draw                           Ran       Mean (mV)  Sigma (mV)  Least (mV)  Most (mV)
+=============================  ========  =========  ==========  ==========  =========
+gated, seeds 1 to 40           40        -17.763    1.447       -22.090     -15.671
+``--seed 20261220``, 8db428a   198       -17.557    1.825       -23.086     -13.670
+``--seed 20261220``, 135f656   200       -17.560    1.821       -23.088     -13.672
+=============================  ========  =========  ==========  ==========  =========
 
 The 198 samples common to both draws moved by at most 2.5 uV. Samples 58 and
 82 read -16.312 mV and -19.126 mV. The fresh sigma of 1.821 mV lies within 3%
