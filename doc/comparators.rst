@@ -485,6 +485,10 @@ which DIS began to fall, at 15.839 us and 16.019 us, so their ``vos_mv`` was
 never read. The deck of ``make mc`` stops in the same way at the same two
 seeds.
 
+The runs of the three paragraphs below, up to the 1600 seeds, are single
+ngspice runs of the decks that this ``signoff sim`` wrote at 8db428a for its
+samples, changed only as stated, run outside the repository.
+
 TAIL is not the cause. With ngspice's debug output on (``set ngdebug``),
 each retry of that step in sample 58 printed ``node xdut.tail is nan``. For a
 solution that is not a number ngspice names no node, and TAIL is the first
