@@ -24,7 +24,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check fol-drive sizing test test-lane-units test-lane-cells test-tcl test-py signoff pending cace mc mc-doc clean flow-timing flow-area
+.PHONY: slice netlists slice-picture layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check fol-drive sizing test test-lane-units test-lane-cells test-tcl test-py signoff pending cace mc mc-doc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -45,6 +45,10 @@ netlists:
 	status=$$?; grep -e 'FAIL' -e 'schematics,' $(LOG)/netlists.log; \
 	if [ $$status -ne 0 ]; then echo "make netlists: failed, see $(LOG)/netlists.log"; fi; \
 	exit $$status
+
+# The layout picture of the slice datasheet, committed as doc/pixel_slice.png.
+slice-picture:
+	@$(PYTHON) scripts/slice_picture.py $(BUILD)/gds/pixel_slice.gds doc/pixel_slice.png --width 500
 
 # Without manifests the check would have nothing to read, so it stops
 # with a pointer to the build instead of passing.

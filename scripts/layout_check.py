@@ -131,13 +131,18 @@ def levels(manifest):
     return [level for level, _, _ in walk(manifest)]
 
 
+# Each ring with the level that asks for it: the box of the placed cell
+# it belongs to (None in the top cell), that level's pins and offset, and
+# whether the cell's own devices include MIM capacitors.
 def requested_rings(manifest):
     rings = []
-    for level, _, scope in walk(manifest):
+    for level, offset, scope in walk(manifest):
         for ring in level.get("rings") or []:
             if not isinstance(ring, dict) or ring.get("type") not in RING_LAYERS:
                 raise Failure(f"manifest does not parse: ring entry {ring!r}")
-            rings.append((ring, scope))
+            rings.append(dict(ring=ring, scope=scope, offset=offset,
+                              pins=level.get("pins") or [],
+                              capacitors=requested_devices(level)[1] > 0))
     return rings
 
 
@@ -257,9 +262,12 @@ class Flat:
 
 # ---- devices -----------------------------------------------------------
 
+def gates_of(flat):
+    return flat.layer("GatPoly") & flat.layer("Activ")
+
+
 def devices(flat):
-    gates = flat.layer("GatPoly") & flat.layer("Activ")
-    return (gates + flat.layer("MIM")).merged()
+    return (gates_of(flat) + flat.layer("MIM")).merged()
 
 
 # ---- rings -------------------------------------------------------------
@@ -326,7 +334,7 @@ def contact_gaps(contacts, box, along_x):
     return inner, ends
 
 
-def check_ring(flat, ring, inside, other_kinds):
+def check_ring(flat, ring, inside, other_kinds, nets, placed):
     kind = ring["type"]
     net = ring.get("net", "")
     name = f"{kind} ring {net}".strip()
@@ -394,23 +402,52 @@ def check_ring(flat, ring, inside, other_kinds):
         problems.append(f"{name} has no Metal1 in one closed loop over its diffusion")
         return problems
 
-    # net label
+    # net label, or for a ring of a placed cell that cell's own pin
     if net:
         point = next(covered[0].each_point_hull())
         ring_net = flat.net_at("Metal1", point)
-        if ring_net not in flat.label_nets(net):
-            problems.append(f"{name}: label {net} is not on the ring's Metal1")
+        if ring_net not in nets(net):
+            where = "label" if placed is None else "pin"
+            problems.append(f"{name}: {where} {net} is not on the ring's Metal1")
     return problems
 
 
-# A ring of a placed cell need only enclose the devices of that cell.
-def check_rings(flat, rings, inside):
+# A ring of a placed cell need only enclose the devices of that cell: the
+# gates inside its box, and the MIM capacitors there only where the cell
+# has some of its own, since a capacitor of another cell may lie over it.
+# Its net is the one at that cell's pin of the ring's name, which carries
+# the parent's name there.
+def check_rings(flat, rings, gates, capacitors):
     problems = []
-    asked = {ring["type"] for ring, _ in rings}
-    for ring, scope in rings:
-        devices_here = inside if scope is None else inside & db.Region(flat.box(scope))
-        problems += check_ring(flat, ring, devices_here, asked - {ring["type"]})
+    asked = {entry["ring"]["type"] for entry in rings}
+    for entry in rings:
+        ring, scope = entry["ring"], entry["scope"]
+        if scope is None:
+            devices_here = (gates + capacitors).merged()
+            nets = flat.label_nets
+        else:
+            box = db.Region(flat.box(scope))
+            devices_here = (gates & box) + (capacitors & box if entry["capacitors"] else db.Region())
+            devices_here = devices_here.merged()
+            nets = lambda net, entry=entry: pin_nets(flat, net, entry["pins"], entry["offset"])
+        problems += check_ring(flat, ring, devices_here, asked - {ring["type"]}, nets,
+                               scope)
     return problems
+
+
+def pin_nets(flat, net, pins, offset):
+    found = set()
+    for pin in pins:
+        if not isinstance(pin, dict) or pin.get("name") != net:
+            continue
+        layer = MAGIC_METALS.get(pin.get("layer"))
+        if layer is None or not numbers([pin.get("x"), pin.get("y")], 2):
+            raise Failure(f"manifest does not parse: pin entry {pin!r}")
+        point = flat.box([pin["x"], pin["y"], pin["x"], pin["y"]], offset).center()
+        found_net = flat.net_at(layer, point)
+        if found_net is not None:
+            found.add(found_net)
+    return found
 
 
 # ---- dummies -----------------------------------------------------------
@@ -579,7 +616,7 @@ def check_cell(manifest, root):
     if inside.is_empty():
         problems.append("no device found (no gate of GatPoly over Activ, no MIM)")
     problems += check_devices(flat, manifest)
-    problems += check_rings(flat, rings, inside)
+    problems += check_rings(flat, rings, gates_of(flat), flat.layer("MIM"))
     for group in groups:
         if "units" in group:
             problems += check_mim_dummies(flat, group)

@@ -178,7 +178,9 @@ proc netlist_one {schematic} {
             reject $netlist "no instance of its dut $dut in the netlist"
         }
     } else {
-        if {![regexp -line -nocase {^\.subckt\s+(\S+)\s*(.*)$} $spice -> subckt ports]} {
+        # xschem wraps a long line onto lines that start with +.
+        regsub -all {\n\+} $spice { } joined
+        if {![regexp -line -nocase {^\.subckt\s+(\S+)\s*(.*)$} $joined -> subckt ports]} {
             reject $netlist "no .subckt line in the netlist"
         }
         set ports [regexp -all -inline {\S+} $ports]

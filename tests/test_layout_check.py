@@ -422,6 +422,53 @@ def test_block_child_dummy_floating(tmp_path, build, child):
     assert status == 1 and "row 0 left dummy 1" in output and "is not tied to S" in output, output
 
 
+# ---- the pixel ---------------------------------------------------------
+# The integration capacitor of the pixel lies over mant_comp, whose own
+# devices hold no MIM capacitor, so its ring need not enclose it.
+
+def pixel_cell(build, name):
+    return pick(build, lambda manifest: manifest["cell"] == name, f"the cell {name}")
+
+
+def child(manifest, instance):
+    return next(entry for entry in manifest["children"] if entry["instance"] == instance)
+
+
+def test_capacitor_of_another_cell_over_a_ring(tmp_path, build):
+    manifest = pixel_cell(build, "pixel")
+    status, output = check(mutate(tmp_path, build, manifest))
+    assert status == 0, output
+    assert child(manifest, "cint")["bbox"][2] > child(manifest, "mant")["bbox"][0]
+
+
+# With mant_comp claiming the capacitor as its own, the same layout fails.
+def test_capacitor_claimed_by_the_cell_under_it(tmp_path, build):
+    manifest = pixel_cell(build, "pixel")
+
+    def edit(changed):
+        child(changed, "mant")["manifest"]["inner"]["devices"]["capacitors"] += 16
+        child(changed, "cint")["manifest"]["children"][0]["manifest"]["devices"]["capacitors"] -= 16
+
+    status, output = check(mutate(tmp_path, build, manifest, edit_manifest=edit))
+    assert status == 1 and "psub ring VSS does not enclose every device" in output, output
+    assert "MIM capacitors are drawn where" not in output, output
+
+
+# The follower's ring carries VSS_FOL, which is the slice's VSS: it is
+# found at the follower's own pin. A pin moved onto another net fails.
+def test_ring_net_of_a_placed_cell_at_its_pin(tmp_path, build):
+    manifest = pixel_cell(build, "pixel_slice")
+
+    def edit(changed):
+        pins = child(changed, "fol")["manifest"]["pins"]
+        ground = next(pin for pin in pins if pin["name"] == "VSS_FOL")
+        supply = next(pin for pin in pins if pin["name"] == "VDD_FOL")
+        ground.update(layer=supply["layer"], x=supply["x"], y=supply["y"])
+
+    status, output = check(mutate(tmp_path, build, manifest, edit_manifest=edit))
+    assert status == 1 and "psub ring VSS_FOL: pin VSS_FOL is not on the ring's Metal1" in output, output
+
+
 # ---- capacitor banks ---------------------------------------------------
 
 def capbank_cell(build):

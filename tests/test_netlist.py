@@ -121,6 +121,20 @@ def test_no_netlist_written(tmp_path):
     assert status == 1 and "xschem wrote no netlist" in lines[0], lines
 
 
+# xschem wraps a long .subckt line onto lines that start with +, and the
+# ports on them are compared with the symbol's as well.
+@pytest.mark.parametrize("stub, expected", [
+    ("wrapped", None),
+    ("wrapped_wrong", ".subckt good D G SOURCE differs from the symbol's good D G S"),
+])
+def test_wrapped_subckt_line(tmp_path, stub, expected):
+    status, lines = run(tmp_path, case("good.sch"), path=CASES / "stub", stub=stub)
+    if expected is None:
+        assert status == 0, lines
+    else:
+        assert status == 1 and expected in lines[0], lines
+
+
 # ---- inputs ------------------------------------------------------------
 
 @pytest.mark.parametrize("schematic, expected", [

@@ -37,9 +37,13 @@ op-amp and the BDI input are drawn, each with its xschem schematic, and the
 `bdi_iq` and `bdi_kick` benches for two figures of its datasheet. The
 mantissa and exponent comparators and the follower are drawn with their
 xschem schematics and the `offset`, `exp_delay`, `exp_offset`, `comp_iq`,
-`follower_dc` and `follower_ac` benches. The slice and its benches are not
-built yet. Everything still open is listed in `signoff/pending`, which CI
-prints.
+`follower_dc` and `follower_ac` benches. The slice is placed and wired as
+two cells, `pixel` (every sub-block but the follower, the cell that an array
+tiles) and `pixel_slice` (the pixel with the follower and its unity-gain
+wire), with the `coupling` bench that reads the coupling onto the
+integration node from the extracted slice. The transfer, noise and frame
+benches are not built yet. Everything still open is listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -76,7 +80,8 @@ run. `make mc` and `make klayout-lvs` run two jobs at a time unless `JOBS`
 sets another count (for example `make mc N=10 JOBS=4`).
 
 The cell library and its options are described in `doc/ophlay.rst`, the flow
-and its run times in `doc/flow.rst`, the slice as planned in `doc/slice.rst`,
+and its run times in `doc/flow.rst`, the slice and its layout in `doc/slice.rst` (its layout picture
+`doc/pixel_slice.png` is written by `make slice-picture`),
 the capacitor and swing chosen for it in `doc/sizing.rst`, the discharge
 source in `doc/dis_source.rst`, the BDI input in `doc/bdi.rst`, the
 comparators in `doc/comparators.rst` and the follower in `doc/follower.rst`.
@@ -100,7 +105,7 @@ patch, Tcl, tcllib, pytest, the `klayout` Python module and matplotlib.
 |---|---|
 | Magic | drawing, through the kit's `ihp-sg13g2.magicrc` and device generators |
 | netgen | LVS, run by `signoff` |
-| KLayout (`klayout.db` in Python) | DRC run by `signoff`, the kit's LVS deck run by `make klayout-lvs`, and the layout check |
+| KLayout (`klayout.db` and `klayout.lay` in Python) | DRC run by `signoff`, the kit's LVS deck run by `make klayout-lvs`, the layout check and the layout picture of the slice |
 | xschem | schematics and benches, netlisted by `make netlists` with `xschem/xschemrc` |
 | ngspice | the benches, `make mc`, the capacitance check of an extracted bank, the output resistance, phase margin, static movement, offset and tracking checks and the operating point of the sizing study |
 | IHP SG13G2 kit under `PDK_ROOT` | devices, Magic technology, DRC and LVS decks |
