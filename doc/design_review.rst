@@ -14,9 +14,10 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 ``ophlay::capbank`` and ``ophlay::ring``, the layout check, the sizing study
 and the netlisting step are built. The sub-blocks ``dis_source``, ``cint``,
 ``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower`` are drawn
-and signed off alone, with their benches. The slice and the transfer, noise
-and frame benches are not built yet. A finding whose part is not built yet
-names the test or run that will cover it.
+and signed off alone, with their benches, and the slice places and wires
+them as ``pixel`` and ``pixel_slice``. The transfer, noise and frame benches
+are not built yet. A finding whose part is not built yet names the test or
+run that will cover it.
 
 1. Findings of the first review
 ===============================
@@ -129,9 +130,13 @@ The eight findings are listed below with the fix now in the plan.
        sections 4.2 and 4.3).
      - follower_ac on the extracted follower, whose VINN is a pin, printed
        a phase margin of at least 61.65 deg at every corner in ``signoff
-       run`` at commit 8797c68, with IB_FOL drawn from VDD_FOL. The frame
-       bench and LVS of pixel_slice with the feedback wire are not built
-       yet (unbuilt:frame, unbuilt:pixel_slice).
+       run`` at commit 8797c68, with IB_FOL drawn from VDD_FOL, and at
+       least 61.51 deg at commit e43d495 with the follower extracted with
+       wire resistance. LVS of ``pixel_slice``, whose unity-gain wire from
+       VMON to VINN and whose VSS_FOL tied to VSS are drawn in the slice,
+       passed in ``signoff run`` at commit e43d495, as did the kit's
+       KLayout LVS deck (Pixel slice, section 7). The frame bench is not
+       built yet (unbuilt:frame).
    * - 6
      - trnoise gives a different sample at every run. With 0.24 to 0.6 mV of
        noise on 6 pF (0.12 to 0.3 LSB), the INL of single-frame points
@@ -470,7 +475,9 @@ cover it.
      - The two-core CI time with its commit in the flow datasheet. At
        commit 46e2ac6, before the slice and its benches, ``.ci/run`` took
        1322 s on two cores against 2862 s at commit 48913dc (Flow, section
-       4). The time with the transfer bench is not run yet
+       4). ``pixel`` and ``pixel_slice`` are listed with wiring
+       capacitance only and the follower with resistance since commit
+       e43d495. The time with the transfer bench is not run yet
        (unbuilt:transfer).
    * - 17
      - The sizing study's thermal value for the discharge source, 0.119 mV,
@@ -508,8 +515,11 @@ cover it.
        rows of the slice, measured at every landing and gating nothing. The
        array step budgets the summed coupling of the neighbours' DIS and INT
        onto the integration node at about 1 fF.
-     - The two stretch rows in ``signoff run``, not built yet
-       (unbuilt:pixel_slice).
+     - The two stretch rows in ``signoff run``: at commit e43d495
+       ``pixel_area`` read 44,630 um2 against 9,379 um2 and
+       ``int_coupling`` 2.868 fF (from DIS, 2.666 fF of it inside
+       ``mant_comp``) against 2 fF (Pixel slice, section 7). Both gate
+       nothing and stand in the pending list with their figures.
 
 6. Status
 =========
@@ -517,9 +527,10 @@ cover it.
 The runs and tests named for findings 1, 2, 3, 4, 7 and 8 of the first review,
 for cases 3 and 4 of the second review, for findings 9 to 12 of the second
 round and in section 4 exist and have been run, the transfer bench of findings
-1 and 4 excepted. For finding 5 the follower_ac run exists, and the frame bench
-and the slice do not. The other tests and runs in the tables, among them the
-transfer bench of findings 1 and 13 and every test and run named for
-findings 14 to 18 but the two-core time of finding 16 at today's content, do
-not exist yet. Each stays in the project's pending list until its part is
+1 and 4 excepted. For finding 5 the follower_ac run and LVS of the slice
+exist, and the frame bench does not. For finding 18 both stretch rows are
+measured. The other tests and runs in the tables, among them the transfer
+bench of findings 1 and 13 and every test and run named for findings 14 to
+17 but the two-core time of finding 16 at today's content, do not exist
+yet. Each stays in the project's pending list until its part is
 built and its figure is met.

@@ -139,27 +139,29 @@ transfer and noise benches is still to come, so the content of commit
 ``.ci/run`` on a clean clone with an empty HOME, installs included, under
 ``taskset -c 6,7`` on this project's eight-core machine while other work
 shared the other six cores. The wall times of the steps were read from
-time stamps on each line of the output, and at commit 46e2ac6 from the
-lines that ``make test`` prints.
+time stamps on each line of the output, and at commits 46e2ac6 and e43d495
+from the lines that ``make test`` prints. The run at e43d495 was held to
+``taskset -c 0,1``, and its installs, which found every package present,
+are the part of its 1705 s that no printed step accounts for.
 
-=========================================  ============  ============
-Step                                       48913dc       46e2ac6
-=========================================  ============  ============
-installs, build, netlists                  21 s          16 s
-capacitance check and sizing study         3 s           3 s
-Tcl tests                                  6 s           6 s
-pytest                                     295 s         276 s
-layout check                               4 s           3 s
-KLayout LVS, 43 cells                      170 s         252 s
-second opinions but the offset check       30 s          33 s
-offset check                               144 s         54 s
-both lanes, side by side                                 333 s
-``signoff run`` whole                      2186 s        973 s
-of which DRC, then LVS and extraction      157 s         74 s
-of which the spec benches                  1908 s        789 s
-of which the faults                        120 s         110 s
-``.ci/run`` in all                         2862 s        1322 s
-=========================================  ============  ============
+=========================================  ============  ============  ============
+Step                                       48913dc       46e2ac6       e43d495
+=========================================  ============  ============  ============
+installs, build, netlists                  21 s          16 s          12 s
+capacitance check and sizing study         3 s           3 s           2 s
+Tcl tests                                  6 s           6 s           5 s
+pytest                                     295 s         276 s         196 s
+layout check                               4 s           3 s           3 s
+KLayout LVS, 43 cells (45 at e43d495)      170 s         252 s         158 s
+second opinions but the offset check       30 s          33 s          21 s
+offset check                               144 s         54 s          43 s
+both lanes, side by side                                 333 s         241 s
+``signoff run`` whole                      2186 s        973 s         1452 s
+of which DRC, then LVS and extraction      157 s         74 s          65 s
+of which the spec benches                  1908 s        789 s         1253 s
+of which the faults                        120 s         110 s         197 s
+``.ci/run`` in all                         2862 s        1322 s        1705 s
+=========================================  ============  ============  ============
 
 At 48913dc the steps ran one after the other. At 46e2ac6 the lanes of
 section 1 run the unit tests beside the cell checks, so the KLayout LVS
@@ -187,6 +189,21 @@ bench, fault or check was dropped.
   single-ramp bench, about 12 s of one test where there were 31 s, and
   stubbed samples test the report.
 * The unit tests and the cell checks run in two lanes (section 1).
+
+At e43d495 the slice is drawn: ``pixel`` and ``pixel_slice`` join DRC, LVS,
+extraction and the KLayout LVS, the ``coupling`` bench reads the extracted
+slice in about a second, and the fault ``int_short`` adds a build and an LVS
+run. The rise of the spec benches from 789 s to 1253 s comes from the
+follower's extraction with wire resistance, which the slice's issue asks
+for (Design review, finding 16): one
+nominal run of ``follower_dc`` at tt took 20.1 s with resistance against
+5.1 s with capacitance only (two ``signoff sim ... --samples 0 -j 1`` runs
+side by side on this machine at e43d495), and the row runs 83 of them. In
+the spec folder of that CI run the follower's runs took about 1,280 s
+(``follower_dc``) and 390 s (``follower_ac``) of the 2,490 s that all runs
+took together, read from the time stamps of each run's files. The 60
+minutes of the limit leave 1,895 s for the transfer, noise and frame
+benches on two cores.
 
 The follower's mismatch row now runs its 40 samples at 2.25 V as well as
 2.5 V, 80 runs of ``follower_dc`` where there were 40, and ``bdi_loop``

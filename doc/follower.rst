@@ -48,8 +48,10 @@ of each side is the load current at which the error first reaches 5 mV,
 interpolated between sweep points. The idle device's current is read at
 92.5 uA, and a side whose drive falls under its budget fails the run. At the
 commit that adds the script it printed the line below, 276.23 uA sunk and
-264.33 uA sourced. Extraction adds only capacitance, so the extracted cell
-drives the same.
+264.33 uA sourced. The check runs on the schematic. When it was written the
+extraction added only capacitance, so the extracted cell drove the same;
+since the slice was drawn the follower is extracted with wire resistance
+(section 7.1), and that netlist has not been run through this check.
 
 .. code-block:: text
 
@@ -414,6 +416,30 @@ Input             Mean        Sigma        Greatest magnitude
 
 The lower supply moves no figure by more than 0.011 mV, and both rails stay
 under the budget of 1.1 mV sigma.
+
+7.1 With wire resistance
+------------------------
+
+Since the slice was drawn the follower alone is extracted with wire
+resistance as well as capacitance (``parasitics = "rc"`` in the sign-off
+configuration), because it drives 20 pF and 10 kOhm through its own wide
+output wiring; ``pixel`` and ``pixel_slice`` keep capacitance only (Pixel
+slice, section 7.4). ``signoff run`` at commit e43d495 held every follower
+row on that extraction, as listed below beside the capacitance-only figures
+of commit 8797c68 above.
+
+======  ======================  ======================  ======================
+Corner  track_err, mV (c, rc)   pm_deg (c, rc)          iq, uA (c, rc)
+======  ======================  ======================  ======================
+tt      0.0283, 0.0325          64.92, 64.84            35.62, 35.51
+ss      0.0394, 0.0440          67.57, 67.51            34.66, 34.57
+ff      0.0164, 0.0200          61.65, 61.51            36.96, 36.82
+======  ======================  ======================  ======================
+
+The worst of the 40 mismatch samples read 2.543 mV at 2.25 V and 2.534 mV at
+2.5 V, sample 34 in both, against 2.535 mV and 2.527 mV without resistance.
+The wires' resistance moves the tracking error by 4 to 5 uV and the phase
+margin by at most 0.14 degrees.
 
 8. Fault
 --------

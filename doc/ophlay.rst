@@ -310,7 +310,11 @@ other MIM lies outside the ring. A missing GDS, a manifest that does not parse
 or a missing layer is a failure. The check walks into the cells that a block
 places, moves their recorded boxes by their offsets, holds a placed cell's
 ring to the devices inside that cell alone, and takes a placed cell's tie net
-from its own pin of that name, since the net carries the block's name there.
+and ring net from its own pin of that name, since the net carries the
+block's name there. The devices of a placed cell are the gates inside its
+box, and the MIM capacitors there only where the cell's manifests record
+capacitors of its own, so that a capacitor of another cell may lie over it,
+as the integration capacitor of the pixel lies over ``mant_comp``.
 
 8. Limits
 ---------

@@ -57,8 +57,11 @@ Cell             Function                                       Built from      
 ``follower``     rail-to-rail class-AB op-amp with              pair, mirror, unit    drawn
                  complementary input pairs and Miller           rows, capbank, ring
                  compensation, its inverting input on a pin
-``pixel_slice``  all of the above, with the follower placed     the above             not built yet
-                 beside the pixel and its unity-gain wire
+``pixel``        every sub-block above but the follower,        the above             drawn
+                 placed and wired, with ``cint`` over
+                 ``mant_comp``; the cell that an array tiles
+``pixel_slice``  ``pixel`` with the follower placed above it,   the above             drawn
+                 its unity-gain wire and its supply
 ===============  =============================================  ====================  =============
 
 The follower loop is closed in ``pixel_slice`` so that a bench can break it
@@ -71,36 +74,54 @@ BDI loop must keep at least 45 degrees of phase margin at 25 nA for C_det from
 3. Pins
 =======
 
-The pins of the slice are listed below. Names may change during design, but
-every pin keeps its function.
+The pins of ``pixel_slice`` as built are listed below. Every pin is a
+Metal3 line at the right edge of the cell it belongs to, labelled at
+x = 125.11 um for the pins of ``pixel`` and x = 123.75 um for those of the
+follower, with the
+slice's lower left corner at (0, 0) (section 7).
 
-=====================================  =========  ===============================================
-Pin                                    Direction  Function
-=====================================  =========  ===============================================
-IIN                                    in         detector current, sourced into the slice
-VDET                                   in         detector bias reference of the BDI op-amp
-VLOW                                   in         mantissa comparator reference
-VMID                                   in         exponent comparator reference, gate-only (no DC
-                                                  current is drawn)
-VDUMP                                  supply     dump node near V_mid, sinking the detector
-                                                  current (at least 50 uA) whenever it is not
-                                                  integrated
-IB_BDI, IB_CMP, IB_DIS, IB_FOL         in         bias currents of the op-amp, comparators,
-                                                  discharge source and follower
-CLK_EXP, BEGIN_EXP, BEGIN_MANT, RESET  in         strobes and phase starts from the behavioural
-                                                  counters
-INT, DIS                               out        integration and discharge in progress, read by
-                                                  the counters
-VMON                                   out        follower output to the monitor pad
-VDD, VSS                               supply     pixel supply, 2.5 V nominal
-VDD_FOL, VSS_FOL                       supply     follower supply, kept apart as for the analog
-                                                  output driver of section 6.1 of the
-                                                  dissertation
-=====================================  =========  ===============================================
+===========  =========  ========  ===============================================
+Pin          Direction  y, um     Function
+===========  =========  ========  ===============================================
+IIN          inout      114.97    detector current, sourced into the slice
+VDET         in         107.54    detector bias reference of the BDI op-amp
+VLOW         in         221.33    mantissa comparator reference
+VMID         in         241.52    exponent comparator reference, gate-only (no
+                                  DC current is drawn)
+VDUMP        inout      155.40    dump node near V_mid, sinking the detector
+                                  current (at least 50 uA) whenever it is not
+                                  integrated
+IB_BDI       in         109.34    bias current of the BDI op-amp
+IB_CMP       in         193.59    bias current of the mantissa comparator (the
+                                  exponent comparator draws none)
+IB_DIS       in         354.93    bias current of the discharge source
+IB_FOL       in         372.43    bias current of the follower
+CLK_EXP      in         274.61    exponent strobe
+BEGIN_EXP    in         300.29    start of the integration
+BEGIN_MANT   in         189.14    start of the discharge
+RESET        in         299.09    power-up reset
+INT          out        307.74    integration in progress
+DIS          out        331.68    discharge in progress
+VMON         out        480.93    follower output to the monitor pad
+VDD          inout      335.13    pixel supply, 2.5 V nominal
+VSS          inout      329.96    ground of the pixel and of the follower
+VDD_FOL      inout      467.51    the follower's own supply, kept apart as for
+                                  the analog output driver of section 6.1 of
+                                  the dissertation
+===========  =========  ========  ===============================================
+
+The slice has one ground. The follower's NMOS devices and ring tap the same
+p-substrate as the pixel's, so a separate VSS_FOL pin would be the same net
+as VSS in the extracted layout and LVS of the slice would fail (the project
+plan, section 4.3). The follower cell keeps its VSS_FOL port, which the slice
+wires to VSS. ``pixel`` has the same pins but the follower's, and one more,
+VINT, the integration node, at y = 328.23 um, which the slice wires to the
+follower's VINP.
 
 VDUMP is held near V_mid to keep the step at the common-gate drain small when
-the current is steered. The benches draw the bias currents from VDD or VSS,
-and a supply current therefore includes the bias branches.
+the current is steered. The benches draw IB_BDI, IB_CMP and IB_DIS from VDD
+or VSS and IB_FOL from VDD_FOL, so that the pixel's supply current includes
+its own bias branches and none of the follower's.
 
 4. Frame timing
 ===============
@@ -221,6 +242,12 @@ with the specification row that each figure is held to.
      - ``pm_deg`` (follower_phase_margin), ``iq_ua`` (follower_quiescent)
      - one run a corner
      - runs on the extracted cell
+   * - ``coupling``
+     - wiring capacitance onto the integration node from each net that
+       switches during a frame, read from the extracted ``pixel_slice``
+     - ``largest_ff`` (int_coupling, a stretch row)
+     - one reading of the extracted netlist
+     - runs on the extracted slice
    * - ``frame``
      - full frames at 3000 frames per second at 25 nA and 50 uA, pixel supply
        current over a frame
@@ -285,7 +312,198 @@ sources of the full-form transients, and a gating run that needs noise uses
 fixed seeds, and every bench bounds its work by counts of points, samples and
 search steps.
 
-7. Status
+7. Layout
+=========
+
+The slice is drawn as two cells by ``cells/pixel.tcl`` and
+``cells/pixel_slice.tcl``, against the schematics ``xschem/pixel.sch`` and
+``xschem/pixel_slice.sch``. ``pixel`` places the sub-blocks as they are built
+by their own scripts, never redrawn, and wires them with the ``ophlay``
+routing helpers; it is the cell that a 4x4 array tiles. ``pixel_slice``
+places ``pixel`` and the follower, and draws the follower's unity-gain wire
+from VOUT to VINN, the integration node from the pixel to VINP, and VSS from
+the follower's ring to the pixel. The picture below is written from the GDS
+by ``make slice-picture`` (``scripts/slice_picture.py``, KLayout), at commit
+e43d495.
+
+.. image:: pixel_slice.png
+   :width: 45%
+
+7.1 Floorplan
+-------------
+
+The sub-blocks stand in one column with their left edges aligned and 3 um
+apart, every pin on their right edges, and the buses of the pixel run on
+Metal4 in a channel to the right of the column, one a net, fed on Metal3
+from each pin. The boxes below are Magic's boxes of the placed cells, in um,
+with the slice's lower left corner at (0, 0).
+
+================  ==============  ==================  ==================  ==========
+Instance          Cell            x                   y                   Area, um2
+================  ==============  ==================  ==================  ==========
+XBDI              ``bdi``         0 to 96.04          0 to 159.84         15,351
+XMANT             ``mant_comp``   0 to 108.06         162.84 to 224.17    6,627
+XEXP              ``exp_comp``    0 to 62.55          227.17 to 312.38    5,330
+XDIS              ``dis_source``  0 to 54.66          315.38 to 353.43    2,080
+XCINT             ``cint``        40.08 to 108.56     162.84 to 231.32    4,690
+buses and ports   (``pixel``)     109.56 to 125.31    0 to 355.12
+``pixel``                         0 to 125.31         0 to 355.12         44,500
+XFOL              ``follower``    -105.76 to 125.31   358.12 to 525.67    38,717
+================  ==============  ==================  ==================  ==========
+
+``bdi`` lies at the bottom and ``mant_comp``, ``exp_comp`` and
+``dis_source`` above it, so that the pins of the integration node (at the
+top of ``bdi`` and ``mant_comp`` and the bottom of ``exp_comp`` and
+``dis_source``) lie within 174 um of each other. The follower stands above
+the pixel, outside the outline that an array repeats, with its right edge
+on the pixel's, so that the pins of both face one channel.
+
+``signoff`` reads the pixel's area as 44,630 um2 (``pixel.area_um2``, the
+box of its GDS), 9.5 times the box of ``cint`` (4,689.5 um2) against the
+stretch row ``pixel_area`` of at most twice. The sub-blocks alone add up
+to 29,388 um2, and 4,263 um2 of ``cint`` lie over circuits. The figure is far
+above the target because each sub-block places its parts along one edge
+and routes every net on a full-height Metal4 bus; the sub-blocks must be
+redrawn for density inside footprints that the floorplan assigns, a later
+step (the project plan, section 4.9). The row gates nothing and stands in
+the pending list with its figure.
+
+7.2 The integration capacitor over the circuits
+-----------------------------------------------
+
+``cint`` lies over ``mant_comp`` (68.0 um by 61.3 um of it) and over the
+lowest 4.2 um of ``exp_comp``, with its right edge 1 um short of the bus
+channel. Its bottom plate, one Metal5 sheet holding all of the top plate,
+is VSS: it joins the VSS bus on a Metal5 strip through two Via4 cuts. The
+top plate, the integration node on TopMetal1, reaches the VINT bus on a
+TopMetal1 strip 2 um wide and one TopVia1 stack, at a height where no pin
+of ``mant_comp`` has a line. The sheet shields the top plate from the
+wiring of ``mant_comp`` below it, whose top metal is Metal4.
+
+The kit's DRC deck forbids no structure under the MIM: its rules on the
+capacitor (MIM.a to MIM.h, the Metal5 enclosure MIM.c and the slit rules)
+constrain only the capacitor's own layers, and ``signoff``'s DRC of
+``pixel`` with ``mant_comp`` under the capacitor is clean. ``bdi`` and the
+follower cannot lie under it for another reason: each holds a MIM
+compensation capacitor of its own (``bdi_amp`` 1,600 um2, the follower
+4,000 um2) on the same Metal5, MIM and TopMetal1 layers. ``dis_source`` and
+the rest of ``exp_comp`` could; with ``mant_comp`` under it the capacitor is
+already 91% covered.
+
+7.3 Nets that switch, and the integration node
+----------------------------------------------
+
+The nets that switch during a frame are CLK_EXP, BEGIN_EXP, BEGIN_MANT,
+RESET, INT, DIS and the shutter gates of ``bdi`` (INT and its complement
+INTB). In the channel the VINT bus lies between the VSS and VDD buses, so
+every bus of a switching net is at least two tracks from it, and each
+switching net meets the integration node only where a Metal3 line crosses a
+Metal4 bus. The pins of ``dis_source``, OUT (the integration node) and DIS,
+lie 3.45 um apart, and their lines run side by side for about 70 um to the
+buses and on to the right edge. A VSS line between them, tied to the VSS
+bus, takes that coupling. In a trial before the VSS line was drawn, the
+part of the pixel above ``mant_comp`` alone, cut from the pixel's GDS and
+extracted with the commands of ``signoff``'s extraction, put 0.97 fF
+between DIS and the integration node; with the line, all of the pixel
+outside ``mant_comp`` puts 0.20 fF there. Inside the
+sub-blocks, each keeps at least one track between its switching lines and
+the integration node, as drawn.
+
+The bench ``coupling`` (``benches/coupling.py``, run by ``signoff`` on the
+extracted slice) sums the capacitors between the integration node and each
+net in both orders and prints them in fF. ``signoff run`` at commit e43d495
+read the figures below; Magic's extraction is the same netlist at every
+corner.
+
+==============================  ==========  ==================================
+Net                             fF          Where
+==============================  ==========  ==================================
+DIS                             2.868       2.666 inside ``mant_comp``, the
+                                            rest the channel's crossings
+INTB (``xpix_xbdi_intb``)       0.414       inside ``bdi``
+INT                             0.316       0.279 inside ``bdi``
+RESET                           0.157
+BEGIN_MANT                      0.072
+CLK_EXP                         0.040
+BEGIN_EXP                       0.035
+largest (``int_coupling``)      2.868       target 2 fF, a stretch row
+the node's wiring, in all       337.4       printed, never used as C
+==============================  ==========  ==================================
+
+The largest, from DIS, is 0.87 fF over the 2 fF target, and 2.666 fF of it
+lies inside ``mant_comp``: the VINT and DIS lines of its unit rows run 57.3 um
+side by side on Metal3, 0.9 um apart, and its VINT and DIS buses 17.9 um on
+Metal4, 1.3 um apart. Reordering those lines so that VINT lies between VLOW
+and VSS belongs to the redraw of ``mant_comp``; the row stands in the
+pending list with its figure until then. The internal nodes of the
+exponent latch, which switch at every strobe, put 1.66 fF (``ts``) and
+1.40 fF (``p``) on the node; they are the latch's kickback path, which the
+kickback bench of the exponent comparator will measure. The overlap
+capacitance of the switches' own gates (the shutter and the reset switch)
+lies in the device models and not in this figure.
+
+Within one pixel every listed net makes both of its edges between two
+mantissa trips, so its coupling leaves no net charge and moves every code
+by a constant. In an array a neighbour's DIS edge may fall before or after
+this pixel's trip, 0.42 LSB per 2 fF (the project plan, section 4.9), which
+the array step holds to about 1 fF for the neighbours together.
+
+The wiring capacitance of the integration node, 337.4 fF, is printed for
+the record and used by no bench as C: the node also carries 0.4 to 0.6 pF
+of device capacitance that wiring extraction does not report (the project
+plan, section 4.4), so the transfer bench measures C in every run. Of the
+337.4 fF, 123.9 fF is to VSS, of which 82.6 fF is the whole wiring
+capacitance of ``cint`` alone (``cint.wiring_fF``), 35.0 fF to VMON, which follows the node at unity gain, and the
+rest to the quiet nets VDUMP, VLOW, VDD, VMID and VDD_FOL and to inner nets
+of the blocks.
+
+Second opinion. The DIS figure was held against a hand estimate from the
+drawn spacing and overlap, with the kit's coupling per length from its Magic
+extraction table (C = L x c / (s + s0), Metal3 c = 37.679 aF and
+s0 = -0.045 um, Metal4 c = 49.526 aF and s0 = 0.004 um; Metal3 to Metal4 and
+Metal2 to Metal3 67.225 aF/um2). The runs and overlaps between the two nets
+were read from the pixel's GDS at commit e43d495 with KLayout's separation
+check (within 3 um) and the Boolean AND of each pair of metals, a one-off
+reading whose script is not committed:
+
+======================================  ==============  ==========
+Geometry                                Hand, fF        Source
+======================================  ==============  ==========
+Metal3, 57.30 um at 0.90 um             2.525           rows of
+                                                        ``mant_comp``
+Metal4, 17.94 um at 1.30 um             0.681           buses of
+                                                        ``mant_comp``
+crossings, 0.51 um2                     0.034           channel
+total                                   3.240
+extracted                               2.868           ratio 0.89
+======================================  ==============  ==========
+
+The hand value counts every run as if nothing lay between or around the two
+lines, which is why it reads 13% high; a factor of 2 in the figure, or a
+capacitor counted in one order only, would show.
+
+7.4 Sign-off and the kit's LVS
+------------------------------
+
+``pixel`` and ``pixel_slice`` are listed in the ``signoff`` library with
+their ports and xschem schematics. ``signoff run`` at commit e43d495 passed
+drc, lvs and pex for both, with wiring capacitance only; the follower alone
+is extracted with wire resistance (``parasitics = "rc"``), since it drives
+20 pF and 10 kOhm through its own wide output wiring, and its rows hold on
+that extraction (Follower, section 7.1). The kit's KLayout LVS deck
+(``make klayout-lvs``) matched both cells at the same commit.
+
+7.5 The integration-short fault
+-------------------------------
+
+The specification's fault "integration node shorted to input, caught by
+LVS" is the patch ``tests/faults/int_short.patch``, a deliberate test bug
+applied to a copy: it carries the VINT bus of the pixel on down to the
+Metal3 line of IIN and joins them with a Via3. It is a ``[[fault]]`` with
+``fails = "lvs"``. ``signoff run`` at commit e43d495 reported it caught:
+"caught by lvs:pixel: the ports IIN and VINT are shorted".
+
+8. Status
 =========
 
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
@@ -293,17 +511,21 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 step and the sizing study are built. The sizing study chose C = 6.1 pF and
 V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
 ``cint``, ``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower``
-are drawn and signed off alone. The benches ``dis_dc`` (the Discharge source
+are drawn and signed off alone, and ``pixel`` and ``pixel_slice`` place and
+wire them and pass drc, lvs and pex (section 7). The benches ``dis_dc`` (the Discharge source
 datasheet), ``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the BDI input
 datasheet), ``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the
 Comparators datasheet), ``follower_dc`` and ``follower_ac`` (the Follower
-datasheet) are written and run on the extracted cells. The capacitor, swing
-and derived currents in this description (31.2 uA, about 90 nA) still follow the plan's example of
-6 pF and 1.0 V, and no figure in it was measured.
+datasheet) are written and run on the extracted cells, and ``coupling``
+reads the extracted slice. The transfer, noise and frame benches are not
+built yet. The capacitor, swing and derived currents of sections 4 to 6
+(31.2 uA, about 90 nA) still follow the plan's example of 6 pF and 1.0 V,
+and no figure there was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``
-followed by its name, for example ``unbuilt:bdi`` or ``unbuilt:transfer``.
+followed by its name, for example ``unbuilt:transfer``, and each stretch
+row of the layout not met stands there under ``stretch:`` with its figure.
 ``signoff`` does not read these keys. The list is empty only when all parts
 are built and all binding rows are met, and no release is cut while it holds
 a row.
