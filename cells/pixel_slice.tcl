@@ -35,33 +35,25 @@ set vint_x [expr {$p_x1 + 1.0}]
 set loop_x [expr {$vint_x + 0.8}]
 set vss_x  [expr {$loop_x + 0.8}]
 
-# integration node
-lassign [at $pixel VINT] x0 y0
-lassign [at $fol VINP] x1 y1
-ophlay::wire m3 $x0 $y0 $vint_x $y0
-ophlay::via_stack m3 m4 $vint_x $y0
-ophlay::wire m4 $vint_x $y0 $vint_x $y1
-ophlay::via_stack m3 m4 $vint_x $y1
-ophlay::wire m3 $x1 $y1 $vint_x $y1
+# From a point on the metal first to a point on Metal3, through a Metal4
+# line at x = column.
+proc jog {first from column to} {
+    lassign $from x0 y0
+    lassign $to x1 y1
+    ophlay::wire $first $x0 $y0 $column $y0
+    ophlay::via_stack $first m4 $column $y0
+    ophlay::wire m4 $column $y0 $column $y1
+    ophlay::via_stack m3 m4 $column $y1
+    ophlay::wire m3 $x1 $y1 $column $y1
+}
 
-# unity-gain wire
-lassign [at $fol VINN] x0 y0
-lassign [at $fol VOUT] x1 y1
-ophlay::wire m3 $x0 $y0 $loop_x $y0
-ophlay::via_stack m3 m4 $loop_x $y0
-ophlay::wire m4 $loop_x $y0 $loop_x $y1
-ophlay::via_stack m3 m4 $loop_x $y1
-ophlay::wire m3 $x1 $y1 $loop_x $y1
+# integration node, and the unity-gain wire
+jog m3 [at $pixel VINT] $vint_x [at $fol VINP]
+jog m3 [at $fol VINN] $loop_x [at $fol VOUT]
 
 # The follower's ground, VSS_FOL on Metal1 at the bottom of its ring, is
 # the pixel's VSS: the two share the substrate.
-lassign [at $fol VSS_FOL] x0 y0
-lassign [at $pixel VSS] x1 y1
-ophlay::wire m1 $x0 $y0 $vss_x $y0
-ophlay::via_stack m1 m4 $vss_x $y0
-ophlay::wire m4 $vss_x $y0 $vss_x $y1
-ophlay::via_stack m3 m4 $vss_x $y1
-ophlay::wire m3 $x1 $y1 $vss_x $y1
+jog m1 [at $fol VSS_FOL] $vss_x [at $pixel VSS]
 
 # ---- ports -------------------------------------------------------------
 # The pixel's ports but VINT stay where the pixel has them, and the

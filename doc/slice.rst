@@ -77,8 +77,9 @@ BDI loop must keep at least 45 degrees of phase margin at 25 nA for C_det from
 The pins of ``pixel_slice`` as built are listed below. Every pin is a
 Metal3 line at the right edge of the cell it belongs to, labelled at
 x = 125.11 um for the pins of ``pixel`` and x = 123.75 um for those of the
-follower, with the
-slice's lower left corner at (0, 0) (section 7).
+follower, with the slice's lower left corner at (0, 0), as built at commit
+e43d495 (section 7). A test holds the names, directions and heights of this
+table to the slice's netlist and manifest.
 
 ===========  =========  ========  ===============================================
 Pin          Direction  y, um     Function
@@ -336,7 +337,8 @@ The sub-blocks stand in one column with their left edges aligned and 3 um
 apart, every pin on their right edges, and the buses of the pixel run on
 Metal4 in a channel to the right of the column, one a net, fed on Metal3
 from each pin. The boxes below are Magic's boxes of the placed cells, in um,
-with the slice's lower left corner at (0, 0).
+with the slice's lower left corner at (0, 0), read from the manifests that
+``make slice`` wrote at commit e43d495.
 
 ================  ==============  ==================  ==================  ==========
 Instance          Cell            x                   y                   Area, um2
@@ -401,7 +403,8 @@ switching net meets the integration node only where a Metal3 line crosses a
 Metal4 bus. The pins of ``dis_source``, OUT (the integration node) and DIS,
 lie 3.45 um apart, and their lines run side by side for about 70 um to the
 buses and on to the right edge. A VSS line between them, tied to the VSS
-bus, takes that coupling. In a trial before the VSS line was drawn, the
+bus, takes that coupling. In a trial on the working tree just before
+commit e43d495, before the VSS line was drawn, the
 part of the pixel above ``mant_comp`` alone, cut from the pixel's GDS and
 extracted with the commands of ``signoff``'s extraction, put 0.97 fF
 between DIS and the integration node; with the line, all of the pixel

@@ -2,6 +2,7 @@
 # test_netlist.py   xschem netlisting step on good and broken schematics
 # ----------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -533,3 +534,61 @@ def test_follower_benches_close_the_loop_outside_the_cell(project, bench):
     inverting = "OUT" if bench == "follower_dc" else "FB"
     assert re.search(rf"(?m)^xdut VIN {inverting} OUT IB VDD_FOL VSS_FOL follower$", deck), deck
     assert re.search(r"(?m)^Ibias VDD_FOL IB \{ibfol\}$", deck), deck
+
+
+# ---- the slice's pin table ---------------------------------------------
+# The pin table of the Pixel slice datasheet, section 3, holds the ports
+# of pixel_slice in order, their directions as the symbol gives them, and
+# the height of each label as the layout script placed it.
+
+SLICE_DATASHEET = ROOT / "doc" / "slice.rst"
+DIRECTIONS = {"B": "inout", "I": "in", "O": "out"}
+
+
+def slice_pin_table(text):
+    section = text.split("\n3. Pins\n", 1)[1].split("\n4. Frame timing\n", 1)[0]
+    rows = []
+    for line in section.splitlines():
+        match = re.match(r"^([A-Z][A-Z_]*)\s+(in|out|inout)\s+([0-9.]+)\s", line)
+        if match:
+            rows.append((match[1], match[2], float(match[3])))
+    return rows
+
+
+def slice_pin_differences(rows, ports, pins):
+    differences = []
+    wanted = [(port.split(":")[0], DIRECTIONS[port.split(":")[1]]) for port in ports]
+    if [(name, direction) for name, direction, _ in rows] != wanted:
+        differences.append(f"pins {rows} differ from the netlist's {wanted}")
+    for name, _, y in rows:
+        if name not in pins or abs(pins[name] - y) > 0.006:
+            differences.append(f"{name} at y = {y} in the table, {pins.get(name)} in the layout")
+    return differences
+
+
+def slice_views(project):
+    netlist = re.sub(r"\n\*\+", " ", (project / "xschem" / "pixel_slice.spice").read_text())
+    ports = re.search(r"(?m)^\*\.PININFO (.*)$", netlist)[1].split()
+    build = Path(os.environ.get("OPHLAY_BUILD", "build"))
+    manifest_path = (build if build.is_absolute() else ROOT / build) / "manifest" / "pixel_slice.json"
+    assert manifest_path.is_file(), f"{manifest_path} missing: build the cells first"
+    pins = {pin["name"]: pin["y"] for pin in json.loads(manifest_path.read_text())["pins"]}
+    return ports, pins
+
+
+def test_slice_pin_table(project):
+    rows = slice_pin_table(SLICE_DATASHEET.read_text())
+    assert slice_pin_differences(rows, *slice_views(project)) == []
+
+
+# A height 1 um off and a direction turned round are both found.
+@pytest.mark.parametrize("old, new, expected", [
+    ("IIN          inout      114.97", "IIN          inout      115.97", "IIN at y = 115.97"),
+    ("INT          out        307.74", "INT          in         307.74", "differ from the netlist's"),
+])
+def test_slice_pin_table_wrong(project, old, new, expected):
+    text = SLICE_DATASHEET.read_text()
+    assert old in text
+    rows = slice_pin_table(text.replace(old, new))
+    differences = slice_pin_differences(rows, *slice_views(project))
+    assert any(expected in line for line in differences), differences
