@@ -216,9 +216,84 @@ def exp_offset(folder):
     show("vos_mv", figures["vos_mv"])
 
 
+# ---- exp_kick ----------------------------------------------------------
+# Search 0 holds both inputs stiff; searches 1 and 2 leave VINT on the
+# node and feed VMID through the resistances of KICK_FEEDS_OHM.
+
+KICK_FEEDS_OHM = {1: 2e3, 2: 32e3}
+KICK_NAMES     = {1: "2k", 2: "32k"}
+EDGE_COLUMNS   = ["feed_ohm", "int_before", "mid_before", "int_least", "mid_least",
+                  "difference_end", "decided", "charge_peak"]
+
+
+def kick_trips(path):
+    rows = read_table(path, ["condition", "level", "above"])
+    found = sorted({row["condition"] for row in rows})
+    if found != [0.0, 1.0, 2.0]:
+        raise Failure(f"{path.name} holds searches {', '.join(f'{value:g}' for value in found)}, "
+                      "not 0, 1 and 2")
+    trips = {}
+    for condition in (0, 1, 2):
+        trials = [{"level": row["level"], "hit": row["above"]}
+                  for row in rows if row["condition"] == condition]
+        low, high = bisection(trials, hit_at_low=False)
+        trips[condition] = (low + high) / 2
+    return trips
+
+
+def kick_edges(path):
+    rows = read_table(path, EDGE_COLUMNS)
+    edges = {}
+    for condition, feed in KICK_FEEDS_OHM.items():
+        matched = [row for row in rows if math.isclose(row["feed_ohm"], feed, rel_tol=1e-6)]
+        if len(matched) != 1:
+            raise Failure(f"{path.name} holds {len(matched)} edge runs with VMID fed through "
+                          f"{feed / 1e3:g} kOhm, not one")
+        edges[condition] = matched[0]
+    if len(rows) != len(KICK_FEEDS_OHM):
+        raise Failure(f"{path.name} holds {len(rows)} edge runs, not {len(KICK_FEEDS_OHM)}")
+    for condition, row in edges.items():
+        if row["int_least"] > row["int_before"] or row["mid_least"] > row["mid_before"]:
+            raise Failure(f"the edge run at {KICK_NAMES[condition]} holds an input whose least "
+                          "value lies above its value before the strobe")
+        if not row["decided"] > 0:
+            raise Failure(f"the edge run at {KICK_NAMES[condition]} has no end of its evaluate phase")
+    return edges
+
+
+def kick_figures(folder):
+    setup = single(folder / "exp_kick_setup.dat", ["v_mid", "v_dd", "c_node"])
+    if not setup["c_node"] > 0:
+        raise Failure("exp_kick_setup.dat holds a node capacitance that is not positive")
+    trips = kick_trips(folder / "exp_kick_search.dat")
+    edges = kick_edges(folder / "exp_kick_edge.dat")
+    figures = {"trip_stiff_mv": (trips[0] - setup["v_mid"]) * 1e3, "c_node_pf": setup["c_node"] * 1e12}
+    for condition, name in KICK_NAMES.items():
+        row = edges[condition]
+        before = row["int_before"] - row["mid_before"]
+        figures[f"shift_{name}_mv"] = (trips[condition] - trips[0]) * 1e3
+        figures[f"difference_{name}_mv"] = row["difference_end"] * 1e3
+        figures[f"kick_{name}_mv"] = (row["difference_end"] - before) * 1e3
+        figures[f"dip_vint_{name}_mv"] = (row["int_before"] - row["int_least"]) * 1e3
+        figures[f"dip_vmid_{name}_mv"] = (row["mid_before"] - row["mid_least"]) * 1e3
+        figures[f"charge_{name}_fc"] = row["charge_peak"] * 1e15
+    worst = max(KICK_NAMES.values(), key=lambda name: abs(figures[f"shift_{name}_mv"]))
+    figures["shift_mv"] = abs(figures[f"shift_{worst}_mv"])
+    figures["worst"] = worst
+    return figures
+
+
+def exp_kick(folder):
+    figures = kick_figures(folder)
+    print(f"largest shift with VMID fed through {figures['worst']}Ohm")
+    for name, value in figures.items():
+        if name != "worst":
+            show(name, value)
+
+
 # ---- command -----------------------------------------------------------
 
-BENCHES = {"offset": offset, "exp_delay": exp_delay, "exp_offset": exp_offset}
+BENCHES = {"offset": offset, "exp_delay": exp_delay, "exp_offset": exp_offset, "exp_kick": exp_kick}
 
 
 def main():

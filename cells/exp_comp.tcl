@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 set core exp_comp_core
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 # ---- parts -------------------------------------------------------------
 
@@ -45,14 +46,14 @@ set strobe_units {
     MG2  pmos 2 0.4  CLKG  INTB      G1
     MG3  nmos 1 0.45 CLKG  CLKB      VSS
     MG4  nmos 1 0.45 CLKG  INTB      VSS
-    MD2  nmos 1 2    D1    CLKG      VSS
-    MD1  pmos 1 2    D1    CLKG      VDD
-    MD4  nmos 1 2    D2    D1        VSS
-    MD3  pmos 1 2    D2    D1        VDD
-    MD6  nmos 1 2    D3    D2        VSS
-    MD5  pmos 1 2    D3    D2        VDD
-    MD8  nmos 1 2    D4    D3        VSS
-    MD7  pmos 1 2    D4    D3        VDD
+    MD2  nmos 1 1.7  D1    CLKG      VSS
+    MD1  pmos 1 1.7  D1    CLKG      VDD
+    MD4  nmos 1 1.7  D2    D1        VSS
+    MD3  pmos 1 1.7  D2    D1        VDD
+    MD6  nmos 1 1.7  D3    D2        VSS
+    MD5  pmos 1 1.7  D3    D2        VDD
+    MD8  nmos 1 1.7  D4    D3        VSS
+    MD7  pmos 1 1.7  D4    D3        VDD
     MD10 nmos 1 0.45 CLKDB D4        VSS
     MD9  pmos 1 0.4  CLKDB D4        VDD
 }
@@ -74,6 +75,19 @@ set stop_units {
     ML9  nmos 1 0.45 INTB  BEGIN_EXP VSS
     ML10 nmos 1 0.45 INTB  INT       VSS
 }
+# VMID decoupling of the integration capacitor's own units and count. The
+# input pair draws the same gate charge from VINT and VMID at the strobe,
+# and equal capacitance on both inputs keeps their difference, at every
+# MIM corner, whatever feeds VMID.
+set params [ophlay::read_params [file join $root benches params.spice]]
+foreach name {cint_units cint_w cint_l} {
+    if {![dict exists $params $name]} {
+        error "ophlay: exp_comp: benches/params.spice has no $name"
+    }
+}
+set bank [ophlay::capbank -dev cap_cmim -w [dict get $params cint_w] \
+    -l [dict get $params cint_l] -units [dict get $params cint_units] -name exp_comp_bank]
+
 proc device_list {units} {
     set devices {}
     foreach {name type w l drain gate source} $units {
@@ -121,6 +135,16 @@ proc at {pins name} {
     return [lrange [dict get $pins $name] 1 2]
 }
 
+# ---- decoupling --------------------------------------------------------
+# The bank lies over the devices and wiring, which end on Metal4, its top
+# edge on the top of the rows and its left edge on the pair's.
+
+lassign [ophlay::cell_box $bank] b_x0 b_y0 b_x1 b_y1
+set bank_x [expr {$x0 - $b_x0}]
+set bank_y [expr {$top - $b_y1}]
+set bank_pins [ophlay::block_place $bank bank $bank_x $bank_y]
+set bank_right [expr {$bank_x + $b_x1}]
+
 # ---- buses -------------------------------------------------------------
 # One Metal4 bus a net right of everything, fed by Metal3 from each pin
 # and from the right end of each line of the units.
@@ -156,10 +180,15 @@ foreach net [concat $first [lsort [dict keys $taps]]] {
 }
 set ports_x [expr {$bus_x + 0.6}]
 
-# VSS reaches the bottom edge on Metal1, where the ring joins it.
+# VSS reaches the bottom edge on Metal1, where the ring joins it, and
+# the bank's Metal5 sheet through one Via4 cut above its bottom edge.
 set edge_y [expr {$y0 - 0.4}]
 ophlay::via_stack m1 m4 [dict get $bus VSS] $edge_y
-set spans [ophlay::bus_route $taps $bus [dict create VSS [list $edge_y]]]
+set sheet_y [expr {$bank_y + $b_y0 + 1.5}]
+ophlay::via via4 [dict get $bus VSS] $sheet_y
+ophlay::rect m4 [expr {[dict get $bus VSS] - 0.19}] [expr {$sheet_y - 0.19}] \
+    [expr {[dict get $bus VSS] + 0.19}] [expr {$sheet_y + 0.19}]
+set spans [ophlay::bus_route $taps $bus [dict create VSS [list $edge_y $sheet_y]]]
 
 # Every Metal3 line of the latch's nets runs on past its bus to the last
 # of them, so that lines of the two sides run beside each other for the
@@ -176,21 +205,38 @@ foreach net {DEC P ON TS OP Q DECQ} {
 
 # ---- ports -------------------------------------------------------------
 
+# The top plates leave the bank on TopMetal1 past its right edge and come
+# down to the VMID port line there.
+set strap_x [expr {$bank_right + 4.0}]
+lassign [dict get $bank_pins T1] layer t1_x t1_y
+set array [dict get [json::json2dict [ophlay::read_manifest $bank]] array]
+set last_x [expr {$t1_x + ([dict get $array columns] - 1) * [dict get $array pitch_x]}]
+set vmid_y [lindex [dict get $spans VMID] 1]
+ophlay::wire m6 $last_x $t1_y $strap_x $t1_y 1.64
+ophlay::wire m6 $strap_x $t1_y $strap_x $vmid_y 1.64
+ophlay::top_via $strap_x $vmid_y
+
 set pins {}
 foreach net [lrange $ports 0 end-1] {
     set y [lindex [dict get $spans $net] 1]
-    ophlay::wire m3 [dict get $bus $net] $y $ports_x $y
+    set end_x $ports_x
+    if {$net eq "VMID"} {
+        set end_x $strap_x
+    }
+    ophlay::wire m3 [dict get $bus $net] $y $end_x $y
     lappend pins [list $net m3 [expr {$ports_x - 0.05}] $y]
 }
 lappend pins [list VSS m1 [dict get $bus VSS] $edge_y]
 
 # ---- netlist -----------------------------------------------------------
 
-foreach line {
-    "XM1 P VINT TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4"
-    "XM2 Q VMID TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4"
-    "XMD TS TS TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=2"
-} {
+set decoupling "XCV VMID VSS cap_cmim w=[dict get $params cint_w]u\
+    l=[dict get $params cint_l]u m=[dict get $params cint_units]"
+foreach line [list \
+    "XM1 P VINT TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4" \
+    "XM2 Q VMID TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4" \
+    "XMD TS TS TS VSS sg13_hv_nmos w=8u l=1u ng=1 m=2" \
+    $decoupling] {
     ophlay::block_device $line
 }
 foreach line $lines {

@@ -29,12 +29,20 @@ ophlay::block_begin pixel
 set gap 3.0
 set y 0.0
 set right 0.0
+lassign [ophlay::cell_box cint] c_x0 c_y0 c_x1 c_y1
 foreach {instance sub} {bdi bdi mant mant_comp exp exp_comp dis dis_source} {
     lassign [ophlay::cell_box $sub] x0 y0 x1 y1
     dict set pins $instance [ophlay::block_place $sub $instance [expr {-$x0}] [expr {$y - $y0}]]
     dict set boxes $instance [list 0.0 $y [expr {$x1 - $x0}] [expr {$y + $y1 - $y0}]]
     set right [expr {max($right, $x1 - $x0)}]
-    set y [expr {$y + $y1 - $y0 + $gap}]
+    set next [expr {$y + $y1 - $y0 + $gap}]
+
+    # cint stands above mant_comp, and exp_comp, with its own MIM, must
+    # not have a part of cint inside its ring's box.
+    if {$instance eq "mant"} {
+        set next [expr {max($next, $y + $c_y1 - $c_y0 + $gap)}]
+    }
+    set y $next
 }
 
 # ---- integration capacitor ---------------------------------------------
@@ -45,7 +53,6 @@ foreach {instance sub} {bdi bdi mant mant_comp exp exp_comp dis dis_source} {
 # the same Metal5, MIM and TopMetal1.
 
 set channel [expr {$right + 1.5}]
-lassign [ophlay::cell_box cint] c_x0 c_y0 c_x1 c_y1
 lassign [dict get $boxes mant] m_x0 m_y0 m_x1 m_y1
 set cint_x [expr {$channel - 1.0 - $c_x1}]
 set cint_y [expr {$m_y0 - $c_y0}]

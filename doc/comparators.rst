@@ -54,7 +54,7 @@ a budget of 3 mV (Design review, finding 12).
 The time from the strobe edge to the fall of INT must not depend on the
 overdrive, because at the top of exponent k = 0 the ramp moves 8.3 mV in each
 nanosecond. The latch's own delay grows as the overdrive shrinks, so INT is
-not stopped by the decision directly. A chain of four 1/2 inverters and one
+not stopped by the decision directly. A chain of four 1/1.7 inverters and one
 short inverter delays the strobe to CLKDB, and the stop gate passes that
 delayed edge only where the decision DEC has risen. The stop time
 is then the chain's delay whatever the overdrive, provided the latch decides
@@ -171,6 +171,7 @@ Device  Type          W (um)  L (um)  m    Drain  Gate       Source  Function
 XM1     sg13_hv_nmos  8       1       4    P      VINT       TS      input device
 XM2     sg13_hv_nmos  8       1       4    Q      VMID       TS      input device
 XMDP    sg13_hv_nmos  8       1       2    TS     TS         TS      pair dummies
+XCV     cap_cmim      15.89   15.89   16   VMID   VSS                VMID decoupling
 XMT     sg13_hv_nmos  4       0.45    1    TS     CLKG       VSS     clocked tail
 XM3     sg13_hv_nmos  2       1       1    ON     OP         P       latch
 XM4     sg13_hv_nmos  2       1       1    OP     ON         Q       latch
@@ -192,14 +193,14 @@ XMO3    sg13_hv_pmos  1       0.4     1    DECQ   OP         VDD     load of OP,
 XMO4    sg13_hv_nmos  1       0.45    1    DECQ   OP         VSS     load of OP, matching XMO2
 XMO5    sg13_hv_pmos  1       0.4     1    DECB   DEC        VDD     inverter
 XMO6    sg13_hv_nmos  1       0.45    1    DECB   DEC        VSS     inverter
-XMD1    sg13_hv_pmos  1       2       1    D1     CLKG       VDD     delay chain
-XMD2    sg13_hv_nmos  1       2       1    D1     CLKG       VSS     delay chain
-XMD3    sg13_hv_pmos  1       2       1    D2     D1         VDD     delay chain
-XMD4    sg13_hv_nmos  1       2       1    D2     D1         VSS     delay chain
-XMD5    sg13_hv_pmos  1       2       1    D3     D2         VDD     delay chain
-XMD6    sg13_hv_nmos  1       2       1    D3     D2         VSS     delay chain
-XMD7    sg13_hv_pmos  1       2       1    D4     D3         VDD     delay chain
-XMD8    sg13_hv_nmos  1       2       1    D4     D3         VSS     delay chain
+XMD1    sg13_hv_pmos  1       1.7     1    D1     CLKG       VDD     delay chain
+XMD2    sg13_hv_nmos  1       1.7     1    D1     CLKG       VSS     delay chain
+XMD3    sg13_hv_pmos  1       1.7     1    D2     D1         VDD     delay chain
+XMD4    sg13_hv_nmos  1       1.7     1    D2     D1         VSS     delay chain
+XMD5    sg13_hv_pmos  1       1.7     1    D3     D2         VDD     delay chain
+XMD6    sg13_hv_nmos  1       1.7     1    D3     D2         VSS     delay chain
+XMD7    sg13_hv_pmos  1       1.7     1    D4     D3         VDD     delay chain
+XMD8    sg13_hv_nmos  1       1.7     1    D4     D3         VSS     delay chain
 XMD9    sg13_hv_pmos  1       0.4     1    CLKDB  D4         VDD     delayed strobe, inverted
 XMD10   sg13_hv_nmos  1       0.45    1    CLKDB  D4         VSS     delayed strobe, inverted
 XMS1    sg13_hv_pmos  2       0.4     1    S1     DECB       VDD     NOR of DECB, CLKDB

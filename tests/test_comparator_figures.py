@@ -272,3 +272,44 @@ def test_delay_least_margin():
 def test_delay_refuses(case, reason):
     status, output = run("exp_delay", case)
     assert status == 1 and reason in output, output
+
+
+# ---- exp_kick ----------------------------------------------------------
+# Each search brackets its trip point to 30 uV: stiff at 999.915 mV, and
+# in the cases below 2 kOhm at 1000.445 or 1001.445 mV and 32 kOhm at
+# 998.815 or 1000.245 mV.
+
+@pytest.mark.parametrize("case, worst, shift", [
+    ("kick_32k_larger", "32k", 1.1),
+    ("kick_2k_larger", "2k", 1.53),
+])
+def test_kick_shift_either_order(case, worst, shift):
+    status, output = run("exp_kick", case)
+    assert status == 0, output
+    assert f"fed through {worst}Ohm" in output
+    assert printed(output, "shift_mv") == pytest.approx(shift, abs=1e-6)
+    assert printed(output, "trip_stiff_mv") == pytest.approx(-0.085, abs=1e-6)
+
+
+def test_kick_edge_figures():
+    status, output = run("exp_kick", "kick_32k_larger")
+    assert status == 0, output
+    # VINT - VMID moves from -0.1 mV before the strobe to -1.3 mV at the
+    # end of the evaluate phase; VINT dips 8.0 mV and VMID 7.6 mV
+    assert printed(output, "kick_2k_mv") == pytest.approx(-1.2, abs=1e-6)
+    assert printed(output, "dip_vint_2k_mv") == pytest.approx(8.0, abs=1e-6)
+    assert printed(output, "dip_vmid_2k_mv") == pytest.approx(7.6, abs=1e-6)
+    assert printed(output, "charge_2k_fc") == pytest.approx(51.2, abs=1e-6)
+    assert printed(output, "c_node_pf") == pytest.approx(6.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("kick_no_32k_search", "not 0, 1 and 2"),
+    ("kick_one_edge", "through 32 kOhm, not one"),
+    ("kick_edge_rises", "lies above its value before the strobe"),
+    ("kick_no_edge", "data missing"),
+    ("kick_garbled", "not a number"),
+])
+def test_kick_refuses(case, reason):
+    status, output = run("exp_kick", case)
+    assert status == 1 and reason in output, output

@@ -306,7 +306,7 @@ C {lab_pin.sym} 80 830 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 80 800 0 1 {name=l96 lab=VSS}
 T {Delayed strobe, single units} -600 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -600 1150 0 0 {name=MD1
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -318,7 +318,7 @@ C {lab_pin.sym} -620 1150 0 0 {name=l98 lab=CLKG}
 C {lab_pin.sym} -580 1180 0 1 {name=l99 lab=D1}
 C {lab_pin.sym} -580 1150 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 1150 0 0 {name=MD2
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} -400 1150 0 0 {name=l102 lab=CLKG}
 C {lab_pin.sym} -360 1180 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} -360 1150 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 1150 0 0 {name=MD3
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} -180 1150 0 0 {name=l106 lab=D1}
 C {lab_pin.sym} -140 1180 0 1 {name=l107 lab=D2}
 C {lab_pin.sym} -140 1150 0 1 {name=l108 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 1150 0 0 {name=MD4
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -354,7 +354,7 @@ C {lab_pin.sym} 40 1150 0 0 {name=l110 lab=D1}
 C {lab_pin.sym} 80 1180 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 80 1150 0 1 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 1150 0 0 {name=MD5
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -366,7 +366,7 @@ C {lab_pin.sym} 260 1150 0 0 {name=l114 lab=D2}
 C {lab_pin.sym} 300 1180 0 1 {name=l115 lab=D3}
 C {lab_pin.sym} 300 1150 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1150 0 0 {name=MD6
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -378,7 +378,7 @@ C {lab_pin.sym} 480 1150 0 0 {name=l118 lab=D2}
 C {lab_pin.sym} 520 1180 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 520 1150 0 1 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1150 0 0 {name=MD7
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -390,7 +390,7 @@ C {lab_pin.sym} 700 1150 0 0 {name=l122 lab=D3}
 C {lab_pin.sym} 740 1180 0 1 {name=l123 lab=D4}
 C {lab_pin.sym} 740 1150 0 1 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 1150 0 0 {name=MD8
-l=2u
+l=1.7u
 w=1u
 ng=1
 m=1
@@ -594,3 +594,13 @@ C {lab_pin.sym} 520 1870 0 1 {name=l189 lab=INTB}
 C {lab_pin.sym} 480 1900 0 0 {name=l190 lab=INT}
 C {lab_pin.sym} 520 1930 0 1 {name=l191 lab=VSS}
 C {lab_pin.sym} 520 1900 0 1 {name=l192 lab=VSS}
+T {VMID decoupling, the units of cint, over the devices} 100 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=CV
+model=cap_cmim
+w=15.89u
+l=15.89u
+m=16
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -330 0 1 {name=l193 lab=VMID}
+C {lab_pin.sym} 200 -270 0 1 {name=l194 lab=VSS}
