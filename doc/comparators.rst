@@ -60,6 +60,29 @@ delayed edge only where the decision DEC has risen. The stop time
 is then the chain's delay whatever the overdrive, provided the latch decides
 before the delayed strobe arrives. The bench prints that margin.
 
+When the gated strobe turns the tail on, the input devices go from cut-off
+to strong inversion and draw their channel charge, about 50 fC a side, from
+their gates. VINT carries the integration node's 6.4 pF, and VMID in the
+pixel comes from a shared reference line through the resistance of its
+feed. With VMID on its own wiring alone, the charge pulled VMID 78 mV down at
+the evaluate edge while VINT moved 7 mV, and the latch called VINT high
+although it lay 36 mV below VMID (Design review, finding 25). ``exp_comp``
+therefore holds its own decoupling of VMID, XCV, sixteen MIM units of the
+size of those of ``cint``, with the bottom plate on VSS like that of
+``cint``. Both inputs then carry the same capacitance to VSS at every MIM
+corner, so the same charge moves them alike and their difference is kept.
+Only the 0.3 pF of devices and wiring on the integration node and what the
+feed restores during the evaluate phase remain, and both are small. The
+bank lies over the comparator's own rows, which end on Metal4.
+
+The decoupling holds in an array as well. When every pixel of a tile
+strobes at once, each draws its charge from its own XCV, and the shared
+line only restores the average charge afterwards. One pixel's share of a
+4x4 tile on a 2 kOhm feed is 32 kOhm, which the kickback bench runs
+(section 4.5). A preamplifier would have cost static current and a lag on
+the 8 mV/ns ramps of k = 0, and input switches would have needed their own
+sampling capacitors against the floating gates, so neither was chosen.
+
 A set-reset latch of NOR gates holds INT. BEGIN_EXP sets it and starts the
 integration, and STOP or RESET clears it. ON and OP each drive one inverter
 (XMO1 and XMO2 on ON, XMO3 and XMO4 on OP) so that both latch nodes see the
@@ -227,7 +250,7 @@ part are kept in ``doc/comparators_netlists.txt``.
 
 Each bench is an xschem schematic in ``benches/`` netlisted into a plain
 ngspice deck. Every source is returned to VDD or VSS, and IB_CMP is drawn from
-VDD. The decks of ``offset``, ``exp_delay`` and ``exp_offset`` write their data
+VDD. The decks of ``offset``, ``exp_delay``, ``exp_offset`` and ``exp_kick`` write their data
 to the run folder, and ``benches/comparator_figures.py`` reads it after the run
 (signoff's ``post``) and prints the figures. ``comp_iq`` has no post script and
 prints its figures from its own measures.
@@ -318,6 +341,48 @@ figures are ``mant_on_ua`` (IB_CMP included), ``mant_off_na`` and
 ``exp_off_na``, the greater of the exponent comparator's currents while reset
 and while waiting for a strobe.
 
+4.5 Kickback
+~~~~~~~~~~~~
+
+``exp_kick`` finds the trip point of ``exp_comp`` by the search of
+``exp_offset`` (section 4.3) in three conditions. In the first, both inputs
+are stiff, as in ``exp_offset``. In the other two, VINT holds its level on
+the integration node's capacitance alone from the operating point on, and
+VMID is fed from its source through 2 kOhm or through 32 kOhm, one pixel's
+share of a 4x4 tile that strobes at once on a 2 kOhm feed. The node's
+capacitance is ``cint`` at the corner's MIM plus 0.3 pF of devices and
+wiring, 6.40, 7.01 and 5.79 pF at tt, ss and ff, which matches the 6.37,
+6.98 and 5.76 pF that the assembled blocks showed (Design review,
+finding 26). The decoupling of VMID is the one that ``exp_comp`` holds.
+
+One more strobe at each fed condition's trip point reads the inputs from
+just before the strobe to the end of the latch's evaluate phase, where the
+mean of ON and OP falls through half the supply and regeneration takes
+over. The figures are listed below. The row reads ``shift_mv``.
+
+======================  ======================================================  ====
+Figure                  Value                                                   Unit
+======================  ======================================================  ====
+``trip_stiff_mv``       trip point minus VMID with both inputs stiff            mV
+``shift_2k_mv``         trip point at 2 kOhm minus the stiff one                mV
+``shift_32k_mv``        trip point at 32 kOhm minus the stiff one               mV
+``shift_mv``            the larger of the two shifts, in magnitude              mV
+``difference_2k_mv``    VINT - VMID at the end of the evaluate phase            mV
+``kick_2k_mv``          the change of VINT - VMID from before the strobe to     mV
+                        the end of the evaluate phase
+``dip_vint_2k_mv``      VINT before the strobe minus its least value up to      mV
+                        the end of the evaluate phase
+``dip_vmid_2k_mv``      the same for VMID                                       mV
+``charge_2k_fc``        greatest charge drawn from the node by VINT's pin up    fC
+                        to the end of the evaluate phase
+``c_node_pf``           the node's capacitance in the run                       pF
+======================  ======================================================  ====
+
+The same figures are printed for 32 kOhm. A search fails as in
+``exp_offset``, and the run fails when a search or an edge run is missing,
+when an input's least value lies above its value before the strobe, or
+when the evaluate phase does not end.
+
 5. Own rows
 -----------
 
@@ -330,6 +395,8 @@ samples at tt and 2.25 V).
 Row                  Figure                    Limit             Corners
 ===================  ========================  ================  ============
 exp_stop_spread      ``exp_delay.spread_ps``   at most 250 ps    tt, ss, ff
+exp_stop_delay       ``exp_delay.delay_ns``    at most 10.5 ns   tt, ss, ff
+exp_kick_shift       ``exp_kick.shift_mv``     at most 2 mV      tt, ss, ff
 exp_comp_offset      ``exp_offset.vos_mv``     sigma at most     tt, 2.25 V,
                                                3 mV              40 samples
 mant_comp_current    ``comp_iq.mant_on_ua``    at most 2 uA      tt
@@ -379,8 +446,29 @@ Extracted, it decided wrongly at 20 mV of overdrive and INT never fell, so
 61.4 fF on P and 61.6 fF on Q, and the nominal offset from -4.55 mV to
 -0.80 mV (Design review, section 4).
 
-The cells are 6719 um2 (``mant_comp``) and 5410 um2
-(``exp_comp``), signoff's ``area_um2``. No compaction was tried.
+The VMID decoupling of ``exp_comp`` is a ``capbank`` of the units of
+``cint`` laid over the rows, its top edge on the top of the rows and its
+left edge on the pair's. Its Metal5 sheet reaches the VSS bus through a
+Via4 cut, and its top plates leave on TopMetal1 past the bank's right edge
+and come down to the VMID port line there. In the pixel, ``exp_comp`` is
+placed above the top of ``cint``, which stands 6.6 um taller than
+``mant_comp``, so that no part of ``cint`` lies inside the ring of a cell
+with a capacitor of its own.
+
+The cells' areas and gate areas, signoff's ``area_um2`` and the sum of W x
+L x m over the netlists, are listed below for the design of 7789ea8 and for
+the one with the VMID decoupling. No compaction was tried.
+
+=============  ==============  ==============  ============  ============
+Cell           Area, 7789ea8   Area, now       Gate, before  Gate, now
+=============  ==============  ==============  ============  ============
+``mant_comp``  6719 um2        6719 um2        unchanged     unchanged
+``exp_comp``   5410 um2        6565 um2        122.9 um2     120.5 um2
+=============  ==============  ==============  ============  ============
+
+``exp_comp`` now also holds 4040 um2 of MIM, and the strap of the top plates
+past the bank widens it by 13.5 um. The shorter delay chain took 2.4 um2 of
+gate.
 
 7. Figures after extraction
 ---------------------------
