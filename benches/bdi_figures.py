@@ -11,6 +11,7 @@ import pathlib
 import sys
 
 import inl
+import run_guard
 
 # ---- bdi_dc ------------------------------------------------------------
 LEVELS = 3
@@ -18,6 +19,14 @@ LEVELS = 3
 # ---- bdi_int -----------------------------------------------------------
 BENT_EXPONENTS = (0, 1)
 SMALLEST       = 25e-9
+
+# ---- bdi_startup -------------------------------------------------------
+# IIN is settled once it stays within SETTLE_BAND of its value at the end
+# of the run. That value counts only if IIN moves by at most STILL_BAND
+# over the last STILL_STRETCH of the run.
+SETTLE_BAND    = 1e-3
+STILL_BAND     = 0.1e-3
+STILL_STRETCH  = 100e-6
 
 
 class Failure(Exception):
@@ -190,7 +199,9 @@ def dc(folder):
 # ---- integration -------------------------------------------------------
 
 def int_figures(folder):
-    """Figures of the integration runs, with the bend of each exponent."""
+    """Figures of the integration runs, with the bend of each exponent and
+    the run guard's finding."""
+    start = run_guard.guard(folder / "int_setup.dat", folder / "int.dat")
     setup = read_table(folder / "int_setup.dat", ["c_int", "c_det", "v_sw"])
     if len(setup) != 1:
         raise Failure(f"int_setup.dat holds {len(setup)} rows, not one")
@@ -220,11 +231,13 @@ def int_figures(folder):
         "inj_lsb":       max(bend for bend, *_ in bends.values()),
         "inj_total_lsb": max(map(abs, charges)),
         "bends":         bends,
+        "start":         start,
     }
 
 
 def integration(folder):
     figures = int_figures(folder)
+    print(f"start: {run_guard.describe(*figures['start'])}")
     for exponent, (bend, count, low, high, span) in figures["bends"].items():
         print(f"exponent {exponent}: {count} points, counts {low:.1f} to {high:.1f} "
               f"of {span[0]:.1f} to {span[1]:.1f}, bend {bend:.4f} LSB")
@@ -232,9 +245,91 @@ def integration(folder):
         show(name, figures[name])
 
 
+# ---- kick --------------------------------------------------------------
+
+def kick(folder):
+    found = run_guard.guard(folder / "kick_setup.dat", folder / "kick.dat")
+    print(f"start: {run_guard.describe(*found)}")
+
+
+# ---- start-up ----------------------------------------------------------
+
+def settling(times, inputs, ramp_end):
+    """(time after ramp_end at which IIN enters SETTLE_BAND for good,
+    settled IIN, movement over the last STILL_STRETCH)."""
+    if len(times) < 2 or len(times) != len(inputs):
+        raise Failure("a start-up run needs two or more times with a value each")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise Failure("the times of a start-up run do not rise")
+    if times[-1] - STILL_STRETCH < ramp_end:
+        raise Failure(f"the run ends at {times[-1] * 1e6:.6g} us, less than "
+                      f"{STILL_STRETCH * 1e6:g} us after the ramp ends at {ramp_end * 1e6:.6g} us")
+
+    settled = inputs[-1]
+    still = [value for time, value in zip(times, inputs) if time >= times[-1] - STILL_STRETCH]
+    movement = max(still) - min(still)
+    if movement > STILL_BAND:
+        raise Failure(f"IIN still moves by {movement * 1e3:.4f} mV over the last {STILL_STRETCH * 1e6:g} us, "
+                      f"more than {STILL_BAND * 1e3:g} mV, so it has not settled")
+
+    outside = [index for index, value in enumerate(inputs) if abs(value - settled) > SETTLE_BAND]
+    if not outside:
+        return 0.0, settled, movement
+    index = outside[-1]
+    first, second = inputs[index], inputs[index + 1]
+    edge = settled + math.copysign(SETTLE_BAND, first - settled)
+    share = (first - edge) / (first - second)
+    entry = times[index] + share * (times[index + 1] - times[index])
+    return max(0.0, entry - ramp_end), settled, movement
+
+
+def value_at(times, values, moment):
+    """Linear reading of a waveform at a moment inside its times."""
+    index = next(number for number, time in enumerate(times) if time >= moment)
+    if index == 0:
+        return values[0]
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def startup_figures(folder):
+    """(case, start-up time, settled IIN, gate at the end of the ramp,
+    settled gate) for each current."""
+    cases = read_table(folder / "startup_cases.dat", ["current", "ramp_end"])
+    ramp_end = cases[0]["ramp_end"]
+    if ramp_end <= 0 or any(case["ramp_end"] != ramp_end for case in cases):
+        raise Failure("startup_cases.dat holds a ramp end that is not one positive time")
+    for current in (inl.CURRENT_LEAST, inl.CURRENT_MOST):
+        if not any(math.isclose(case["current"], current, rel_tol=1e-3) for case in cases):
+            raise Failure(f"startup_cases.dat holds no run at {amperes(current)}")
+    found = []
+    for index, case in enumerate(cases):
+        rows = read_table(folder / f"startup_{index}.dat", ["time", "v(iin)", "v(g)"])
+        times = [row["time"] for row in rows]
+        try:
+            time, settled, movement = settling(times, [row["v(iin)"] for row in rows], ramp_end)
+        except Failure as failure:
+            raise Failure(f"the run at {amperes(case['current'])}: {failure}") from None
+        gates = [row["v(g)"] for row in rows]
+        found.append((case, time, settled, movement, value_at(times, gates, ramp_end), gates[-1]))
+    return found
+
+
+def startup(folder):
+    found = startup_figures(folder)
+    for case, time, settled, movement, gate_start, gate_end in found:
+        print(f"{amperes(case['current'])}: IIN settles at {settled:.6f} V, moving {movement * 1e3:.4f} mV "
+              f"over the last {STILL_STRETCH * 1e6:g} us, within {SETTLE_BAND * 1e3:g} mV "
+              f"{time * 1e6:.2f} us after the ramp; gate {gate_start:.4f} V at the end of the ramp "
+              f"and {gate_end:.4f} V settled")
+    for case, time, *_ in found:
+        show(f"startup_{amperes(case['current']).replace(' ', '').lower()}_us", time * 1e6)
+    show("startup_us", max(time for _, time, *_ in found) * 1e6)
+
+
 # ---- command -----------------------------------------------------------
 
-BENCHES = {"bdi_loop": loop, "bdi_dc": dc, "bdi_int": integration}
+BENCHES = {"bdi_loop": loop, "bdi_dc": dc, "bdi_int": integration, "bdi_kick": kick, "bdi_startup": startup}
 
 
 def main():
@@ -247,7 +342,7 @@ def main():
         return 1
     try:
         BENCHES[arguments.bench](pathlib.Path(arguments.folder))
-    except (Failure, inl.Failure) as failure:
+    except (Failure, inl.Failure, run_guard.Refused) as failure:
         print(f"bdi figures: FAIL {arguments.bench}: {failure}")
         return 1
     return 0

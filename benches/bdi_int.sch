@@ -48,17 +48,21 @@ value="
 .param tint = 100n
 .param irun = 25n
 .param cdet = 2p
+.param gate = 1.15
 
 * Cint follows the kit's MIM corner through cap_carea, which is 1.5 fF/um2
 * at the typical corner.
 .csparam capacitance = \{cint * cap_carea / 1.5e-15\}
 .csparam detector = \{cdet\}
 .csparam swing = \{vsw\}
+.csparam bias = \{vdet\}
 
 * ngspice's operating point at ff and -40 C can fail gmin stepping without
-* a start on the input node. IIN alone is set, since it keeps its name in
-* every netlist.
-.nodeset v(iin)=\{vdet\}
+* a start on the input node. Only IIN and the bench net G are set, since
+* they keep their names in every netlist. The gate of the first operating
+* point starts mid-range in bdi_dc, and every transient starts from the
+* gate of its own operating point.
+.nodeset v(iin)=\{vdet\} v(g)=\{gate\}
 .ic v(vint)=\{vlow\}
 .option reltol=1e-4
 
@@ -73,7 +77,8 @@ let item = vector(1)
 let c_int = capacitance
 let c_det = detector
 let v_sw = swing
-wrdata int_setup.dat c_int c_det v_sw
+let v_det = bias
+wrdata int_setup.dat c_int c_det v_sw v_det
 
 * ---- runs
 set curplot = new
@@ -90,6 +95,11 @@ let index = 0
 * k = 1, k = 0 ending at 50 uA, then 25 nA over the longest integration.
 * Each run stops where INT begins to fall, before the edge kicks the
 * input node through the switches.
+*
+* A reset forgets optran, so it is given again after each one. Its
+* transient lasts 350 us, past the slowest start-up of bdi_startup, so
+* that an operating point that gmin and source stepping miss is taken
+* from a settled loop rather than a railed one.
 foreach k 0 1 11
   let period = 100n * 2^$k
   let count = 9
@@ -111,6 +121,13 @@ foreach k 0 1 11
     alterparam tint = $&period
     alterparam irun = $&cur
     reset
+    optran 1 1 1 100n 350u 0
+    op
+    let settled = v(g)
+    alterparam gate = $&settled
+    setplot $runs
+    reset
+    optran 1 1 1 100n 350u 0
     let stop = 10n + period
     let largest = period / 400
     tran $&largest $&stop 0 $&largest

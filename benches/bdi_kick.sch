@@ -52,16 +52,52 @@ value="
 .param tint = 204.8u
 .param irun = 25n
 .param cdet = 2p
+.param gate = 1.15
+
+.csparam bias = \{vdet\}
+.csparam detector_current = \{irun\}
 
 * ngspice's operating point at ff and -40 C can fail gmin stepping without
-* a start on the input node. IIN alone is set, since it keeps its name in
-* every netlist.
-.nodeset v(iin)=\{vdet\}
+* a start on the input node. Only IIN and the bench net G are set, since
+* they keep their names in every netlist. The gate of the first operating
+* point starts mid-range in bdi_dc, and the transient starts from the gate
+* of that operating point.
+.nodeset v(iin)=\{vdet\} v(g)=\{gate\}
 .ic v(vint)=\{vlow\}
 .option reltol=1e-4
 
 .control
+set numdgt = 12
+set wr_singlescale
+set wr_vecnames
+
+* ---- setup
+set curplot = new
+set setup = $curplot
+let item = vector(1)
+let v_det = bias
+let current = detector_current
+wrdata kick_setup.dat v_det
+
+* ---- operating point and run
+* A reset forgets optran, so it is given again after it. Its transient
+* lasts 350 us, past the slowest start-up of bdi_startup, so that an
+* operating point that gmin and source stepping miss is taken from a
+* settled loop rather than a railed one.
+optran 1 1 1 100n 350u 0
+op
+let settled = v(g)
+alterparam gate = $&settled
+reset
+optran 1 1 1 100n 350u 0
 tran 50n 304.811u 0 50n
+set run = $curplot
+setplot $setup
+let vin_start = \{$run\}.v(iin)[0]
+wrdata kick.dat current vin_start
+setplot $run
+
+* ---- readings
 meas tran vin_begin find v(iin) at=204.81u
 meas tran vin_half find v(iin) at=204.8105u
 meas tran vin_end find v(iin) at=204.811u

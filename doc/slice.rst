@@ -202,6 +202,12 @@ with the specification row that each figure is held to.
      - ``vin_move_mv`` (bdi_frozen_move), ``inj_lsb`` (bdi_injection)
      - one set of runs a corner
      - runs on the extracted cell
+   * - ``bdi_startup``
+     - settling of the input node after a 10 us ramp of every supply from
+       0 V, 25 nA and 50 uA with C_det = 2 pF and the current on VDUMP
+     - ``startup_us`` (bdi_startup)
+     - two runs of 1 ms a corner
+     - runs on the extracted cells
    * - ``noise``
      - ``.noise`` on the held integrator over the discharge window
      - ``swing_over_noise`` (swing_over_noise)
@@ -516,8 +522,8 @@ V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
 ``cint``, ``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower``
 are drawn and signed off alone, and ``pixel`` and ``pixel_slice`` place and
 wire them and pass drc, lvs and pex (section 7). The benches ``dis_dc`` (the Discharge source
-datasheet), ``bdi_loop``, ``bdi_dc`` and ``bdi_int`` (the BDI input
-datasheet), ``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the
+datasheet), ``bdi_loop``, ``bdi_dc``, ``bdi_int`` and ``bdi_startup`` (the
+BDI input datasheet), ``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the
 Comparators datasheet), ``follower_dc`` and ``follower_ac`` (the Follower
 datasheet) are written and run on the extracted cells, and ``coupling``
 reads the extracted slice. The transfer, noise and frame benches are not

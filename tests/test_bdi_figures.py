@@ -139,9 +139,10 @@ def test_injection_against_hand(case):
     assert figures["inj_lsb"] == [pytest.approx(0.2, rel=1e-6)]
     assert figures["inj_total_lsb"] == [pytest.approx(1.67869, rel=1e-5)]
     assert figures["vin_move_mv"] == [pytest.approx((0.011 + 16 * curvature) * 1e3, rel=1e-6)]
+    assert lines[0].startswith("start: input node within 10 mV of VDET at 1.800000 V in every run"), lines
     bowed = 0 if "k0" in case else 1
-    assert f"exponent {bowed}: 9 points" in lines[bowed] and lines[bowed].endswith("bend 0.2000 LSB")
-    assert lines[1 - bowed].endswith("bend 0.0000 LSB")
+    assert f"exponent {bowed}: 9 points" in lines[1 + bowed] and lines[1 + bowed].endswith("bend 0.2000 LSB")
+    assert lines[2 - bowed].endswith("bend 0.0000 LSB")
 
 
 @pytest.mark.parametrize("case, expected", [
@@ -155,6 +156,89 @@ def test_int_bad_data(case, expected):
     status, lines, figures = run("bdi_int", case)
     assert status == 1 and lines[-1].startswith("bdi figures: FAIL bdi_int: ") and expected in lines[-1], lines
     assert not figures
+
+
+def test_int_start_off_vdet():
+    # The 25 nA run starts 10.001 mV below VDET.
+    status, lines, figures = run("bdi_int", "int_bad_start")
+    assert status == 1 and not figures, lines
+    assert "run 19 at 25 nA starts with the input node at 1.789999 V and VDET at 1.800000 V" in lines[-1], lines
+
+
+# ---- kick ----------------------------------------------------------------
+
+def test_kick_start_near_vdet():
+    status, lines, figures = run("bdi_kick", "kick_start_near")
+    assert status == 0 and not figures, lines
+    assert lines == ["start: input node within 10 mV of VDET at 1.800000 V in every run, "
+                     "farthest run 1 at 25 nA at 1.799900 V (-0.100 mV)"]
+
+
+def test_kick_start_railed():
+    status, lines, figures = run("bdi_kick", "kick_start_railed")
+    assert status == 1 and "input node at 1.000034 V and VDET at 1.800000 V, -799.966 mV apart" in lines[-1], lines
+
+
+# ---- start-up --------------------------------------------------------------
+# The 25 nA wave leaves the 1 mV band for the last time between 1.802 V at
+# 200 us and 1.800 V at 201 us, so it enters at 200.5 us, 190.5 us after
+# the ramp. The 50 uA wave rises from 1.797 V at 139 us to 1.800 V at
+# 140 us and enters at 139.667 us, 129.667 us after the ramp.
+
+SLOW = 190.5
+FAST = 129.0 + 2 / 3
+
+
+@pytest.mark.parametrize("case, low, high", [
+    ("startup_low_slower", SLOW, FAST),
+    ("startup_high_slower", FAST, SLOW),
+])
+def test_startup_worst_in_either_order(case, low, high):
+    status, lines, figures = run("bdi_startup", case)
+    assert status == 0, lines
+    assert figures["startup_25na_us"] == [pytest.approx(low, rel=1e-5)]
+    assert figures["startup_50ua_us"] == [pytest.approx(high, rel=1e-5)]
+    assert figures["startup_us"] == [pytest.approx(SLOW, rel=1e-5)]
+    assert lines[0].startswith("25 nA: IIN settles at 1.800000 V, moving 0.0000 mV over the last 100 us, "
+                               f"within 1 mV {low:.2f} us after the ramp; gate "), lines
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("startup_still_inside", SLOW),
+    ("startup_band_inside", SLOW),
+    # 1.001 mV off at 300 us, back at 1.800 V at 310 us
+    ("startup_band_past", 290 + 10 * 1e-6 / 1.001e-3),
+])
+def test_startup_band_edges(case, expected):
+    status, lines, figures = run("bdi_startup", case)
+    assert status == 0, lines
+    assert figures["startup_25na_us"] == [pytest.approx(expected, rel=1e-6)]
+    assert figures["startup_us"] == [pytest.approx(expected, rel=1e-6)]
+
+
+def test_startup_gate_at_ramp_end():
+    status, lines, figures = run("bdi_startup", "startup_low_slower")
+    assert lines[0].endswith("gate 0.1000 V at the end of the ramp and 1.3700 V settled"), lines
+    assert lines[1].endswith("gate 0.1100 V at the end of the ramp and 0.9400 V settled"), lines
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("startup_still_past", "the run at 25 nA: IIN still moves by 0.1010 mV over the last 100 us, more than 0.1 mV"),
+    ("startup_short", "the run at 25 nA: the run ends at 100 us, less than 100 us after the ramp ends at 10 us"),
+    ("startup_one_current", "holds no run at 50 uA"),
+    ("startup_no_run", "data missing"),
+    ("startup_garbled", "startup_0.dat line 5 holds a field that is not a number"),
+    ("absent", "startup_cases.dat"),
+])
+def test_startup_bad_data(case, expected):
+    status, lines, figures = run("bdi_startup", case)
+    assert status == 1 and lines[-1].startswith("bdi figures: FAIL bdi_startup: ") and expected in lines[-1], lines
+    assert not figures
+
+
+def test_settling_times_not_rising():
+    with pytest.raises(bdi_figures.Failure, match="do not rise"):
+        bdi_figures.settling([0, 2e-4, 1e-4], [0, 1.8, 1.8], 1e-5)
 
 
 # ---- command -----------------------------------------------------------

@@ -33,8 +33,9 @@ dual-slope converter for an infrared readout. The primitives `mirror`, `pair`,
 `capbank` and `ring`, the layout check, the netlisting step and the sizing
 study are built. The discharge source, the integration capacitor, the BDI
 op-amp and the BDI input are drawn, each with its xschem schematic, and the
-`dis_dc`, `bdi_loop`, `bdi_dc` and `bdi_int` benches are written, with the
-`bdi_iq` and `bdi_kick` benches for two figures of its datasheet. The
+`dis_dc`, `bdi_loop`, `bdi_dc`, `bdi_int` and `bdi_startup` benches are
+written, with the `bdi_iq` and `bdi_kick` benches for two figures of its
+datasheet. The
 mantissa and exponent comparators and the follower are drawn with their
 xschem schematics and the `offset`, `exp_delay`, `exp_offset`, `comp_iq`,
 `follower_dc` and `follower_ac` benches. The slice is placed and wired as
