@@ -50,6 +50,11 @@ by the device's g_ds / g_m as the capacitor ramps, and the charge that this
 leaves on C_det is missing from the capacitor. The benches measure both
 effects.
 
+The op-amp is just as slow to start. After power-up its output slews the
+gate from near ground to its settled level at its tail current over XCC,
+about 8 mV/us, and most of the loop's start-up time is spent there. The
+bench ``bdi_startup`` (section 4.5) holds this time within one frame.
+
 The levels below are read from the parameter file that ``make sizing``
 writes.
 
@@ -163,9 +168,10 @@ both netlists and expands the instance.
 Each bench is an xschem schematic in ``benches/`` netlisted into a plain
 ngspice deck. Every source is returned to VDD or VSS, IB_BDI is drawn from VDD,
 and the detector is a current source into IIN with C_det beside it. Each deck
-starts the operating point with IIN at V_det (``.nodeset``), because ngspice's
-gmin stepping can fail at ff and -40 C without it. The decks write their data
-to the run folder, and ``benches/bdi_figures.py`` reads it after the run
+that starts from an operating point sets IIN to V_det (``.nodeset``), because
+ngspice's gmin stepping can fail at ff and -40 C without it, and the
+transient decks set G as well (section 4.6). The decks write their data to
+the run folder, and ``benches/bdi_figures.py`` reads it after the run
 (signoff's ``post``) and prints the figures.
 
 4.1 Loop gain
@@ -264,7 +270,91 @@ ngspice rounds a time held in a variable to six digits.
 
 Both are listed as benches of the sign-off configuration, so that ``signoff
 sim`` runs them on the extracted cells at any corner. No row uses them, so
-``signoff run`` leaves them out and notes them as not run.
+``signoff run`` leaves them out and notes them as not run. The figure script
+of ``bdi_kick`` prints no figure and only applies the run guard of section
+4.6.
+
+4.5 Start-up
+~~~~~~~~~~~~
+
+``bdi_startup`` holds the extracted ``bdi`` with the loop closed on G,
+C_det = 2 pF on IIN and the extracted ``cint`` on VINT. INT is held low, so
+the detector current flows through XMS3 and XMS4 into VDUMP, which is
+driven. With the current on VINT, 50 uA would carry that node past V_high
+within a microsecond, and the input node could not settle. VDD, VDET, VDUMP
+and IB_BDI rise linearly from zero to their corner values in 10 us. The
+detector current rises with them, because an ideal current forced into the
+input node before the supplies are up would lift it above them, which no
+detector does. The bench runs 25 nA and 50 uA for 1 ms each, with a time
+step of at most 100 ns, and writes IIN and G to the run folder.
+
+The settled value of IIN is its value at the end of the run. It is accepted
+only if IIN moves by at most 0.1 mV over the last 100 us, and a run that
+moves more, or that ends less than 100 us after the ramp, fails. The
+start-up time is the time from the end of the ramp to the last moment at
+which IIN lies 1 mV from its settled value, interpolated linearly between
+samples. The figures are listed below.
+
+===================  ==================================================  ====
+Figure               Value                                               Unit
+===================  ==================================================  ====
+``startup_25na_us``  start-up time at 25 nA                              us
+``startup_50ua_us``  start-up time at 50 uA                              us
+``startup_us``       the greater of the two                              us
+===================  ==================================================  ====
+
+The figure script also prints, for each current, the settled IIN, its
+movement over the last 100 us, and the gate at the end of the ramp and at
+the end of the run. The run guard of section 4.6 does not apply here,
+because every source of this bench starts at zero.
+
+4.6 Operating points, fallback and run guard
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When ngspice's gmin and source stepping both fail, it takes the operating
+point from a transient started at zero (``optran``), 10 us long by default.
+That transient leaves the op-amp railed, with G near ground and IIN near
+VDUMP, and a run that starts there reads wrong figures without failing.
+``bdi_int`` and ``bdi_kick``, the transient benches that start ``bdi`` from
+an operating point, take three measures against it.
+
+Each run first computes an operating point (``op``) at its own current and
+corner and reads v(g). It passes that value with ``alterparam`` to the
+parameter ``gate`` of ``.nodeset v(g)={gate}``, resets the circuit and then
+runs its transient, so that the transient's operating point starts with IIN
+at V_det and G at the gate of ``bdi``'s own operating point. The first
+operating point of a deck starts G at 1.15 V, inside the gate range of
+``bdi_dc``.
+
+The fallback is set by ``optran 1 1 1 100n 350u 0`` after every reset,
+because a reset forgets it. The 350 us are 1.5 times the slowest start-up
+of section 7, 227.3 us at ss and 25 nA, rounded up, so that an operating
+point that the fallback has to find comes from a settled loop. The fallback
+was tried alone on the circuit of ``bdi_int`` at 25 nA, with the control
+section replaced by ``optran 0 0 0 100n T 0`` and a 110 ns transient, which
+skips direct iteration and gmin and source stepping. The starts that it
+gave with T at its default of 10 us and at 350 us are listed below.
+
+======  =====================  =====================
+Corner  G and IIN, 10 us       G and IIN, 350 us
+======  =====================  =====================
+tt      0.160 V, 1.00006 V     1.3684 V, 1.79990 V
+ss      0.148 V, 1.00008 V     1.4410 V, 1.79987 V
+ff      0.175 V, 1.00005 V     1.2968 V, 1.79992 V
+======  =====================  =====================
+
+These runs used copies of the decks that ``signoff sim`` wrote for
+``bdi_int`` at commit f5d58ff and belong to no bench. With 350 us the
+fallback lands on the operating point that the ordinary methods find.
+
+The run guard, ``check`` in ``benches/run_guard.py``, refuses a run whose
+input node at t = 0 lies more than 10 mV from VDET, and its message names
+the run and both voltages. VDET is read from the run, not from a constant.
+``bdi_int`` writes it from its parameter to ``int_setup.dat`` as ``v_det``,
+beside the IIN of each run at t = 0 in ``int.dat``, and ``bdi_kick`` writes
+``kick_setup.dat`` and ``kick.dat`` in the same way. ``bdi_figures.py`` applies the guard before
+any figure and prints the run that started farthest from VDET. The guard
+can also be run alone as ``python3 benches/run_guard.py SETUP RUNS``.
 
 5. Schematic figures
 --------------------
@@ -273,15 +363,16 @@ The rows below are the project's own, after the locked table of the sign-off
 configuration. Each names its cell and binds at every corner like the rows of
 the specification.
 
-====================  ========================  ===============  ====================
-Row                   Figure                    Limit            Cell
-====================  ========================  ===============  ====================
-bdi_phase_margin      ``bdi_loop.pm_deg``       at least 45 deg  ``bdi``
-bdi_gain              ``bdi_dc.gain_db``        at least 50 dB   ``bdi``
-bdi_static_move       ``bdi_dc.vin_static_mv``  at most 5 mV     ``bdi``
-bdi_frozen_move       ``bdi_int.vin_move_mv``   at most 15 mV    ``bdi``
-bdi_injection         ``bdi_int.inj_lsb``       at most 0.3 LSB  ``bdi``
-====================  ========================  ===============  ====================
+====================  ============================  ===============  ====================
+Row                   Figure                        Limit            Cell
+====================  ============================  ===============  ====================
+bdi_phase_margin      ``bdi_loop.pm_deg``           at least 45 deg  ``bdi``
+bdi_gain              ``bdi_dc.gain_db``            at least 50 dB   ``bdi``
+bdi_static_move       ``bdi_dc.vin_static_mv``      at most 5 mV     ``bdi``
+bdi_frozen_move       ``bdi_int.vin_move_mv``       at most 15 mV    ``bdi``
+bdi_injection         ``bdi_int.inj_lsb``           at most 0.3 LSB  ``bdi``
+bdi_startup           ``bdi_startup.startup_us``    at most 333 us   ``bdi``
+====================  ============================  ===============  ====================
 
 The figures of this section were printed at commit fd08ab0 by
 ``signoff sim signoff/pixel_slice.toml BENCH --schematic --corner C`` for each
@@ -292,8 +383,9 @@ held a schematic copy of its devices. On the tree of commit 88784ee the same
 command for ``bdi_loop``, which now holds the schematic of
 ``bdi``, printed the same margins and unity-gain frequencies to the digits
 given below, and ``bdi_dc`` and ``bdi_int`` were not run again on the
-schematics. Every row is met on the schematics at every corner. The figures
-after extraction are in section 7.
+schematics. ``bdi_startup`` has not been run on the schematics. Every other
+row is met on the schematics at every corner. The figures after extraction
+are in section 7.
 
 The phase margins and unity-gain frequencies of ``bdi_loop`` over its four
 cases (25 nA with C_det of 0.5, 1 and 2 pF, and 50 uA with 1 pF) are listed
@@ -371,8 +463,47 @@ G, printed it again unchanged.
 
    static check: PASS tt vin_static 51.20 uV, hand 48.74 uV from a gate swing of 427.8 mV over gains of 8809 and 8744, ratio 1.051; gain 78.38 dB, hand 78.83 dB, ratio 0.949; band 0.70 to 1.30
 
-The line fit of ``bdi_int`` and the figures of all three benches are held to
-hand values in ``tests/test_inl.py`` and ``tests/test_bdi_figures.py``.
+The start-up time of ``bdi_startup`` is held against a hand estimate at the
+typical corner. The op-amp's output slews at its tail current over XCC,
+20 nA over 2.413 pF (four 20 um by 20 um units at 1.5 fF/um2 and 40 aF/um of
+edge), which gives a slew rate SR of 8.29 mV/us. The loop's unity-gain
+frequency at 25 nA with C_det = 2 pF is 17.61 kHz, as ``signoff sim
+signoff/pixel_slice.toml bdi_loop --corner tt`` printed on the extracted
+cells at commit f5d58ff, so its time constant tau is 9.04 us. Over the
+other cases of ``bdi_loop`` the unity-gain frequency changes by less than
+8%, and the same tau serves at 50 uA. The slew ends where the rate that the
+linear loop asks for falls to SR, with IIN SR tau = 74.9 mV from its settled
+value. From there IIN settles to 1 mV in tau ln(74.9), or 39.0 us. The hand
+time is therefore (dV_G - SR tau) / SR + tau ln(SR tau / 1 mV), where dV_G
+is the gate's swing from the end of the ramp to its settled value as the
+run of section 7 printed it. The two estimates are listed below against the
+bench at commit f5d58ff.
+
+=======  ==========  =========  ==========  ==========  ==========  =====
+Current  dV_G        Slew term  Settling    Hand        Bench       Ratio
+=======  ==========  =========  ==========  ==========  ==========  =====
+25 nA    1.2763 V    144.9 us   39.0 us     183.9 us    190.19 us   1.034
+50 uA    0.8472 V    93.2 us    39.0 us     132.2 us    128.62 us   0.973
+=======  ==========  =========  ==========  ==========  ==========  =====
+
+The bench's time is split where IIN last lies 74.9 mV from its settled
+value, read from the waveform that the run wrote (``startup_0.dat`` and
+``startup_1.dat``) with the interpolation of the figure script. At 25 nA
+that moment is 166.3 us, so 156.3 us of the start-up is slew, 1.08 times
+the hand term, and 33.9 us is settling, 0.87 times the hand term. At 50 uA
+the two parts are 94.1 us (1.01) and 34.5 us (0.88). The comparison uses a
+band of 0.75 to 1.33 on the total and on each part, so that a factor of 2
+in either the slew rate or the loop's bandwidth would fall outside it.
+Every ratio lies inside it. Between a quarter and three quarters of its swing the gate rose
+at 7.84 mV/us at 25 nA, 0.95 times SR. At a tail current of 20 nA that
+puts about 0.14 pF of the gate of XMCG and the wiring beside XCC. The
+start-up is limited by the slew, which takes 82% of it at 25 nA. At 25 nA
+IIN overshoots its settled value by 9.1 mV before the loop brings it back,
+which the single-pole settling term leaves out.
+
+The line fit of ``bdi_int`` and the figures of all four benches are held to
+hand values in ``tests/test_inl.py`` and ``tests/test_bdi_figures.py``, and
+the run guard in ``tests/test_run_guard.py``.
 
 7. Layout and figures after extraction
 --------------------------------------
@@ -434,8 +565,8 @@ ff      62.80 to 84.64 deg     78.84 dB    0.0387 mV     2.63 mV      0.0147 LSB
 
 The rows and their limits are bdi_phase_margin (at least 45 deg),
 bdi_gain (at least 50 dB), bdi_static_move (at most 5 mV), bdi_frozen_move (at
-most 15 mV) and bdi_injection (at most 0.3 LSB). The least margin, 25 nA with
-C_det = 2 pF at ff, is 17.8 deg above its row, and the greatest movement 11.5
+most 15 mV), bdi_injection (at most 0.3 LSB) and bdi_startup (at most 333
+us). The least margin, 25 nA with C_det = 2 pF at ff, is 17.8 deg above its row, and the greatest movement 11.5
 mV below its row. The unity-gain frequencies of ``bdi_loop`` span 17.6 to 19.0
 kHz at tt, 13.4 to 14.3 kHz at ss and 25.2 to 27.4 kHz at ff. Case by case
 the margins lie 1.5 to 2.3 deg below those of the schematic in section 5. At
@@ -462,3 +593,29 @@ figure and ``kick_mv`` depends on where in the edge the node is read. 100 us
 later the loop has brought the node back to within 0.14 mV of where it
 started. ``bdi_int`` reads the node where the fall begins, as section 4.3
 says, so none of the kick reaches its figures.
+
+``bdi_startup`` was run on the tree of commit f5d58ff by ``signoff sim
+signoff/pixel_slice.toml bdi_startup --corner tt,ss,ff -j 3`` on the
+extracted ``bdi`` and ``cint``. Its figures are listed below, with the gate
+at the end of the ramp and settled at 25 nA.
+
+======  ===========  ===========  ============  ===================
+Corner  25 nA        50 uA        startup_us    Gate at 25 nA
+======  ===========  ===========  ============  ===================
+tt      190.19 us    128.62 us    190.19 us     0.0921 to 1.3684 V
+ss      227.29 us    150.53 us    227.29 us     0.0826 to 1.4410 V
+ff      155.23 us    108.20 us    155.23 us     0.1034 to 1.2968 V
+======  ===========  ===========  ============  ===================
+
+The row is met at every corner, with 105.7 us to spare at its worst case,
+25 nA at ss. In every run IIN moved by less than 0.0001 mV over the last
+100 us and settled within 0.13 mV of VDET.
+
+The same command for ``bdi_int`` and ``bdi_kick`` at that commit, with the
+node values, fallback and run guard of section 4.6, printed the same
+``vin_move_mv`` and ``inj_lsb`` as the first table above and the same
+``kick_mv``, ``dip_mv`` and ``left_mv`` as the second, to the digits given.
+Against the run of commit 7789ea8, before the node value on G,
+``vin_move_mv`` moved by at most 0.00005 mV and ``inj_lsb`` by at most
+0.0000003 LSB at tt, ss and ff. The guard passed every run of both benches,
+with IIN at most 0.129 mV from VDET at t = 0, at ss.
