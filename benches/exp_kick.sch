@@ -201,6 +201,8 @@ while case < 3
   meas tran end_int find v(vint) at=$&finish
   meas tran end_mid find v(vmid) at=$&finish
   meas tran peak max drawn from=7.9n to=$&finish
+  meas tran tail_end find v(xdut.ts) at=$&finish
+  meas tran drain_end find v(xdut.p) at=$&finish
   setplot $edges
   let slot = case - 1
   let feed_ohm[slot] = feed

@@ -378,7 +378,9 @@ Figure                  Value                                                   
 ``c_node_pf``           the node's capacitance in the run                       pF
 ======================  ======================================================  ====
 
-The same figures are printed for 32 kOhm. A search fails as in
+The same figures are printed for 32 kOhm, and the deck also prints TS and P
+at the end of the evaluate phase (``tail_end``, ``drain_end``) for the hand
+value of section 8.4. A search fails as in
 ``exp_offset``, and the run fails when a search or an edge run is missing,
 when an input's least value lies above its value before the strobe, or
 when the evaluate phase does not end.
@@ -473,11 +475,14 @@ gate.
 7. Figures after extraction
 ---------------------------
 
-The figures below come from the ``signoff run signoff/pixel_slice.toml`` of
-``.ci/run`` at commit 46e2ac6 on the extracted cells, with the single-ramp
-offset bench and the exponent benches' largest steps of 50 ps and 25 ps. LVS
-held both cells to their xschem schematics, and the kit's KLayout LVS deck
-passed both in the same run. Every row is met.
+The mantissa comparator's figures below come from the ``signoff run
+signoff/pixel_slice.toml`` of ``.ci/run`` at commit 46e2ac6 on the extracted
+cells, with the single-ramp offset bench. The exponent comparator's come from
+``signoff run signoff/pixel_slice.toml -j 5`` at commit 4ac3c57, with the
+VMID decoupling and the shorter delay chain, and the same run read the
+mantissa comparator's figures again unchanged. LVS held both cells to their
+xschem schematics, and the kit's KLayout LVS deck passed both in the
+runs of ``.ci/run``. Every row is met.
 
 The exponent comparator's figures at each corner are listed below. The
 least delay fell at 20 mV of overdrive on the bottom slope at every corner,
@@ -486,13 +491,19 @@ and the greatest at 500 mV on the top slope.
 ======  ===========  ==========  ==========  =========
 Corner  spread_ps    least       delay_ns    margin_ns
 ======  ===========  ==========  ==========  =========
-tt      39.96 ps     6.934 ns    6.974 ns    2.688 ns
-ss      48.83 ps     10.413 ns   10.462 ns   4.140 ns
-ff      21.10 ps     4.522 ns    4.543 ns    1.569 ns
+tt      32.48 ps     6.367 ns    6.399 ns    1.923 ns
+ss      41.62 ps     9.607 ns    9.648 ns    3.059 ns
+ff      14.72 ps     4.137 ns    4.152 ns    1.045 ns
 ======  ===========  ==========  ==========  =========
 
-The greatest spread is 48.83 ps against 250 ps, 0.21 LSB of bend at the top
-of k = 0. The decision comes at least 1.57 ns before the delayed strobe.
+The greatest spread is 41.62 ps against 250 ps, and the greatest delay
+9.648 ns against the 10.5 ns of exp_stop_delay. The decision comes at least
+1.05 ns before the delayed strobe. With the chain of 1/2 inverters under the
+bank's sheet, the delay at ss was 11.674 ns (``signoff sim
+signoff/pixel_slice.toml exp_delay --corner ss`` on the layout of d2930db
+before the chain was shortened), because the sheet added 2.6 to 2.9 fF to
+each node of the chain. The design of 7789ea8, without the bank, read
+10.462 ns at ss and a margin of 1.569 ns at ff.
 
 The mismatch rows ran 40 samples each at tt and 2.25 V with the kit's
 ``mos_tt_mismatch`` models, seeds 1 to 40. Their statistics, read from the
@@ -502,11 +513,12 @@ figures that each sample's run printed, are listed below.
 Figure                   Mean (mV)   Sigma (mV)  Least (mV)  Most (mV)
 =======================  ==========  ==========  ==========  ==========
 ``offset.vos_mv``        -17.761     1.447       -22.087     -15.670
-``exp_offset.vos_mv``    -0.986      2.360       -5.603      5.139
+``exp_offset.vos_mv``    -1.136      2.018       -4.797      2.625
 =======================  ==========  ==========  ==========  ==========
 
-mantissa_offset reads 1.447 mV against 4 mV and exp_comp_offset 2.360 mV
-against 3 mV. The mantissa comparator's ramp trip point lies 17.8 mV below
+mantissa_offset reads 1.447 mV against 4 mV and exp_comp_offset 2.018 mV
+against 3 mV (2.360 mV on the design of 7789ea8, whose chain devices drew
+other mismatch from the same seeds). The mantissa comparator's ramp trip point lies 17.8 mV below
 VLOW, almost all of it lag, which is the same in every sample to within
 0.19 mV of sigma (section 7.1) and is stored on the capacitor with the offset.
 The signoff runs leave the offset bench's DC sweep off, so the lag and the
@@ -521,8 +533,9 @@ reset and the charge shared from the common-gate drain (Design review,
 section 5, finding 14).
 
 ``comp_iq`` at tt read 1.517 uA for the enabled mantissa comparator, IB_CMP
-included, against 2 uA. Disabled, it drew 0.385 nA, and the exponent
-comparator 0.334 nA while reset or waiting, both leakage.
+included, against 2 uA. In the run at 4ac3c57 the disabled mantissa
+comparator drew 0.85 pA, and the exponent comparator 7.0 pA while reset or
+waiting, both leakage (0.385 nA and 0.334 nA in the run at 46e2ac6).
 
 7.1 Offset over 200 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -643,6 +656,45 @@ printed no error, and these two failed only because DIS had not fallen in the
 data that the deck wrote. Every bench that takes the discharge latch through
 its flip with the kit's PSP model is open to the same fault.
 
+7.4 Kickback
+~~~~~~~~~~~~
+
+The kickback figures of the run at 4ac3c57 are listed below, the dips and
+the change of VINT - VMID at the trip point of each fed condition.
+
+======  ==========  ==========  ==========  =========  =========  =========  =========
+Corner  C_node      shift 2k    shift 32k   dip VINT   dip VMID   kick 2k    kick 32k
+======  ==========  ==========  ==========  =========  =========  =========  =========
+tt      6.40 pF     +0.049 mV   -0.171 mV   8.00 mV    7.53 mV    -0.48 mV   +0.28 mV
+ss      7.01 pF     +0.073 mV   -0.122 mV   7.12 mV    6.51 mV    -0.61 mV   +0.21 mV
+ff      5.79 pF     +0.024 mV   -0.269 mV   10.16 mV   9.72 mV    -0.45 mV   +0.38 mV
+======  ==========  ==========  ==========  =========  =========  =========  =========
+
+The dips are those at 2 kOhm, and at 32 kOhm VMID dipped 8.27, 7.33 and
+10.53 mV. exp_kick_shift reads 0.269 mV at ff against 2 mV. The trip point
+with both inputs stiff lay at -0.842, -0.867 and -0.720 mV.
+
+The design of 7789ea8, without the decoupling, was run through the same
+deck with its bracket widened to VMID plus and minus 300 mV and 16 trials a
+search, because its shifts lie outside the bracket of plus and minus 25 mV
+(``signoff sim signoff/pixel_slice.toml exp_kick --corner tt``, ss and ff,
+on a checkout of 7789ea8 with the deck of d2930db so widened). Its figures
+are listed below.
+
+======  ==========  ===========  ===========  ==========
+Corner  shift 2k    shift 32k    dip VMID 2k  dip VINT 2k
+======  ==========  ===========  ===========  ==========
+tt      -36.15 mV   -190.87 mV   77.91 mV     7.44 mV
+ss      -26.44 mV   -173.95 mV   57.07 mV     6.76 mV
+ff      -53.36 mV   -232.69 mV   124.69 mV    9.17 mV
+======  ==========  ===========  ===========  ==========
+
+These agree with the assembled blocks' run of finding 25, in which VMID
+dipped to 0.922 V and a sample 41 mV below V_mid stopped the integration.
+The fault ``vmid_decoupling`` (``tests/faults/vmid_decoupling.patch``) halves
+the bank to eight units, and the run at 4ac3c57 caught it by
+exp_kick_shift at 6.885 mV (ff), 3.66 mV at the least corner.
+
 8. Second opinions
 ------------------
 
@@ -708,3 +760,21 @@ weakness is listed in ``tests/MISSES.rst``. The schematic, with less wiring to c
 +0.008 mV, a search shift of -1.582 mV against a sweep shift of -1.590 mV, at
 commit c43018e (``--schematic``). The nominal DC trip point is 0.125 mV on
 both netlists, because extraction adds only capacitance.
+
+8.4 Charge drawn at the strobe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge that ``exp_kick`` reads from VINT is held against the input
+device's channel charge by hand. At the strobe XM1 is cut off, because TS
+has floated up to 0.78 V below a gate at 1.0 V. At the end of the evaluate
+phase at tt, the bench read TS at 47.8 mV and P at 87.5 mV with VINT at
+0.991 V (``tail_end``, ``drain_end`` and ``end_int`` of ``signoff sim
+signoff/pixel_slice.toml exp_kick --corner tt`` at the commit that added
+those measures, after 4ac3c57). The kit's model gives V_T = 0.634 V at that
+bias. Four 8/1 units of 4.65 fF/um2 hold 148.8 fF, and the channel in triode
+holds 148.8 fF x (0.943 V - 0.634 V - 0.020 V) = 43.0 fC. The bench read
+51.2 fC, 19% more, the rest being the depletion charge under the gate and the
+drain's overlap as P falls by 2.4 V. A factor of 2 in either would show. The
+same charge is drawn from VMID by XM2, which is why equal capacitance on both
+inputs cancels it.
+

@@ -521,7 +521,133 @@ cover it.
        ``mant_comp``) against 2 fF (Pixel slice, section 7). Both gate
        nothing and stand in the pending list with their figures.
 
-6. Status
+6. Findings of the assembled blocks and of the kickback and start-up review
+===========================================================================
+
+A transistor-level run of the extracted ``bdi``, ``cint``, ``dis_source``,
+``mant_comp`` and ``exp_comp``, wired as the slice in a plain ngspice deck
+and run through single frames at tt, ss and ff, showed findings 25 to 27.
+A reviewer then read the plan with their fixes and the work item that
+carries them out, and reported findings 28 to 34. The figures named below
+come from ``signoff run signoff/pixel_slice.toml -j 5`` at commit 4ac3c57
+(the comparator rows and the fault) and from ``signoff sim
+signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 25
+     - With VMID fed through 2 kOhm, the exponent latch's evaluate edge
+       pulled VMID from 1.0 V to 0.922 V, and at tt a sample 41 mV below
+       V_mid stopped the integration one strobe early. The exponent benches
+       fed VMID stiffly and could not see it.
+     - High
+     - ``exp_comp`` holds its own decoupling of VMID, sixteen MIM units of
+       the size of those of ``cint`` with the bottom plate on VSS, over its
+       rows. The input pair then draws the same charge from two equal
+       capacitances at every MIM corner. The delay chain was shortened to
+       1/1.7 inverters, because the bank's sheet slowed it.
+     - exp_kick_shift, at most 0.269 mV (ff) against 2 mV. The design of
+       7789ea8 read -36.1 mV at 2 kOhm and -190.9 mV at 32 kOhm at tt
+       (Comparators, section 7.4). The fault ``vmid_decoupling`` is caught
+       at 6.885 mV. The transfer bench with VMID through 2 kOhm is not built
+       yet (unbuilt:transfer).
+   * - 26
+     - The node holds 6.37, 6.98 and 5.76 pF at tt, ss and ff. With a fixed
+       counter period of 125 ns the codes spread from 283 to 630 counts,
+       past the planned 250 to 565.
+     - Medium
+     - The counter period is one 256th of the discharge time from V_mid at
+       the corner being run, from the capacitance and discharge current that
+       the run measures (the project plan, section 4.4).
+     - The transfer bench, which prints the period and the count range at
+       each corner. Not built yet (unbuilt:transfer).
+   * - 27
+     - Where gmin and source stepping failed, the fallback left the BDI loop
+       railed with the common-gate gate at 0.094 V, still at 0.20 V 10 us
+       later, and the frame's sample 42 mV low without any failure.
+     - Medium
+     - A start-up bench ramps every supply from 0 V, and an own row holds
+       the input node's settling within one frame. A run whose input node
+       starts more than 10 mV from VDET is refused.
+     - bdi_startup, 190.2, 227.3 and 155.2 us at tt, ss and ff against
+       333 us (BDI input, section 4.5), and ``tests/test_run_guard.py``.
+   * - 28
+     - Against a reference with VMID alone stiff, the half of the kick on
+       VINT cancels nothing, so a balanced fix reads 3.8 mV and fails while
+       an unbalanced one reads 0.
+     - High
+     - The reference holds both inputs stiff as ``exp_offset`` does, and the
+       test condition is the pixel's, with VINT on the node's capacitance and
+       VMID through its feed and the pixel's own decoupling.
+     - exp_kick_shift (``benches/exp_kick.sch``, Comparators, section 4.5).
+   * - 29
+     - The decision flipped at the evaluate edge, where VMID dipped, and the
+       later rise of VMID came after it. A bench that prints the largest
+       excursion prints the harmless lobe.
+     - Medium
+     - The decoupling acts at the edge itself. The bench prints VINT - VMID
+       at the end of the evaluate phase and the dip of each input up to
+       there.
+     - ``exp_kick``: VINT - VMID moved by at most 0.61 mV to the end of the
+       evaluate phase, with dips of 7.1 to 10.2 mV on VINT and 6.5 to
+       10.5 mV on VMID (Comparators, section 7.4).
+   * - 30
+     - VINT reaches ``exp_comp`` only through gates, so the net charge of a
+       strobe is zero for every design and cannot be held against a hand
+       value.
+     - Medium
+     - The bench prints the peak charge drawn from VINT before the end of
+       the evaluate phase, held against the channel charge by hand.
+     - 51.2 fC at tt against 43.0 fC by hand (Comparators, section 8.4).
+   * - 31
+     - ngspice's transient fallback for a failed operating point leaves the
+       slow op-amp railed, so a guard alone would refuse the same deck on
+       every landing.
+     - Medium
+     - Every transient bench that holds ``bdi`` sets node values on the
+       input node (VDET) and the common-gate gate, from an operating point
+       of ``bdi`` at the same current and corner, and gives the fallback
+       350 us, past the start-up figure. The guard stays.
+     - ``bdi_int`` and ``bdi_kick`` (BDI input, section 4.6), whose figures
+       did not change, and the guard's tests. The transfer bench must do the
+       same (unbuilt:transfer).
+   * - 32
+     - With the current on the capacitor, 50 uA takes VINT past 1.5 V within
+       0.2 us and the common-gate device out of saturation, so the start-up
+       row would fail for every design.
+     - Medium
+     - The start-up bench steers the current to VDUMP (INT low), and VDUMP
+       is ramped with the other supplies.
+     - bdi_startup at 50 uA: 128.6, 150.5 and 108.2 us at tt, ss and ff.
+   * - 33
+     - The 16 pixels of a 4x4 tile strobe on one VMID line at once. A fix
+       that leaves 2 mV in one pixel on 2 kOhm leaves about 32 mV on the
+       tile.
+     - Medium
+     - The kickback bench also feeds VMID through 32 kOhm, one pixel's share
+       of 16 on a 2 kOhm feed, and the row holds the larger shift. Each
+       pixel draws its charge from its own decoupling.
+     - exp_kick_shift at 32 kOhm, the larger of the two at every corner:
+       0.171, 0.122 and 0.269 mV.
+   * - 34
+     - 565 counts leave no room above them. A 2 mV kick makes the top 567
+       counts, and each nanosecond of stop delay past 10.5 ns at ss adds 2.6
+       counts, while no row held the absolute delay.
+     - Low
+     - An own row holds the exponent stop delay to at most 10.5 ns at every
+       corner, and the count range takes four sigma of the offset plus the
+       kick limit, 570 counts.
+     - exp_stop_delay, 9.648 ns at ss against 10.5 ns. The count range of
+       the transfer bench is not built yet (unbuilt:transfer).
+
+7. Status
 =========
 
 The runs and tests named for findings 1, 2, 3, 4, 7 and 8 of the first review,
@@ -529,8 +655,12 @@ for cases 3 and 4 of the second review, for findings 9 to 12 of the second
 round and in section 4 exist and have been run, the transfer bench of findings
 1 and 4 excepted. For finding 5 the follower_ac run and LVS of the slice
 exist, and the frame bench does not. For finding 18 both stretch rows are
-measured. The other tests and runs in the tables, among them the transfer
-bench of findings 1 and 13 and every test and run named for findings 14 to
-17 but the two-core time of finding 16 at today's content, do not exist
+measured. For findings 25 and 27 to 34 the rows exp_kick_shift,
+exp_stop_delay and bdi_startup, the kickback and start-up benches, the
+fault ``vmid_decoupling`` and the run guard's tests exist and have been
+run, and every part of them that rests on the transfer bench does not. The
+other tests and runs in the tables, among them the transfer bench of
+findings 1, 13 and 26 and every test and run named for findings 14 to 17
+but the two-core time of finding 16 at today's content, do not exist
 yet. Each stays in the project's pending list until its part is
 built and its figure is met.

@@ -78,7 +78,7 @@ The pins of ``pixel_slice`` as built are listed below. Every pin is a
 Metal3 line at the right edge of the cell it belongs to, labelled at
 x = 125.11 um for the pins of ``pixel`` and x = 123.75 um for those of the
 follower, with the slice's lower left corner at (0, 0), as built at commit
-e43d495 (section 7). A test holds the names, directions and heights of this
+d2930db (section 7). A test holds the names, directions and heights of this
 table to the slice's netlist and manifest.
 
 ===========  =========  ========  ===============================================
@@ -87,7 +87,7 @@ Pin          Direction  y, um     Function
 IIN          inout      114.97    detector current, sourced into the slice
 VDET         in         107.54    detector bias reference of the BDI op-amp
 VLOW         in         221.33    mantissa comparator reference
-VMID         in         241.52    exponent comparator reference, gate-only (no
+VMID         in         248.67    exponent comparator reference, gate-only (no
                                   DC current is drawn)
 VDUMP        inout      155.40    dump node near V_mid, sinking the detector
                                   current (at least 50 uA) whenever it is not
@@ -95,18 +95,18 @@ VDUMP        inout      155.40    dump node near V_mid, sinking the detector
 IB_BDI       in         109.34    bias current of the BDI op-amp
 IB_CMP       in         193.59    bias current of the mantissa comparator (the
                                   exponent comparator draws none)
-IB_DIS       in         354.93    bias current of the discharge source
-IB_FOL       in         372.43    bias current of the follower
-CLK_EXP      in         274.61    exponent strobe
-BEGIN_EXP    in         300.29    start of the integration
+IB_DIS       in         362.08    bias current of the discharge source
+IB_FOL       in         379.58    bias current of the follower
+CLK_EXP      in         281.76    exponent strobe
+BEGIN_EXP    in         307.44    start of the integration
 BEGIN_MANT   in         189.14    start of the discharge
-RESET        in         299.09    power-up reset
-INT          out        307.74    integration in progress
-DIS          out        331.68    discharge in progress
-VMON         out        480.93    follower output to the monitor pad
-VDD          inout      335.13    pixel supply, 2.5 V nominal
-VSS          inout      329.96    ground of the pixel and of the follower
-VDD_FOL      inout      467.51    the follower's own supply, kept apart as for
+RESET        in         306.24    power-up reset
+INT          out        314.89    integration in progress
+DIS          out        338.83    discharge in progress
+VMON         out        488.07    follower output to the monitor pad
+VDD          inout      342.28    pixel supply, 2.5 V nominal
+VSS          inout      337.11    ground of the pixel and of the follower
+VDD_FOL      inout      474.65    the follower's own supply, kept apart as for
                                   the analog output driver of section 6.1 of
                                   the dissertation
 ===========  =========  ========  ===============================================
@@ -116,7 +116,7 @@ p-substrate as the pixel's, so a separate VSS_FOL pin would be the same net
 as VSS in the extracted layout and LVS of the slice would fail (the project
 plan, section 4.3). The follower cell keeps its VSS_FOL port, which the slice
 wires to VSS. ``pixel`` has the same pins but the follower's, and one more,
-VINT, the integration node, at y = 328.23 um, which the slice wires to the
+VINT, the integration node, at y = 335.38 um, which the slice wires to the
 follower's VINP.
 
 VDUMP is held near V_mid to keep the step at the common-gate drain small when
@@ -222,8 +222,14 @@ with the specification row that each figure is held to.
    * - ``exp_delay``
      - ``exp_comp`` strobed with VINT ramping at the slopes of the bottom and
        top of k = 0, from 20 mV to V_high - V_mid of overdrive
-     - ``spread_ps`` (exp_stop_spread)
+     - ``spread_ps`` (exp_stop_spread), ``delay_ns`` (exp_stop_delay)
      - fourteen runs a corner
+     - runs on the extracted cell
+   * - ``exp_kick``
+     - ``exp_comp`` trip point with VINT on the node's capacitance and VMID
+       through 2 kOhm and 32 kOhm, against both inputs stiff
+     - ``shift_mv`` (exp_kick_shift)
+     - 41 runs a corner
      - runs on the extracted cell
    * - ``exp_offset``
      - ``exp_comp`` trip point against VMID by a search on the strobed
@@ -330,8 +336,8 @@ routing helpers; it is the cell that a 4x4 array tiles. ``pixel_slice``
 places ``pixel`` and the follower, and draws the follower's unity-gain wire
 from VOUT to VINN, the integration node from the pixel to VINP, and VSS from
 the follower's ring to the pixel. The picture below is written from the GDS
-by ``make slice-picture`` (``scripts/slice_picture.py``, KLayout), at commit
-e43d495.
+by ``make slice-picture`` (``scripts/slice_picture.py``, KLayout), on the
+layout of commit d2930db.
 
 .. image:: pixel_slice.png
    :width: 45%
@@ -342,21 +348,22 @@ e43d495.
 The sub-blocks stand in one column with their left edges aligned and 3 um
 apart, every pin on their right edges, and the buses of the pixel run on
 Metal4 in a channel to the right of the column, one a net, fed on Metal3
-from each pin. The boxes below are Magic's boxes of the placed cells, in um,
-with the slice's lower left corner at (0, 0), read from the manifests that
-``make slice`` wrote at commit e43d495.
+from each pin, and ``exp_comp`` stands 3 um above the top of ``cint``
+rather than of ``mant_comp`` (section 7.2). The boxes below are Magic's boxes
+of the placed cells, in um, with the slice's lower left corner at (0, 0),
+read from the manifests that ``make slice`` wrote at commit d2930db.
 
 ================  ==============  ==================  ==================  ==========
 Instance          Cell            x                   y                   Area, um2
 ================  ==============  ==================  ==================  ==========
 XBDI              ``bdi``         0 to 96.04          0 to 159.84         15,351
 XMANT             ``mant_comp``   0 to 108.06         162.84 to 224.17    6,627
-XEXP              ``exp_comp``    0 to 62.55          227.17 to 312.38    5,330
-XDIS              ``dis_source``  0 to 54.66          315.38 to 353.43    2,080
+XEXP              ``exp_comp``    0 to 76.02          234.32 to 319.53    6,478
+XDIS              ``dis_source``  0 to 54.66          322.53 to 360.58    2,080
 XCINT             ``cint``        40.08 to 108.56     162.84 to 231.32    4,690
-buses and ports   (``pixel``)     109.56 to 125.31    0 to 355.12
-``pixel``                         0 to 125.31         0 to 355.12         44,500
-XFOL              ``follower``    -105.76 to 125.31   358.12 to 525.67    38,717
+buses and ports   (``pixel``)     109.56 to 125.31    0 to 362.27
+``pixel``                         0 to 125.31         0 to 362.27         45,396
+XFOL              ``follower``    -105.76 to 125.31   365.27 to 532.83    38,717
 ================  ==============  ==================  ==================  ==========
 
 ``bdi`` lies at the bottom and ``mant_comp``, ``exp_comp`` and
@@ -366,10 +373,12 @@ top of ``bdi`` and ``mant_comp`` and the bottom of ``exp_comp`` and
 the pixel, outside the outline that an array repeats, with its right edge
 on the pixel's, so that the pins of both face one channel.
 
-``signoff`` reads the pixel's area as 44,630 um2 (``pixel.area_um2``, the
-box of its GDS), 9.5 times the box of ``cint`` (4,689.5 um2) against the
-stretch row ``pixel_area`` of at most twice. The sub-blocks alone add up
-to 29,388 um2, and 4,263 um2 of ``cint`` lie over circuits. The figure is far
+``signoff`` reads the pixel's area as 45,528 um2 (``pixel.area_um2``, the
+box of its GDS, in the run at commit 4ac3c57), 9.7 times the box of ``cint``
+(4,689.5 um2) against the stretch row ``pixel_area`` of at most twice. It was
+44,630 um2 before ``exp_comp`` took its own VMID decoupling at d2930db. The
+sub-blocks alone add up to 30,536 um2, and 4,263 um2 of ``cint`` lie over
+circuits. The figure is far
 above the target because each sub-block places its parts along one edge
 and routes every net on a full-height Metal4 bus; the sub-blocks must be
 redrawn for density inside footprints that the floorplan assigns, a later
@@ -379,9 +388,12 @@ the pending list with its figure.
 7.2 The integration capacitor over the circuits
 -----------------------------------------------
 
-``cint`` lies over ``mant_comp`` (68.0 um by 61.3 um of it) and over the
-lowest 4.2 um of ``exp_comp``, with its right edge 1 um short of the bus
-channel. Its bottom plate, one Metal5 sheet holding all of the top plate,
+``cint`` lies over ``mant_comp`` (68.0 um by 61.3 um of it) and stands
+7.15 um above it, with its right edge 1 um short of the bus channel.
+``exp_comp`` holds a MIM bank of its own, the decoupling of VMID, so it is
+placed 3 um above the top of ``cint``: no part of ``cint`` then lies inside
+the ring of a cell that has a capacitor of its own, which the layout check
+holds. Its bottom plate, one Metal5 sheet holding all of the top plate,
 is VSS: it joins the VSS bus on a Metal5 strip through two Via4 cuts. The
 top plate, the integration node on TopMetal1, reaches the VINT bus on a
 TopMetal1 strip 2 um wide and one TopVia1 stack, at a height where no pin
@@ -394,9 +406,9 @@ constrain only the capacitor's own layers, and ``signoff``'s DRC of
 ``pixel`` with ``mant_comp`` under the capacitor is clean. ``bdi`` and the
 follower cannot lie under it for another reason: each holds a MIM
 compensation capacitor of its own (``bdi_amp`` 1,600 um2, the follower
-4,000 um2) on the same Metal5, MIM and TopMetal1 layers. ``dis_source`` and
-the rest of ``exp_comp`` could; with ``mant_comp`` under it the capacitor is
-already 91% covered.
+4,000 um2) on the same Metal5, MIM and TopMetal1 layers, and so does
+``exp_comp`` now (4,040 um2 for VMID). ``dis_source`` could; with
+``mant_comp`` under it the capacitor is already 91% covered.
 
 7.3 Nets that switch, and the integration node
 ----------------------------------------------
@@ -446,8 +458,9 @@ Metal4, 1.3 um apart. Reordering those lines so that VINT lies between VLOW
 and VSS belongs to the redraw of ``mant_comp``; the row stands in the
 pending list with its figure until then. The internal nodes of the
 exponent latch, which switch at every strobe, put 1.66 fF (``ts``) and
-1.40 fF (``p``) on the node; they are the latch's kickback path, which the
-kickback bench of the exponent comparator will measure. The overlap
+1.40 fF (``p``) on the node; they are part of the latch's kickback path,
+which the kickback bench of the exponent comparator measures (Comparators,
+section 7.4). The overlap
 capacitance of the switches' own gates (the shutter and the reset switch)
 lies in the device models and not in this figure.
 
@@ -523,7 +536,7 @@ V_sw = 1.0 V (Sizing study, section 3.3). Of the sub-blocks, ``dis_source``,
 are drawn and signed off alone, and ``pixel`` and ``pixel_slice`` place and
 wire them and pass drc, lvs and pex (section 7). The benches ``dis_dc`` (the Discharge source
 datasheet), ``bdi_loop``, ``bdi_dc``, ``bdi_int`` and ``bdi_startup`` (the
-BDI input datasheet), ``offset``, ``exp_delay``, ``exp_offset`` and ``comp_iq`` (the
+BDI input datasheet), ``offset``, ``exp_delay``, ``exp_offset``, ``exp_kick`` and ``comp_iq`` (the
 Comparators datasheet), ``follower_dc`` and ``follower_ac`` (the Follower
 datasheet) are written and run on the extracted cells, and ``coupling``
 reads the extracted slice. The transfer, noise and frame benches are not

@@ -584,7 +584,7 @@ def test_slice_pin_table(project):
 # A height 1 um off and a direction turned round are both found.
 @pytest.mark.parametrize("old, new, expected", [
     ("IIN          inout      114.97", "IIN          inout      115.97", "IIN at y = 115.97"),
-    ("INT          out        307.74", "INT          in         307.74", "differ from the netlist's"),
+    ("INT          out        314.89", "INT          in         314.89", "differ from the netlist's"),
 ])
 def test_slice_pin_table_wrong(project, old, new, expected):
     text = SLICE_DATASHEET.read_text()
