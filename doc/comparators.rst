@@ -769,8 +769,8 @@ device's channel charge by hand. At the strobe XM1 is cut off, because TS
 has floated up to 0.78 V below a gate at 1.0 V. At the end of the evaluate
 phase at tt, the bench read TS at 47.8 mV and P at 87.5 mV with VINT at
 0.991 V (``tail_end``, ``drain_end`` and ``end_int`` of ``signoff sim
-signoff/pixel_slice.toml exp_kick --corner tt`` at the commit that added
-those measures, after 4ac3c57). The kit's model gives V_T = 0.634 V at that
+signoff/pixel_slice.toml exp_kick --corner tt`` on the tree of commit
+342d310). The kit's model gives V_T = 0.634 V at that
 bias. Four 8/1 units of 4.65 fF/um2 hold 148.8 fF, and the channel in triode
 holds 148.8 fF x (0.943 V - 0.634 V - 0.020 V) = 43.0 fC. The bench read
 51.2 fC, 19% more, the rest being the depletion charge under the gate and the
