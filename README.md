@@ -35,10 +35,9 @@ study are built. The discharge source, the integration capacitor, the BDI
 op-amp and the BDI input are drawn, each with its xschem schematic, and the
 `dis_dc`, `bdi_loop`, `bdi_dc`, `bdi_int` and `bdi_startup` benches are
 written, with the `bdi_iq` and `bdi_kick` benches for two figures of its
-datasheet. The
-mantissa and exponent comparators and the follower are drawn with their
-xschem schematics and the `offset`, `exp_delay`, `exp_offset`, `comp_iq`,
-`follower_dc` and `follower_ac` benches. The slice is placed and wired as
+datasheet. The mantissa and exponent comparators and the follower are drawn
+with their xschem schematics and the `offset`, `exp_delay`, `exp_offset`,
+`exp_kick`, `comp_iq`, `follower_dc` and `follower_ac` benches. The slice is placed and wired as
 two cells, `pixel` (every sub-block but the follower, the cell that an array
 tiles) and `pixel_slice` (the pixel with the follower and its unity-gain
 wire), with the `coupling` bench that reads the coupling onto the
