@@ -24,7 +24,7 @@ export PDK := ihp-sg13g2
 # capacitor bank whose extracted value is held against the hand value
 CAP_CELL := capbank_w5_l5_n8_centroid_edge
 
-.PHONY: slice netlists slice-picture layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check fol-drive sizing test test-lane-units test-lane-cells test-tcl test-py signoff pending cace mc mc-doc clean flow-timing flow-area
+.PHONY: slice netlists slice-picture transfer-plot layout-check klayout-lvs capacitance rout-check pm-check static-check offset-check fol-pm-check track-check fol-drive sizing test test-lane-units test-lane-cells test-tcl test-py signoff pending cace mc mc-doc clean flow-timing flow-area
 
 # ---- layouts and netlists ----------------------------------------------
 
@@ -49,6 +49,13 @@ netlists:
 # The layout picture of the slice datasheet, committed as doc/pixel_slice.png.
 slice-picture:
 	@$(PYTHON) scripts/slice_picture.py $(BUILD)/gds/pixel_slice.gds doc/pixel_slice.png --width 500
+
+# The transfer plot of the slice datasheet, committed as doc/transfer.png,
+# from the transfer runs of the last signoff run.
+TRANSFER_RUNS := $(BUILD)/signoff/$(BLOCK)/spec/transfer
+transfer-plot:
+	@$(PYTHON) scripts/transfer_plot.py tt=$(TRANSFER_RUNS)/tt ss=$(TRANSFER_RUNS)/ss \
+	ff=$(TRANSFER_RUNS)/ff doc/transfer.png
 
 # Without manifests the check would have nothing to read, so it stops
 # with a pointer to the build instead of passing.
@@ -113,7 +120,7 @@ test-py:
 	status=$$?; tail -n 30 $(LOG)/test-py.log; exit $$status
 
 signoff:
-	signoff run signoff/$(BLOCK).toml
+	JOBS='$(JOBS)' signoff run signoff/$(BLOCK).toml
 
 pending:
 	@echo "---- signoff/pending ----"

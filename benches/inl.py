@@ -6,9 +6,14 @@ import math
 
 # ---- counter and frame -------------------------------------------------
 # A sample that ends at V_mid reads COUNT_LOW and one at V_high reads
-# COUNT_HIGH, so the count span of an exponent is at most 256 counts.
+# COUNT_HIGH, so the count span of an exponent is at most 256 counts. The
+# counter holds COUNTER_LEAST to COUNTER_MOST, because the exponent
+# comparator's offset, its stop delay, the mantissa comparator's lag and
+# the charge shared at the shutter move the ends of an exponent.
 COUNT_LOW     = 256
 COUNT_HIGH    = 512
+COUNTER_LEAST = 250
+COUNTER_MOST  = 570
 FIRST_PERIOD  = 100e-9
 CURRENT_LEAST = 25e-9
 CURRENT_MOST  = 50e-6
@@ -57,18 +62,28 @@ def deviation(xs, ys):
     return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(xs, ys))
 
 
-def bend(exponent, currents, values, codes, span):
+def bend(exponent, currents, values, codes, span, reach=None):
     """Largest deviation of values from their best-fit line against current
-    within one exponent, after its count and coverage rules."""
+    within one exponent, after its count and coverage rules. The coverage
+    is of the count span, or of the currents that reach the exponent where
+    they are given as reach, (least, most) in amperes."""
     if len(currents) < LEAST_POINTS:
         raise Failure(f"exponent {exponent} has {len(currents)} points, fewer than {LEAST_POINTS}")
-    low, high = span
     for current, count in zip(currents, codes):
-        if not COUNT_LOW <= count <= COUNT_HIGH:
+        if not COUNTER_LEAST <= count <= COUNTER_MOST:
             raise Failure(f"exponent {exponent}: {current:g} A reads {count:.1f} counts, "
-                          f"outside {COUNT_LOW} to {COUNT_HIGH}")
-    cover = (max(codes) - min(codes)) / (high - low)
+                          f"outside the counter's {COUNTER_LEAST} to {COUNTER_MOST}")
+    if reach is None:
+        low, high = span
+        cover = (max(codes) - min(codes)) / (high - low)
+        what = f"counts {low:.1f} to {high:.1f}"
+    else:
+        low, high = reach
+        if not 0 < low < high:
+            raise Failure(f"exponent {exponent}: {low:g} A to {high:g} A is no range of currents")
+        cover = (max(currents) - min(currents)) / (high - low)
+        what = f"the currents {low:.4g} A to {high:.4g} A that reach it"
     if cover < LEAST_COVER:
-        raise Failure(f"exponent {exponent} covers {100 * cover:.1f}% of counts {low:.1f} to {high:.1f}, "
+        raise Failure(f"exponent {exponent} covers {100 * cover:.1f}% of {what}, "
                       f"less than {100 * LEAST_COVER:.0f}%")
     return deviation(currents, values)

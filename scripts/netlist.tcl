@@ -81,6 +81,7 @@ proc element_lines {text} {
 proc top_instances {text} {
     set names {}
     set depth 0
+    regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]

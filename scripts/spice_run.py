@@ -82,20 +82,23 @@ def element(lines, name):
 
 # ---- simulation --------------------------------------------------------
 
-def check_output(output, log, stepping=False):
+def check_output(output, log, stepping=False, fallback=False):
     """Refuse an error, a stopped transient or a failed operating point.
     With stepping, an operating point that gmin stepping missed and source
-    stepping found is accepted, as ngspice itself accepts it."""
+    stepping found is accepted, as ngspice itself accepts it. With fallback,
+    one that both missed and ngspice's transient fallback found is accepted
+    too, for a deck that checks its own start."""
     # A transient that stops early prints no error of its own, and a deck
     # whose control block goes on reads its vectors cut short.
-    failed = (r"(?i)\berror\b|source stepping failed|timestep too small|simulation\(s\) aborted"
-              + ("" if stepping else "|gmin stepping failed"))
+    failed = (r"(?i)\berror\b|timestep too small|simulation\(s\) aborted"
+              + ("" if fallback else "|source stepping failed")
+              + ("" if stepping or fallback else "|gmin stepping failed"))
     for line in output.splitlines():
         if re.search(failed, line):
             raise Failure(f"ngspice reported: {line.strip()}, see {log}")
 
 
-def simulate(lines, folder, name, stepping=False):
+def simulate(lines, folder, name, stepping=False, fallback=False):
     """ngspice's output of the deck, run single-threaded in its own folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -118,7 +121,7 @@ def simulate(lines, folder, name, stepping=False):
     log.write_text(output)
     if done.returncode != 0:
         raise Failure(f"ngspice exited with {done.returncode}, see {log}")
-    check_output(output, log, stepping)
+    check_output(output, log, stepping, fallback)
     return output
 
 

@@ -66,11 +66,27 @@ def test_count_coverage_edge(cover, passes):
             inl.bend(1, currents, values, codes, SPAN)
 
 
-def test_point_of_another_exponent_fails():
+# The counter holds 250 to 570 counts: a code of 515 above V_high is read,
+# and one just past either end of the counter is refused.
+def test_code_above_512_passes():
     codes = codes_from(256, 0.95)
     codes[-1] = 515.0
-    with pytest.raises(inl.Failure, match="reads 515.0 counts, outside 256 to 512"):
+    assert inl.bend(1, list(range(9)), [0.0] * 9, codes, SPAN) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("end, count", [(-1, 570.1), (0, 249.9)])
+def test_point_past_the_counter_fails(end, count):
+    codes = codes_from(256, 0.95)
+    codes[end] = count
+    with pytest.raises(inl.Failure, match=f"reads {count:.1f} counts, outside the counter's 250 to 570"):
         inl.bend(1, list(range(9)), [0.0] * 9, codes, SPAN)
+
+
+@pytest.mark.parametrize("end, count", [(-1, 570.0), (0, 250.0)])
+def test_point_at_the_counter_ends_passes(end, count):
+    codes = codes_from(256, 0.95)
+    codes[end] = count
+    assert inl.bend(1, list(range(9)), [0.0] * 9, codes, SPAN) == pytest.approx(0, abs=1e-12)
 
 
 # ---- counts --------------------------------------------------------------
@@ -108,3 +124,20 @@ def test_bad_points(currents, values, expected):
 def test_capacitance_not_positive():
     with pytest.raises(inl.Failure, match="must be positive"):
         inl.code(1e-6, 0, 0.0, 1.0)
+
+
+# Coverage of the currents that reach an exponent, 30 to 50 uA here.
+@pytest.mark.parametrize("cover, passes", [(0.899, False), (0.901, True)])
+def test_current_coverage_edge(cover, passes):
+    currents = [50e-6 - cover * 20e-6 * (8 - step) / 8 for step in range(9)]
+    codes = codes_from(300, 0.3)
+    if passes:
+        assert inl.bend(0, currents, [0.0] * 9, codes, SPAN, (30e-6, 50e-6)) == pytest.approx(0, abs=1e-12)
+    else:
+        with pytest.raises(inl.Failure, match="covers 89.9% of the currents 3e-05 A to 5e-05 A"):
+            inl.bend(0, currents, [0.0] * 9, codes, SPAN, (30e-6, 50e-6))
+
+
+def test_current_reach_that_is_no_range_fails():
+    with pytest.raises(inl.Failure, match="is no range of currents"):
+        inl.bend(0, list(range(1, 10)), [0.0] * 9, codes_from(300, 0.3), SPAN, (50e-6, 30e-6))

@@ -136,6 +136,13 @@ def test_wrapped_subckt_line(tmp_path, stub, expected):
         assert status == 1 and expected in lines[0], lines
 
 
+# The instance of a bench's device under test can be wrapped the same way.
+def test_wrapped_instance_line(tmp_path):
+    status, lines = run(tmp_path, case("benches/good_bench.sch"), path=CASES / "stub",
+                        stub="wrapped_instance")
+    assert status == 0, lines
+
+
 # ---- inputs ------------------------------------------------------------
 
 @pytest.mark.parametrize("schematic, expected", [
