@@ -435,6 +435,26 @@ def test_failed_runs_refused_with_stepping(line):
         spice_run.check_output(GMIN + line + "\n", "run.log", stepping=True)
 
 
+FALLBACK = GMIN.replace("Note: Source stepping completed\n", "Warning: source stepping failed\n"
+                        "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_transient_fallback_accepted_only_where_asked():
+    spice_run.check_output(FALLBACK, "run.log", fallback=True)
+    with pytest.raises(Failure, match="source stepping failed"):
+        spice_run.check_output(FALLBACK, "run.log", stepping=True)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector dis",
+    'doAnalyses: TRAN:  Timestep too small; time = 7.10122e-05, timestep = 1.25e-18: trouble with node "xdut.fl"',
+    "tran simulation(s) aborted",
+])
+def test_failed_runs_refused_with_fallback(line):
+    with pytest.raises(Failure, match="ngspice reported"):
+        spice_run.check_output(FALLBACK + line + "\n", "run.log", fallback=True)
+
+
 # ---- fresh mismatch draws ------------------------------------------------
 # Samples 58 and 82 of signoff sim's draw with --seed 20261220 ran at these
 # ngspice seeds, and both once stopped the offset bench with a time step too
