@@ -134,10 +134,13 @@ value="
 .csparam current = \{irun\}
 .csparam tabulate = \{table\}
 
-* Gear integration, because a frame at ff stopped with a time step too
-* small where DIS fell, as the offset bench of the comparators did.
+* A 10 TOhm shunt on every node gives the nodes that only leakage holds
+* at -40 C a DC path, without which ngspice needed gmin and source stepping
+* in every frame at ff and once landed the BDI loop railed. With it and
+* Gear integration, no frame stops with a time step too small where DIS
+* falls; with either alone, frames at tt and at ff did.
 .nodeset v(iin)=\{vdet\} v(xdut.GATE_NODE)=\{gate\}
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear rshunt=1e13
 
 .control
 set numdgt = 12
@@ -152,9 +155,9 @@ set wr_vecnames
 optran 1 1 1 100n 350u 0
 let tabulated = tabulate
 if tabulated > 0
-  dc Iin 25n 1u 25n
+  dc Iin 25n 1u 75n
   wrdata transfer_nodes_low.dat all
-  dc Iin 2u 50u 1u
+  dc Iin 2u 50u 4u
   wrdata transfer_nodes_high.dat all
   reset
   optran 1 1 1 100n 350u 0
