@@ -44,7 +44,7 @@ CAL_FIRST    = 0.4e-6
 CAL_SECOND   = 1.4e-6
 DIS_FIRST    = 3e-6
 DIS_SECOND   = 23e-6
-CAL_STOP     = 90e-6
+CAL_STOP     = 70e-6
 CAL_GATE     = 1.2
 
 # ---- sweep -------------------------------------------------------------
