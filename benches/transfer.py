@@ -89,12 +89,14 @@ def template(text):
     return kept, defaults
 
 
-def strobe_source(last):
-    """CLK_EXP with the strobes of k = 0 to last. A frame needs none after
-    the strobe that must stop it and the one after, and each strobe's
-    corners cost time steps."""
+def strobe_source(exponent):
+    """CLK_EXP with the strobes of the exponent and its two neighbours. Each
+    strobe costs about 230 time points. The earlier ones find VINT at least
+    one exponent below VMID and leave no charge on it, and the later ones
+    find INT low."""
+    first, last = max(exponent - 1, 0), min(exponent + 1, STROBES - 1)
     points = ["0 0"]
-    for exponent in range(last + 1):
+    for exponent in range(first, last + 1):
         edge = f"{{tb + {inl.period(exponent):.12g}}}"
         points.append(f"{edge} 0 {{tb + {inl.period(exponent) + EDGE_TIME:.12g}}} {{vdd}} "
                       f"{{tb + {inl.period(exponent) + STROBE_ON:.12g}}} {{vdd}} "
@@ -112,7 +114,7 @@ def gate_node(netlist):
     raise Failure("the slice's netlist holds neither the net xpix_cg nor a pixel with CG")
 
 
-def deck(lines, defaults, header, netlist, node, values, last, start=None):
+def deck(lines, defaults, header, netlist, node, values, exponent, start=None):
     """The run's deck, with its parameters, strobes and, where given, node
     values of every other node from the table."""
     missing = [name for name in values if name not in defaults]
@@ -121,7 +123,7 @@ def deck(lines, defaults, header, netlist, node, values, last, start=None):
     body = list(lines)
     for name, value in values.items():
         body[defaults[name]] = f".param {name} = {value:.9g}"
-    body[defaults["Vclk"]] = strobe_source(last)
+    body[defaults["Vclk"]] = strobe_source(exponent)
     body = [line.replace("GATE_NODE", node) for line in body]
     if start:
         named = {"iin", f"xdut.{node}"}
@@ -153,6 +155,24 @@ def simulate(lines, folder):
     if len(rows) != 1:
         raise Failure(f"{folder} holds {len(rows)} rows of frame data, not one")
     return rows[0]
+
+
+# The kit's PSP model can return a NaN on a long step into a fast edge,
+# which stops a frame with a time step too small now and then. Such a frame
+# is run once more with a transient tolerance of 1, the remedy of the
+# comparators' offset bench, and a second stop fails the bench.
+def simulate_again(lines, folder, name, again):
+    try:
+        return simulate(lines, pathlib.Path(folder) / name)
+    except spice_run.Failure as failure:
+        try:
+            log = (pathlib.Path(folder) / name / "run.log").read_text()
+        except OSError:
+            log = ""
+        if "timestep too small" not in (str(failure) + log).lower():
+            raise
+    again.append(name)
+    return simulate(lines + [".option trtol=1"], pathlib.Path(folder) / f"{name}_again")
 
 
 # ---- calibration and placing -------------------------------------------
@@ -335,13 +355,14 @@ def run(folder, header, netlist_path, deck_path, jobs):
     node = gate_node(spice_run.read(netlist_path, "netlist"))
     levels = levels_of(ROOT / "benches" / "params.spice")
 
+    again = []
+
     def frame(name, current, exponent, trip=None, table=None):
         start = nodes_at(table, current) if table else None
         gate = start[f"xdut.{node}"] if start else CAL_GATE
         lines_of_run = deck(lines, defaults, header, netlist_path, node,
-                            frame_values(current, exponent, gate, trip),
-                            min(exponent + 1, STROBES - 1), start)
-        return simulate(lines_of_run, folder / name)
+                            frame_values(current, exponent, gate, trip), exponent, start)
+        return simulate_again(lines_of_run, folder, name, again)
 
     calibrated = calibration(frame("calibration", CAL_CURRENT, CAL_EXPONENT), levels)
     table = node_table(folder / "calibration")
@@ -354,7 +375,9 @@ def run(folder, header, netlist_path, deck_path, jobs):
                    for index, (current, exponent) in enumerate(points)]
         rows = [future.result() for future in futures]
     readings = [reading(row, exponent, calibrated) for row, (_, exponent) in zip(rows, points)]
-    return calibrated, readings, figures(readings, calibrated, levels)
+    result = figures(readings, calibrated, levels)
+    result["again"] = sorted(again)
+    return calibrated, readings, result
 
 
 def write_readings(folder, readings):
@@ -379,6 +402,8 @@ def report(calibrated, readings, result):
         show(f"inl_k{exponent}_lsb", value)
     for exponent, reason in result["refused"].items():
         print(f"no INL for k = {exponent}: {reason}")
+    if result.get("again"):
+        print(f"run again with trtol=1 after a time step too small: {', '.join(result['again'])}")
     for name in ("count_least", "count_most", "vin_move_mv", "inl_lsb"):
         if name in result:
             show(name, result[name])

@@ -2,7 +2,7 @@
 # test_transfer.py   Transfer bench's placing and figures on hand cases
 # ----------------------------------------------------------------------
 
-import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -198,9 +198,18 @@ def test_template_of_the_bench():
     assert {"irun", "tstop", "Vclk"} <= set(defaults)
     assert not any(line.lower().startswith(".subckt") for line in lines)
     text = "\n".join(transfer.deck(lines, defaults, "h.spice", "n.spice", "xpix_cg",
-                                   {"irun": 2e-5}, 1))
+                                   {"irun": 2e-5}, 5))
     assert ".param irun = 2e-05" in text and "v(xdut.xpix_cg)" in text
-    assert "{tb + 2e-07}" in text and "{tb + 4e-07}" not in text
+    # the strobes of k = 4 to 6 alone
+    for edge in ("{tb + 1.6e-06}", "{tb + 3.2e-06}", "{tb + 6.4e-06}"):
+        assert edge in text
+    assert "{tb + 8e-07}" not in text and "{tb + 1.28e-05}" not in text
+
+
+@pytest.mark.parametrize("exponent, edges", [(0, ["1e-07", "2e-07"]), (11, ["0.0001024", "0.0002048"])])
+def test_strobes_at_the_ends(exponent, edges):
+    source = transfer.strobe_source(exponent)
+    assert re.findall(r"\{tb \+ ([0-9.e+-]+)\} 0 \{tb \+ [0-9.e+-]+\} \{vdd\}", source) == edges
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -263,6 +272,63 @@ def test_deck_sets_every_other_node():
     start = {"iin": 1.8, "xdut.xpix_cg": 1.3, "xdut.vint": 0.5}
     text = transfer.deck(lines, defaults, "h", "n", "xpix_cg", {"irun": 2e-5}, 1, start)
     assert text[-1] == ".nodeset v(xdut.vint)=0.5"
+
+
+# ---- a frame run again ----------------------------------------------------
+
+STOPPED = "ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 2.003e-06, see run.log"
+
+
+def test_frame_that_stops_runs_again(monkeypatch, tmp_path):
+    runs = []
+
+    def simulate(lines, folder):
+        runs.append((folder.name, lines[-1]))
+        if len(runs) == 1:
+            raise transfer.spice_run.Failure(STOPPED)
+        return {"i_run": 1.0}
+
+    monkeypatch.setattr(transfer, "simulate", simulate)
+    again = []
+    assert transfer.simulate_again(["* deck"], tmp_path, "current_09", again) == {"i_run": 1.0}
+    assert runs == [("current_09", "* deck"), ("current_09_again", ".option trtol=1")]
+    assert again == ["current_09"]
+
+
+# ngspice exits non-zero after such a stop, and the stop is then in its log.
+def test_frame_whose_log_shows_the_stop_runs_again(monkeypatch, tmp_path):
+    (tmp_path / "current_09").mkdir()
+    (tmp_path / "current_09" / "run.log").write_text(STOPPED.split(": ", 1)[1] + "\n")
+    runs = []
+
+    def simulate(lines, folder):
+        runs.append(folder.name)
+        if len(runs) == 1:
+            raise transfer.spice_run.Failure("ngspice exited with 1, see run.log")
+        return {}
+
+    monkeypatch.setattr(transfer, "simulate", simulate)
+    again = []
+    transfer.simulate_again(["* deck"], tmp_path, "current_09", again)
+    assert runs == ["current_09", "current_09_again"] and again == ["current_09"]
+
+
+@pytest.mark.parametrize("first, second", [
+    (STOPPED, STOPPED),
+    ("ngspice reported: Error: measure dis_fall out of interval", None),
+])
+def test_frame_that_fails_otherwise_or_twice_fails(monkeypatch, tmp_path, first, second):
+    messages = [first, second]
+
+    def simulate(lines, folder):
+        message = messages.pop(0)
+        if message:
+            raise transfer.spice_run.Failure(message)
+        return {}
+
+    monkeypatch.setattr(transfer, "simulate", simulate)
+    with pytest.raises(transfer.spice_run.Failure):
+        transfer.simulate_again(["* deck"], tmp_path, "current_09", [])
 
 
 # ---- command -------------------------------------------------------------
