@@ -15,8 +15,8 @@ The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
 and the netlisting step are built. The sub-blocks ``dis_source``, ``cint``,
 ``bdi_amp``, ``bdi``, ``mant_comp``, ``exp_comp`` and ``follower`` are drawn
 and signed off alone, with their benches, and the slice places and wires
-them as ``pixel`` and ``pixel_slice``. The transfer, noise and frame benches
-are not built yet. A finding whose part is not built yet names the test or
+them as ``pixel`` and ``pixel_slice``, and the transfer bench runs on the
+extracted slice. The noise and frame benches are not built yet. A finding whose part is not built yet names the test or
 run that will cover it.
 
 1. Findings of the first review
@@ -48,8 +48,10 @@ The eight findings are listed below with the fix now in the plan.
        at 50 uA at ss. The shutter switch drops less than 50 mV. Row 3 and the
        injection loss in row 1 are budgeted on the frozen-gate case at ss
        (the project plan, sections 4.6 to 4.8).
-     - The transfer bench at ss with k = 0 and k = 1 swept in full, not
-       built yet, and the BDI benches. On the extracted cells, in the
+     - The transfer bench, in which input_movement read at most
+       5.28 mV and the INL of k = 1 at most 0.173 LSB at tt, ss and ff
+       (``signoff run`` of ``.ci/run`` at commit ce81ed7, Pixel slice,
+       section 8), and the BDI benches. On the extracted cells, in the
        ``signoff run`` of ``.ci/run`` at commit 46e2ac6, with eight 8/1
        units, ``bdi_loop`` on the whole extracted ``bdi`` read at least
        62.80 deg of phase margin at 25 nA with C_det of 0.5 pF to 2 pF, and
@@ -114,8 +116,9 @@ The eight findings are listed below with the fix now in the plan.
        ``test_five_points_pass`` for the point count,
        ``test_count_coverage_edge`` at 89% and 91% of the span, and
        ``test_bow_against_hand`` for a hand-calculated bow, which pass
-       under pytest. The transfer bench that feeds it is not built yet
-       (unbuilt:transfer).
+       under pytest. The transfer bench feeds it nine frames in each of
+       k = 0, 1 and 10 at tt, ss and ff, and at ss k = 0 falls short of the
+       rule (run at commit ce81ed7, Pixel slice, section 8.5).
    * - 5
      - With one VDD, the frame bench counts the follower's 60 uA against the
        8 uA of the slice_quiescent stretch row. With the unity-gain wire
@@ -207,7 +210,8 @@ in the project's pending list under the key shown.
        applied to the part of each exponent that lies inside 25 nA to 50 uA.
        The delay spread of the exponent latch is part of the row 1 budget.
        Placed in the pixel slice description, section 6.1.
-     - unbuilt:transfer
+     - pixel_slice:spec:mantissa_inl, for k = 0 at ss (Pixel slice,
+       section 8.5)
    * - 2. The dump node has no supply. After integration up to 50 uA is
        steered to a dump node held near V_mid, but the pin table gives that
        node no pin. Tied to VMID, the exponent comparator reference, the
@@ -219,7 +223,8 @@ in the project's pending list under the key shown.
      - A separate VDUMP pin near V_mid sinks at least 50 uA. VMID is a
        gate-only input. The transfer bench drives VMID through 2 kOhm.
        Placed in the pixel slice description, sections 3 and 6.1.
-     - unbuilt:bdi, unbuilt:transfer
+     - None. The transfer bench feeds VDUMP from its own source and VMID
+       through 2 kOhm (run at commit ce81ed7).
    * - 3. Follower tracking is checked without mismatch. The tracking error
        includes the follower's input offset, but follower_dc runs only
        nominal sweeps. An NMOS input pair of 8/1 devices has an offset sigma
@@ -326,7 +331,8 @@ covers it or stands in the project's pending list.
        row of its own, and a counter range of about 250 to 524 counts.
      - ``exp_offset`` on the extracted ``exp_comp`` in ``signoff run`` at
        commit dd6c654: 2.359 mV of sigma over 40 samples against 3 mV. The
-       counter range stands in the pending row unbuilt:transfer.
+       transfer bench's frames read 282.4 to 541.9 counts (Pixel slice,
+       section 8.1, on the tree of commit ce81ed7).
    * - 13
      - No cell held the power-up reset switch from the integration node to
        VLOW, so a frame started where leakage left the node, and a start
@@ -335,8 +341,8 @@ covers it or stands in the project's pending list.
      - The reset switch is part of ``mant_comp``, and the transfer bench
        starts from it.
      - The reset switch XMRS is drawn in ``mant_comp``, which passes DRC
-       and LVS in ``signoff run`` at commit dd6c654. The transfer bench that
-       starts from it is not built yet (unbuilt:transfer).
+       and LVS in ``signoff run`` at commit dd6c654. Every frame of the
+       transfer bench starts from it (run at commit ce81ed7).
 
 4. Findings of the primitive work
 =================================
@@ -434,10 +440,10 @@ cover it.
        coverage rule stays relative to the span that each exponent can
        reach. The hand value of a code is built from the time INT is high
        and the measured trip level.
-     - The transfer bench at ss and a unit test of the INL computation with
-       a code above 512, neither built yet (unbuilt:transfer). The present
-       ``test_point_of_another_exponent_fails`` in ``tests/test_inl.py``
-       still expects 515 counts to fail.
+     - The transfer bench, whose frames read 282.4 to 541.9 counts over
+       tt, ss and ff (run at commit ce81ed7), and
+       ``test_code_above_512_passes`` and
+       ``test_point_past_the_counter_fails`` in ``tests/test_inl.py``.
    * - 15
      - A point at V_mid + 2% moves into exponent k + 1 once C is
        underestimated by about 4%. Wiring extraction leaves out the device
@@ -452,8 +458,10 @@ cover it.
        current for a known time through the input path, resets the node and
        places its currents from that figure. The extracted wiring
        capacitance of the node is printed and never used as C.
-     - The transfer bench, which prints the measured C and fails a run whose
-       current lands in another exponent. Not built yet (unbuilt:transfer).
+     - The transfer bench measured 6.92, 7.54, 6.31 pF at tt, ss and ff, and every
+       frame stopped in its own exponent (run at commit ce81ed7).
+       ``test_current_in_another_exponent_fails`` in
+       ``tests/test_transfer.py`` holds the failure.
    * - 16
      - 29 frames of 333 us at each of three corners are 29 ms of simulated
        time on an extracted slice of about 350 PSP devices. Two cores give
@@ -477,8 +485,8 @@ cover it.
        1322 s on two cores against 2862 s at commit 48913dc (Flow, section
        4). ``pixel`` and ``pixel_slice`` are listed with wiring
        capacitance only and the follower with resistance since commit
-       e43d495. The time with the transfer bench is not run yet
-       (unbuilt:transfer).
+       e43d495. With the transfer bench, ``.ci/run`` took 3520 s at commit
+       fcb25a5, which strobed every frame from k = 0 (Flow, section 4).
    * - 17
      - The sizing study's thermal value for the discharge source, 0.119 mV,
        counts XM2 alone. The diode XM1, of the same size, puts its noise on
@@ -556,8 +564,8 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
      - exp_kick_shift, at most 0.269 mV (ff) against 2 mV. The design of
        7789ea8 read -36.1 mV at 2 kOhm and -190.9 mV at 32 kOhm at tt
        (Comparators, section 7.4). The fault ``vmid_decoupling`` is caught
-       at 6.885 mV. The transfer bench with VMID through 2 kOhm is not built
-       yet (unbuilt:transfer).
+       at 6.885 mV. In the transfer bench, with VMID through 2 kOhm, every
+       frame stopped in its own exponent (run at commit ce81ed7).
    * - 26
      - The node holds 6.37, 6.98 and 5.76 pF at tt, ss and ff. With a fixed
        counter period of 125 ns the codes spread from 283 to 630 counts,
@@ -566,8 +574,8 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
      - The counter period is one 256th of the discharge time from V_mid at
        the corner being run, from the capacitance and discharge current that
        the run measures (the project plan, section 4.4).
-     - The transfer bench, which prints the period and the count range at
-       each corner. Not built yet (unbuilt:transfer).
+     - The transfer bench printed periods of 145.6, 157.9, 133.7 ns and counts of
+       282.4 to 541.9 at tt, ss and ff (run at commit ce81ed7).
    * - 27
      - Where gmin and source stepping failed, the fallback left the BDI loop
        railed with the common-gate gate at 0.094 V, still at 0.20 V 10 us
@@ -616,8 +624,9 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
        of ``bdi`` at the same current and corner, and gives the fallback
        350 us, past the start-up figure. The guard stays.
      - ``bdi_int`` and ``bdi_kick`` (BDI input, section 4.6), whose figures
-       did not change, and the guard's tests. The transfer bench must do the
-       same (unbuilt:transfer).
+       did not change, and the guard's tests. The transfer bench sets node
+       values on every node from DC operating points at its currents, gives
+       the fallback 350 us and applies the guard (Pixel slice, section 8.1).
    * - 32
      - With the current on the capacitor, 50 uA takes VINT past 1.5 V within
        0.2 us and the common-gate device out of saturation, so the start-up
@@ -644,23 +653,19 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
      - An own row holds the exponent stop delay to at most 10.5 ns at every
        corner, and the count range takes four sigma of the offset plus the
        kick limit, 570 counts.
-     - exp_stop_delay, 9.648 ns at ss against 10.5 ns. The count range of
-       the transfer bench is not built yet (unbuilt:transfer).
+     - exp_stop_delay, 9.648 ns at ss against 10.5 ns. The transfer
+       bench's counts reached at most 541.9 (run at commit ce81ed7).
 
 7. Status
 =========
 
-The runs and tests named for findings 1, 2, 3, 4, 7 and 8 of the first review,
-for cases 3 and 4 of the second review, for findings 9 to 12 of the second
-round and in section 4 exist and have been run, the transfer bench of findings
-1 and 4 excepted. For finding 5 the follower_ac run and LVS of the slice
-exist, and the frame bench does not. For finding 18 both stretch rows are
-measured. For findings 25 and 27 to 34 the rows exp_kick_shift,
-exp_stop_delay and bdi_startup, the kickback and start-up benches, the
-fault ``vmid_decoupling`` and the run guard's tests exist and have been
-run, and every part of them that rests on the transfer bench does not. The
-other tests and runs in the tables, among them the transfer bench of
-findings 1, 13 and 26 and every test and run named for findings 14 to 17
-but the two-core time of finding 16 at today's content, do not exist
-yet. Each stays in the project's pending list until its part is
-built and its figure is met.
+The runs and tests named for findings 1 to 4, 7 and 8 of the first review,
+for the four cases of the second review, for findings 9 to 16 and 25 to 34
+and in section 4 exist and have been run, among them the transfer bench.
+At ss the transfer bench leaves k = 0 short of the INL computation's
+coverage rule, so row 1 stands in the pending list there (Pixel slice,
+section 8.5). For finding 5 the follower_ac run and LVS of the slice exist,
+and the frame bench does not. For finding 18 both stretch rows are
+measured. The noise bench of finding 17 does not exist yet. Each part
+stays in the project's pending list until it is built and its figure is
+met.

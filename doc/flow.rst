@@ -144,24 +144,24 @@ from the lines that ``make test`` prints. The run at e43d495 was held to
 ``taskset -c 0,1``, and its installs, which found every package present,
 are the part of its 1705 s that no printed step accounts for.
 
-=========================================  ============  ============  ============
-Step                                       48913dc       46e2ac6       e43d495
-=========================================  ============  ============  ============
-installs, build, netlists                  21 s          16 s          12 s
-capacitance check and sizing study         3 s           3 s           2 s
-Tcl tests                                  6 s           6 s           5 s
-pytest                                     295 s         276 s         196 s
-layout check                               4 s           3 s           3 s
-KLayout LVS, 43 cells (45 at e43d495)      170 s         252 s         158 s
-second opinions but the offset check       30 s          33 s          21 s
-offset check                               144 s         54 s          43 s
-both lanes, side by side                                 333 s         241 s
-``signoff run`` whole                      2186 s        973 s         1452 s
-of which DRC, then LVS and extraction      157 s         74 s          65 s
-of which the spec benches                  1908 s        789 s         1253 s
-of which the faults                        120 s         110 s         197 s
-``.ci/run`` in all                         2862 s        1322 s        1705 s
-=========================================  ============  ============  ============
+=========================================  ============  ============  ============  ============
+Step                                       48913dc       46e2ac6       e43d495       fcb25a5
+=========================================  ============  ============  ============  ============
+installs, build, netlists                  21 s          16 s          12 s          13 s
+capacitance check and sizing study         3 s           3 s           2 s           2 s
+Tcl tests                                  6 s           6 s           5 s           6 s
+pytest                                     295 s         276 s         196 s         288 s
+layout check                               4 s           3 s           3 s           4 s
+KLayout LVS, 43 cells (45 at e43d495)      170 s         252 s         158 s         238 s
+second opinions but the offset check       30 s          33 s          21 s          23 s
+offset check                               144 s         54 s          43 s          51 s
+both lanes, side by side                                 333 s         241 s         341 s
+``signoff run`` whole                      2186 s        973 s         1452 s        3160 s
+of which DRC, then LVS and extraction      157 s         74 s          65 s          935 s
+of which the spec benches                  1908 s        789 s         1253 s        2856 s
+of which the faults                        120 s         110 s         197 s         302 s
+``.ci/run`` in all                         2862 s        1322 s        1705 s        3520 s
+=========================================  ============  ============  ============  ============
 
 At 48913dc the steps ran one after the other. At 46e2ac6 the lanes of
 section 1 run the unit tests beside the cell checks, so the KLayout LVS
@@ -204,6 +204,21 @@ the spec folder of that CI run the follower's runs took about 1,280 s
 took together, read from the time stamps of each run's files. The 60
 minutes of the limit leave 1,895 s for the transfer, noise and frame
 benches on two cores.
+
+At fcb25a5 the exponent comparator holds its VMID decoupling and the
+kickback, start-up and transfer benches run. The transfer bench is the
+largest share: its run folders span 2,158 s of the 2,856 s of the spec
+benches, against 1,562 s for ``follower_dc``. Under ``signoff run`` the
+DRC, LVS and extraction run beside the spec benches and end with them, so
+their 935 s is no longer a share of their own. The run took 3,520 s of the
+3,600 s that the limit allows. The frames at fcb25a5 were strobed at every
+k up to the one after their own. Commit ce81ed7 strobes each frame only in
+the exponents next to its own (Pixel slice, section 8.1), which cut a
+corner of the transfer bench from 14.8 to 10.0 core-minutes at tt and from
+13.9 to 9.0 at ss, read as the user time of ``signoff sim
+signoff/pixel_slice.toml transfer --corner CORNER`` with JOBS=2, three
+corners at once on six cores, before and after. The two-core time of
+``.ci/run`` at that commit is not in this table.
 
 The follower's mismatch row now runs its 40 samples at 2.25 V as well as
 2.5 V, 80 runs of ``follower_dc`` where there were 40, and ``bdi_loop``

@@ -177,7 +177,7 @@ with the specification row that each figure is held to.
      - ``inl_lsb`` (mantissa_inl), ``vin_move_mv`` (input_movement)
      - nine currents in each of k = 0 (up to 50 uA), k = 1 and k = 10, plus
        25 nA
-     - not built yet
+     - runs on the extracted slice
    * - ``dis_dc``
      - output current of the extracted ``dis_source`` from V_low to V_high
      - ``rout_gohm`` (discharge_rout)
@@ -525,7 +525,188 @@ Metal3 line of IIN and joins them with a Via3. It is a ``[[fault]]`` with
 ``fails = "lvs"``. ``signoff run`` at commit e43d495 reported it caught:
 "caught by lvs:pixel: the ports IIN and VINT are shorted".
 
-8. Status
+8. Transfer after extraction
+============================
+
+8.1 Bench
+---------
+
+``transfer`` is a command bench (``benches/transfer.py``) that runs the deck
+netlisted from ``benches/transfer.sch`` once a frame, each frame its own
+single-threaded ngspice run in its own folder, JOBS of them at once. The
+deck holds the extracted ``pixel_slice`` with the detector as a current
+source beside C_det = 1 pF, VMID fed from its source through 2 kOhm, VDUMP,
+VLOW and VDET from their own sources, IB_BDI, IB_CMP and IB_DIS drawn from
+VDD and IB_FOL from VDD_FOL, and 20 pF on VMON. RESET holds the node at
+VLOW through the power-up reset switch until 2 us, BEGIN_EXP starts the
+integration at 3 us, CLK_EXP strobes at 100 ns x 2^k after it, and
+BEGIN_MANT starts the discharge 1 us after the strobe of the exponent in
+which the current was placed. Each frame is strobed only in the exponent
+below its own, its own and the one above. A strobe costs about 230 time
+points of the latch and its logic, the earlier strobes find VINT at least
+one exponent below VMID and leave no charge on it, and the later ones find
+INT low. A frame of k = 10 at tt strobed at every k read its discharge
+0.1 ns longer and its level at the end of integration 2 uV lower than with
+k = 9 to 11 alone, in 54 s against 18 s of one core (two ngspice runs of
+the deck that ``signoff run`` wrote at commit fcb25a5, the second with its
+early strobes removed). A frame stops 2 us past a window of 0.8 us
+around its expected trip, where a pulse source puts a time point every
+2 ns, and the step is at most 1 us elsewhere.
+
+A calibration frame comes first at each corner. It integrates 1.5 uA,
+which stops at k = 5, and reads the node at two times of the integration
+and two of the discharge. They give the node's capacitance, the discharge
+current, the node's level where INT rises and the time from BEGIN_EXP to
+that rise. The same frame gives the trip level, the stop delay from the
+strobe to the fall of INT and the time that the discharge source takes to
+reach its current, which lengthens every discharge alike. Before its frame,
+the calibration run sweeps the detector current in DC with RESET held, and
+every node of those operating points is kept. Each later frame sets node
+values on every node from that table at its own current, the input node
+and the common-gate gate among them, and gives ngspice's transient fallback
+350 us. Every node also carries 10 TOhm to ground, and the deck integrates
+with Gear's method (section 8.6).
+
+The currents are placed from the calibration: nine in each of k = 0, k = 1
+and k = 10 that reach V_mid + 2% to V_high - 2% of the swing at their
+exponent's strobe, k = 0 ending at 50 uA, and 25 nA. A frame's exponent is
+the last strobe before INT falls, and a frame that stops in another
+exponent than its own fails the bench. Its mantissa is the time from the
+rise of DIS to its fall over the counter period, which is one 256th of the
+discharge from V_mid to V_low at the measured discharge current. The input
+node is read where INT has fallen to 90% of the supply, before the edge
+reaches it through the switches. The run guard refuses a bench in which
+any frame's input node starts more than 10 mV from VDET.
+
+The INL of an exponent is the largest deviation of its mantissas from
+their best-fit line against current, by ``benches/inl.py``. It fails an
+exponent with fewer than five points, with a mantissa outside the
+counter's 250 to 570 counts, or whose currents cover less than 90% of the
+currents inside 25 nA to 50 uA that can stop in it, from the one that
+reaches V_mid at the strobe to the lesser of 50 uA and the one that reaches
+V_high. ``inl_lsb`` is the worst over k = 0, 1 and 10, and is printed only
+where all three pass. ``vin_move_mv`` is the greatest minus the least input
+node over every frame.
+
+The figures of ``signoff sim signoff/pixel_slice.toml transfer --corner CORNER``
+on the tree of commit ce81ed7 are listed below, first the calibration of
+each corner and the count range and input-node movement of its frames.
+
+======  ========  ========  =========  ========  ========  ========  ==============  ========
+Corner  C_node    I_dis     Period     Stop      INT lag   Turn-on   Counts          vin_move
+======  ========  ========  =========  ========  ========  ========  ==============  ========
+tt      6.924 pF  92.86 nA  145.64 ns  6.56 ns   3.08 ns   1.211 us  284.0 to 534.9  3.95 mV
+ss      7.540 pF  93.27 nA  157.89 ns  9.84 ns   4.03 ns   1.046 us  282.4 to 541.9  5.28 mV
+ff      6.309 pF  92.13 nA  133.73 ns  4.30 ns   2.36 ns   1.385 us  285.7 to 530.3  3.43 mV
+======  ========  ========  =========  ========  ========  ========  ==============  ========
+
+The INL of each swept exponent and the worst are listed below.
+
+======  ==========  ==========  ==========  ==========
+Corner  k = 0       k = 1       k = 10      inl_lsb
+======  ==========  ==========  ==========  ==========
+tt      0.079 LSB   0.149 LSB   0.201 LSB   0.201 LSB 
+ss      refused     0.173 LSB   0.161 LSB   none      
+ff      0.175 LSB   0.158 LSB   0.040 LSB   0.175 LSB 
+======  ==========  ==========  ==========  ==========
+
+mantissa_inl reads 0.201 LSB at tt and 0.175 LSB at ff against 1 LSB, and at ss no
+worst is printed (section 8.5). input_movement reads at most 5.28 mV against
+20 mV. The 25 nA frame stopped at k = 11 at every corner.
+
+8.2 Transfer plot
+-----------------
+
+The mantissa against input current in each swept exponent is plotted below,
+written by ``make transfer-plot`` (``scripts/transfer_plot.py``,
+matplotlib) from those ``signoff sim`` runs on the tree of commit ce81ed7.
+
+.. image:: transfer.png
+   :width: 100%
+
+8.3 Second opinions
+-------------------
+
+The mantissa of one frame of k = 1 at tt, 26.201 uA, is held against a
+hand value. INT was high for 203.49 ns, so the node rose from its level of
+0.5048 V where INT rose by 26.201 uA x 203.49 ns / 6.9238 pF to 1.2749 V (the
+bench read 1.2770 V where DIS rose). It falls to the trip level of
+0.4835 V at 13.411 mV/us, the measured 92.86 nA on 6.9238 pF, in
+59.011 us, and the discharge source's turn-on adds 1.211 us. Over the counter
+period of 145.636 ns that is 413.50 counts against the bench's 413.59, and
+405.19 counts without the turn-on. A factor of 2 in the capacitance or the
+discharge current, or the discharge timed from BEGIN_MANT or from the fall
+of INT, would miss by far more than 2 counts.
+
+The input node at 50 uA moved by 1.88 mV from the start of the frame to the
+end of integration at tt. The BDI datasheet's ``bdi_int`` moved it by
+2.38 mV at 50 uA at tt (``signoff run`` at commit 4ac3c57), on 2 pF of C_det
+with the node ramping from V_low to 1.307 V: the static term of 0.05 mV
+(``bdi_static_move``) and the frozen-gate term. The frozen-gate term grows
+with the drain's swing, so for this frame's ramp to 1.255 V the two give
+2.23 mV, and the bench's figure is 0.84 times that.
+
+8.4 Discharge cascode cut to minimum length
+-------------------------------------------
+
+The fault ``cascode_l`` (``tests/faults/cascode_l.patch``) cuts the
+discharge cascode to 0.45 um, which drops discharge_rout to about 4 GOhm.
+Its patch was applied to a copy of commit aac7ab9 with the deck of
+fcb25a5, which strobed every frame from k = 0, and run through the
+transfer bench at tt and ss (``signoff sim signoff/pixel_slice.toml
+transfer`` with JOBS=2). The INL with it is listed below beside that of
+the ``signoff run`` of ``.ci/run`` at fcb25a5 without it.
+
+======  ================  ==========  ==========  ==========
+Corner  Design            k = 0       k = 1       k = 10
+======  ================  ==========  ==========  ==========
+tt      as drawn          0.137 LSB   0.161 LSB   0.139 LSB 
+tt      cascode 0.45 um   0.147 LSB   0.192 LSB   0.203 LSB 
+ss      as drawn          refused     0.177 LSB   0.120 LSB 
+ss      cascode 0.45 um   refused     0.287 LSB   0.137 LSB 
+======  ================  ==========  ==========  ==========
+
+With 4 GOhm the discharge current changes by 1 V / 4 GOhm, 0.25 nA or 0.27%
+of 93 nA, across the swing, and the bow that a linear change of current
+puts on the discharge time is about an eighth of that over the span, 0.09
+LSB. The fault's move lies within the numerical spread of section 8.6, so
+the transfer bench cannot show it, and the fault stays gated by
+discharge_rout as before.
+
+8.5 k = 0 at ss
+---------------
+
+At ss the node holds 7.54 pF, with the follower's input on it, and 50 uA
+lifts it only to about 1.15 V by the strobe of k = 0. The currents that can
+stop in k = 0 then span 38.99 uA to 50 uA, and the plan's V_mid + 2% edge
+takes 1.5 uA of them, so the nine points cover 85.7% against the 90% that
+the INL computation asks. Section 6.1 foresaw this: k = 0 can meet the rule
+only up to about 7.1 pF. No ``inl_lsb`` is printed at ss, row 1 is not met
+there, and it stands in the pending list with the figures of k = 1 and
+k = 10. Neither the edge nor the rule was changed.
+
+8.6 Numerical spread
+--------------------
+
+The mantissa of one frame moves by up to about 0.2 counts between runs
+that differ only in their integration method or in the node values that
+their operating point starts from, with the same level at the end of
+integration. The frames of ss integrated with the trapezoidal rule read the
+INL of k = 10 as 0.259 LSB against 0.119 LSB with Gear's method, in two
+``signoff sim`` runs at ss on the tree just before commit f4c9c79, the
+second of which also had the shorter calibration frame of fcb25a5. This
+spread is part of every INL figure above. Without the 10 TOhm shunt,
+ngspice needed gmin and source stepping in every frame at ff, about 40 s of
+each frame's 50 to 90 s, and one frame at ff started with the input node at
+1.95 V, which the run guard refuses. Without Gear's method one frame at ff
+(k = 10), and without the shunt one frame at tt (k = 10), stopped with a time
+step too small where DIS falls, the failure of the kit's PSP model that the
+offset bench of the comparators met. With both, one frame at ff (k = 1)
+still stopped so where RESET fell, so a frame that stops with a time step
+too small is run once more with a transient tolerance of 1, the offset
+bench's remedy, and the bench names it. A second stop fails the bench.
+
+9. Status
 =========
 
 The layout primitives ``ophlay::mirror``, ``ophlay::pair``,
@@ -539,14 +720,14 @@ datasheet), ``bdi_loop``, ``bdi_dc``, ``bdi_int`` and ``bdi_startup`` (the
 BDI input datasheet), ``offset``, ``exp_delay``, ``exp_offset``, ``exp_kick`` and ``comp_iq`` (the
 Comparators datasheet), ``follower_dc`` and ``follower_ac`` (the Follower
 datasheet) are written and run on the extracted cells, and ``coupling``
-reads the extracted slice. The transfer, noise and frame benches are not
-built yet. The capacitor, swing and derived currents of sections 4 to 6
+reads the extracted slice. ``transfer`` runs on the extracted slice
+(section 8). The noise and frame benches are not built yet. The capacitor, swing and derived currents of sections 4 to 6
 (31.2 uA, about 90 nA) still follow the plan's example of 6 pF and 1.0 V,
 and no figure there was measured.
 
 Each primitive, sub-block and bench still to be built stands in the
 project's pending list (``signoff/pending``) under the key ``unbuilt:``
-followed by its name, for example ``unbuilt:transfer``, and each stretch
+followed by its name, for example ``unbuilt:noise``, and each stretch
 row of the layout not met stands there under ``stretch:`` with its figure.
 ``signoff`` does not read these keys. The list is empty only when all parts
 are built and all binding rows are met, and no release is cut while it holds

@@ -41,7 +41,8 @@ with their xschem schematics and the `offset`, `exp_delay`, `exp_offset`,
 two cells, `pixel` (every sub-block but the follower, the cell that an array
 tiles) and `pixel_slice` (the pixel with the follower and its unity-gain
 wire), with the `coupling` bench that reads the coupling onto the
-integration node from the extracted slice. The transfer, noise and frame
+integration node from the extracted slice, and the `transfer` bench, which
+runs one frame of the extracted slice a current. The noise and frame
 benches are not built yet. Everything still open is listed in
 `signoff/pending`, which CI prints.
 
