@@ -655,6 +655,12 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
        kick limit, 570 counts.
      - exp_stop_delay, 9.648 ns at ss against 10.5 ns. The transfer
        bench's counts reached at most 541.9 (run at commit ce81ed7).
+   * - 35
+     - VMON loaded with 20 pF and 10 kOhm to VSS makes the follower
+       oscillate; no bench loads it with both.
+     - Medium
+     - The pin tables and drive sentences name the load, returned to VDD/2.
+     - No bench.
 
 7. Status
 =========

@@ -92,7 +92,9 @@ Pin      Direction  Function
 =======  =========  =========================================================
 VINP     in         non-inverting input, the integration node in the slice
 VINN     in         inverting input, tied to VOUT outside the cell
-VOUT     out        output to the monitor pad, VMON in the slice
+VOUT     out        output to the monitor pad, VMON in the slice, into 20 pF
+                    with any resistive load returned to VDD/2; with 10 kOhm
+                    returned to VSS the follower oscillates
 IB       in         bias current IB_FOL into the diode XMB1, 1 uA
 VDD_FOL  supply     follower supply, 2.5 V nominal, and bulk of every PMOS
 VSS_FOL  supply     follower ground and bulk of every NMOS
@@ -422,11 +424,11 @@ under the budget of 1.1 mV sigma.
 
 Since the slice was drawn the follower alone is extracted with wire
 resistance as well as capacitance (``parasitics = "rc"`` in the sign-off
-configuration), because it drives 20 pF and 10 kOhm through its own wide
-output wiring; ``pixel`` and ``pixel_slice`` keep capacitance only (Pixel
-slice, section 7.4). ``signoff run`` at commit e43d495 held every follower
-row on that extraction, as listed below beside the capacitance-only figures
-of commit 8797c68 above.
+configuration), because it drives 20 pF and 10 kOhm to VDD/2 through its
+own wide output wiring; ``pixel`` and ``pixel_slice`` keep capacitance only
+(Pixel slice, section 7.4). ``signoff run`` at commit e43d495 held every
+follower row on that extraction, as listed below beside the
+capacitance-only figures of commit 8797c68 above.
 
 ======  ======================  ======================  ======================
 Corner  track_err, mV (c, rc)   pm_deg (c, rc)          iq, uA (c, rc)

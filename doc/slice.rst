@@ -103,7 +103,10 @@ BEGIN_MANT   in         189.14    start of the discharge
 RESET        in         306.24    power-up reset
 INT          out        314.89    integration in progress
 DIS          out        338.83    discharge in progress
-VMON         out        488.07    follower output to the monitor pad
+VMON         out        488.07    follower output to the monitor pad, into
+                                  20 pF with any resistive load returned to
+                                  VDD/2; with 10 kOhm returned to VSS the
+                                  follower oscillates
 VDD          inout      342.28    pixel supply, 2.5 V nominal
 VSS          inout      337.11    ground of the pixel and of the follower
 VDD_FOL      inout      474.65    the follower's own supply, kept apart as for
@@ -511,8 +514,8 @@ capacitor counted in one order only, would show.
 their ports and xschem schematics. ``signoff run`` at commit e43d495 passed
 drc, lvs and pex for both, with wiring capacitance only; the follower alone
 is extracted with wire resistance (``parasitics = "rc"``), since it drives
-20 pF and 10 kOhm through its own wide output wiring, and its rows hold on
-that extraction (Follower, section 7.1). The kit's KLayout LVS deck
+20 pF and 10 kOhm to VDD/2 through its own wide output wiring, and its rows
+hold on that extraction (Follower, section 7.1). The kit's KLayout LVS deck
 (``make klayout-lvs``) matched both cells at the same commit.
 
 7.5 The integration-short fault
