@@ -93,7 +93,7 @@ Pin      Direction  Function
 VINP     in         non-inverting input, the integration node in the slice
 VINN     in         inverting input, tied to VOUT outside the cell
 VOUT     out        output to the monitor pad, VMON in the slice, into 20 pF
-                    with any resistive load returned to VDD/2; with 10 kOhm
+                    alone or with 10 kOhm returned to VDD/2; with 10 kOhm
                     returned to VSS the follower oscillates
 IB       in         bias current IB_FOL into the diode XMB1, 1 uA
 VDD_FOL  supply     follower supply, 2.5 V nominal, and bulk of every PMOS

@@ -104,7 +104,7 @@ RESET        in         306.24    power-up reset
 INT          out        314.89    integration in progress
 DIS          out        338.83    discharge in progress
 VMON         out        488.07    follower output to the monitor pad, into
-                                  20 pF with any resistive load returned to
+                                  20 pF alone or with 10 kOhm returned to
                                   VDD/2; with 10 kOhm returned to VSS the
                                   follower oscillates
 VDD          inout      342.28    pixel supply, 2.5 V nominal
