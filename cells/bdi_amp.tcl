@@ -58,6 +58,16 @@ foreach strip_y [list $strip_low $strip_high] {
 ophlay::rect nwell -3.62 [expr {$strip_low - 0.62}] [expr {$p_right + 0.62}] \
     [expr {$strip_high + 0.98}]
 
+# ---- substrate tie of the cascode mirrors -------------------------------
+# The ring is more than 20 um from the right-hand units of the two cascode
+# mirrors, so a strip right of them ties the substrate to VSS there.
+# Its via sits in the gap between the two mirrors.
+lassign [dict get $boxes ncas_l] low_left low_bottom low_right low_top
+lassign [dict get $boxes ncas_r] high_left high_bottom high_right high_top
+set sub_x [expr {max($low_right, $high_right) + 0.65}]
+ophlay::block_tie psub VSS $sub_x $low_bottom [expr {$sub_x + 0.36}] $high_top
+set sub_tap [list [expr {$sub_x + 0.18}] [expr {($low_top + $high_bottom) / 2.0}]]
+
 # ---- capacitor ---------------------------------------------------------
 
 lassign [ophlay::cell_box $cap] cap_x0 cap_y0 cap_x1 cap_y1
@@ -83,9 +93,10 @@ set tie_x [expr {$p_right - 0.3}]
 foreach strip_y [list $strip_low $strip_high] {
     ophlay::via_stack m1 m3 $tie_x [expr {$strip_y + 0.18}]
 }
+ophlay::via_stack m1 m3 {*}$sub_tap
 
 set taps [dict create \
-    VSS  [list [at $placed nbias S] [at $placed nlow S] [list $body_x $body_y]] \
+    VSS  [list [at $placed nbias S] [at $placed nlow S] [list $body_x $body_y] $sub_tap] \
     VDD  [list [at $placed pbias S] [list $tie_x [expr {$strip_low + 0.18}]] \
                [list $tie_x [expr {$strip_high + 0.18}]]] \
     IB   [list [at $placed nbias D1]] \

@@ -531,7 +531,9 @@ Part              Call
 ================  =============================================================
 
 The PMOS parts share one n-well, tied to VDD by a strip below and one above
-them. The compensation capacitor lies over the PMOS parts, its common plate
+them. A VSS strip right of the two cascode mirrors ties the substrate there,
+because the ring alone leaves their right-hand units more than 20 um from a
+tie, past the kit's latch-up rule LU.b. The compensation capacitor lies over the PMOS parts, its common plate
 leaving on a Metal5 tab to the VSS bus and its top plates on TopMetal1 to the
 OUT bus. Every net runs on Metal3 from its pins to one Metal4 bus right of the
 parts. ``bdi`` places ``bdi_amp``, the eight 8/1 units of XMCG as
