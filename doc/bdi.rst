@@ -549,10 +549,13 @@ On the tree of commit 88784ee, ``signoff run
 signoff/pixel_slice.toml --only drc,lvs,pex`` passed both cells, with LVS
 matching 31 devices and 10 ports of ``bdi`` to its xschem schematic, and
 ``make klayout-lvs`` passed both with the kit's KLayout LVS deck. The figures
-below were printed at that commit by ``signoff sim signoff/pixel_slice.toml
-BENCH --corner C`` on the extracted cells, for each of the three benches at
-each corner. The ``signoff run`` of ``.ci/run`` at commit 46e2ac6 printed the
-same figures to the digits given. ``bdi_loop`` now holds the whole extracted
+below were printed by ``signoff run signoff/pixel_slice.toml`` on the tree of
+commit 6c2e6bc, which added the substrate tie beside the cascode mirrors, on
+the extracted cells; that run passed both cells in DRC and LVS. Before the
+tie, ``signoff sim signoff/pixel_slice.toml BENCH --corner C`` at commit
+88784ee and the ``signoff run`` of ``.ci/run`` at commit 46e2ac6 printed the
+same figures to the digits given, except the largest margins at tt and ss,
+which read 85.20 and 85.58 deg. ``bdi_loop`` now holds the whole extracted
 ``bdi``, so the well and source capacitance of XMCG loads the input node, and
 that run no longer notes kit devices that are in no layout. Every own row is
 met at every corner.
@@ -560,8 +563,8 @@ met at every corner.
 ======  =====================  ==========  ============  ===========  ============
 Corner  Phase margin           gain        vin_static    vin_move     inj_lsb
 ======  =====================  ==========  ============  ===========  ============
-tt      64.66 to 85.20 deg     78.38 dB    0.0513 mV     2.97 mV      0.0282 LSB
-ss      66.08 to 85.58 deg     76.73 dB    0.0715 mV     3.47 mV      0.0327 LSB
+tt      64.66 to 85.19 deg     78.38 dB    0.0513 mV     2.97 mV      0.0282 LSB
+ss      66.08 to 85.57 deg     76.73 dB    0.0715 mV     3.47 mV      0.0327 LSB
 ff      62.80 to 84.64 deg     78.84 dB    0.0387 mV     2.63 mV      0.0147 LSB
 ======  =====================  ==========  ============  ===========  ============
 
@@ -577,7 +580,9 @@ XMCG, the least margin read 63.18 deg, 0.38 deg above the 62.80 deg that the
 whole extracted ``bdi`` gives.
 
 The benches of section 4.4 were run in the same way at the same commit. Their
-figures are listed below.
+figures are listed below. ``signoff sim signoff/pixel_slice.toml bdi_iq
+bdi_kick --corner tt,ss,ff`` on the tree of commit 6c2e6bc printed the same
+figures to the digits given.
 
 ======  ========  =========  ==========  =========  ===================
 Corner  iq_na     kick_mv    dip_mv      left_mv    IIN before the edge

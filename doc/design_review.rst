@@ -536,7 +536,9 @@ A transistor-level run of the extracted ``bdi``, ``cint``, ``dis_source``,
 ``mant_comp`` and ``exp_comp``, wired as the slice in a plain ngspice deck
 and run through single frames at tt, ss and ff, showed findings 25 to 27.
 A reviewer then read the plan with their fixes and the work item that
-carries them out, and reported findings 28 to 34. The figures named below
+carries them out, and reported findings 28 to 34. Finding 35 came from runs
+of the extracted follower and slice, and finding 36 from a latch-up check
+that reads LU.b for each part of a diffusion. The figures named below
 come from ``signoff run signoff/pixel_slice.toml -j 5`` at commit 4ac3c57
 (the comparator rows and the fault) and from ``signoff sim
 signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
@@ -661,6 +663,19 @@ signoff/pixel_slice.toml bdi_startup`` at commit f5d58ff.
      - Medium
      - The pin tables and drive sentences name the load, returned to VDD/2.
      - No bench.
+   * - 36
+     - In ``bdi_amp`` the right-hand dummies of the two cascode mirrors lay
+       up to 22.36 um from a substrate tie, past LU.b's 20 um, in ``bdi``,
+       ``bdi_amp``, ``pixel`` and ``pixel_slice``. signoff's DRC passed
+       them: the kit's deck flags a diffusion only where no part of it lies
+       within 20 um of a tie.
+     - Medium
+     - A VSS tie strip right of the two mirrors, carried to the VSS bus. No
+       cell box moved.
+     - No committed check. A scratch KLayout script on the GDS of commit
+       6c2e6bc put every part within 11.59 um of a tie in ``bdi_amp`` and
+       18.66 um in ``pixel_slice`` (22.36 um at 8a7f2cd). ``signoff run``
+       at 6c2e6bc passed DRC and LVS (BDI input, section 7).
 
 7. Status
 =========
@@ -672,6 +687,7 @@ At ss the transfer bench leaves k = 0 short of the INL computation's
 coverage rule, so row 1 stands in the pending list there (Pixel slice,
 section 8.5). For finding 5 the follower_ac run and LVS of the slice exist,
 and the frame bench does not. For finding 18 both stretch rows are
-measured. The noise bench of finding 17 does not exist yet. Each part
+measured. The noise bench of finding 17 does not exist yet. Finding 35 has
+no bench, and finding 36 no committed check. Each part
 stays in the project's pending list until it is built and its figure is
 met.
